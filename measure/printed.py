@@ -17,7 +17,7 @@ def figures(path, names):
     text = path.read_text(errors="replace")
     found = {}
     for name in names:
-        values = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        values = re.findall(rf"(?m)^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S*)", text)
         if len(values) != 1:
             raise PrintedError(f"{path}: {name} was printed {len(values)} times, not once")
         try:

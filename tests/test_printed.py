@@ -26,6 +26,7 @@ def test_each_figure_is_read(tmp_path):
     ("inv_peak_low_v = failed\n", "not a number"),
     ("inv_peak_low_v = nan\n", "not finite"),
     ("", "0 times"),
+    ("inv_peak_low_v = \ninv_peak_zero_v = 0.04\n", "not a number"),
 ])
 def test_garbled_logs_fail(tmp_path, text, message):
     log = tmp_path / "run.log"

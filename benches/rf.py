@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""rf bench: the calibration of top, then .op, S-parameters and noise at the latched code."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import rf  # noqa: E402
+from measure.printed import PrintedError, figures  # noqa: E402
+
+SWEEP = "lin 219 1g 110g"
+NOISE = "lin 3 59g 61g"
+
+# Vce of the core's cascode and of the replica's upper device, as (collector, emitter) in goolna_analog
+CORE_HBTS = {
+    "vce1_v": ("xcore.middle", "xcore.unit_emitter1"),
+    "vce2_v": ("collector", "xcore.middle"),
+}
+REPLICA_HBTS = {
+    "vce_q2r_v": ("replica", "xcore.replica_middle"),
+}
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        sys.exit(f"rf: SIGNOFF_{name} is not set; the bench runs under signoff")
+    return value
+
+
+def flatten(path, seen=()):
+    """The deck's lines with its .include files written out, and $ROOT made absolute."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        target = next((place for place in (path.parent / match[1], ROOT / match[1]) if place.is_file()), None)
+        if target is None:
+            sys.exit(f"rf: {path}: cannot find {match[1]}")
+        if target not in seen:
+            lines += flatten(target, (*seen, path))
+    return lines
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    path = folder / f"{name}.log"
+    path.write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|aborted|interrupted", line)]
+    if done.returncode or bad:
+        sys.exit(f"rf: the {name} deck failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {folder / name}.log")
+    return path
+
+
+def printed(log, names):
+    try:
+        return figures(log, names)
+    except PrintedError as error:
+        sys.exit(f"rf: {error}")
+
+
+def calibrate(folder, header, netlist):
+    body = flatten(ROOT / "benches" / "top.sp")[1:]
+    text = "\n".join(["rf calibration, as in top", f".include {header}", f".include {netlist}", *body])
+    code = printed(simulate(folder, "calibration", text), ["code"])["code"]
+    if code != int(code) or not 0 <= code <= 63:
+        sys.exit(f"rf: the latched code {code} is not one of 0 to 63")
+    return int(code)
+
+
+def small_signal_deck(header, netlist, code, temp):
+    bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(6))
+    probes = []
+    for name, (collector, emitter) in {**CORE_HBTS, **REPLICA_HBTS}.items():
+        probes.append(f"let {name} = v(xsp.{collector}) - v(xsp.{emitter})")
+        probes.append(f'echo "{name} = $&{name}"')
+    return "\n".join([
+        "rf small signal at the latched code",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/goolna.sp",
+        f".param {bits}",
+        "",
+        "* supplies, reference and the latched code",
+        "vsupply vdd 0 {vdd}",
+        "vlogic vdd_logic 0 {vdd_logic}",
+        "iref vdd iref_in dc 20u",
+        "rref vdd iref_in 10meg",
+        *[f"vcode{bit} code{bit} 0 {{code{bit}*vdd_logic}}" for bit in range(6)],
+        "vdone done 0 {vdd_logic}",
+        "",
+        "* two-port for S-parameters",
+        "vport1 p1 0 dc 0 ac 1 portnum 1 z0 50",
+        "vport2 p2 0 dc 0 ac 0 portnum 2 z0 50",
+        "xsp p1 p2 vdd vdd_logic 0 iref_in cmp_sp code0 code1 code2 code3 code4 code5 done goolna_analog",
+        "",
+        "* noise: source resistor at 290 K, load without noise",
+        "vsource src 0 dc 0 ac 1",
+        f"rsource src nin 50 dtemp={16.85 - temp:.4f}",
+        "rload nout 0 50 noisy=0",
+        "xnoise nin nout vdd vdd_logic 0 iref_in cmp_noise code0 code1 code2 code3 code4 code5 done goolna_analog",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "op",
+        *probes,
+        f"sp {SWEEP}",
+        "wrdata sparam.txt S_1_1 S_2_1 S_1_2 S_2_2",
+        f"noise v(nout) vsource {NOISE}",
+        "setplot noise1",
+        "wrdata noise.txt inoise_spectrum",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def main():
+    folder, header, netlist = Path(setting("DIR")), setting("HEADER"), setting("NETLIST")
+    temp = float(setting("TEMP"))
+    code = calibrate(folder, header, netlist)
+    log = simulate(folder, "small_signal", small_signal_deck(header, netlist, code, temp))
+    headroom = printed(log, [*CORE_HBTS, *REPLICA_HBTS])
+
+    try:
+        sparam = rf.read_table(folder / "sparam.txt", ["frequency", "S_1_1", "S_2_1", "S_1_2", "S_2_2"])
+        noise = rf.read_table(folder / "noise.txt", ["frequency", "inoise_spectrum"])
+        frequency = sparam["frequency"]
+        figures = {
+            "s21_min_db": rf.least(frequency, rf.db20(sparam["S_2_1"]), 57e9, 64e9),
+            "s11_max_db": rf.greatest(frequency, rf.db20(sparam["S_1_1"]), 59e9, 63e9),
+            "mu_min": rf.least(frequency, rf.mu(sparam["S_1_1"], sparam["S_1_2"], sparam["S_2_1"], sparam["S_2_2"]), 1e9, 110e9),
+            "nf_db": float(rf.at(noise["frequency"], rf.noise_figure_db(noise["inoise_spectrum"], 50.0), 60e9)),
+        }
+    except rf.MeasureError as error:
+        sys.exit(f"rf: {error}")
+    figures["vce_max_v"] = max(headroom[name] for name in CORE_HBTS)
+    figures.update(headroom)
+    figures["code"] = code
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

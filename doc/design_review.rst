@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below was shown with a failing case.
+The table gives its severity, the fix now in the design, and the test or run
+that covers it, with what that run showed on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - A DC emitter resistor bypassed by cap_cmim turns the emitter capacitive
+       below about 20 GHz, and beta(jw) maps it to a negative input resistance,
+       so abs(S11) exceeds 1 from 2.6 to 26 GHz and mu fails
+     - serious
+     - No capacitor in the emitter of Q1. Mismatch is fought with per-unit base
+       resistors and small unbypassed per-unit emitter ballasts.
+     - rf bench, mu from 1 to 110 GHz at every corner: RESULT_MU
+   * - The emitter coil's series resistance (about 1.2 ohm) drops about 5 mV at
+       4 mA, which the replica lacks, so the core runs about 15 % below the
+       replica's ratio
+     - serious
+     - The replica's emitter carries an rppd resistor of R_Le n_core / n_replica.
+     - top bench, trim_error_pct at every corner: RESULT_TRIM
+   * - The search ends on the largest code not above target, so the error lies
+       between 0 and -1 step, 2.1 % at low codes
+     - minor
+     - A half-step DAC cell turns on with done, so the error lies within half a
+       step.
+     - dac bench, half step 0.500 to 0.502 of a step at every corner; top bench,
+       trim_error_pct: RESULT_TRIM
+   * - At slow_hot the base-current drop and a resistor-defined fixed current
+       need 1.405 times the nominal current, beyond the DAC's 1.3875
+     - serious
+     - Qd, core and replica are one unit with its own Ru, so base-current drops
+       cancel over beta. I_fixed is a copy of iref.
+     - top bench, untrimmed_error_pct and code at every corner: RESULT_UNTRIMMED
+   * - Vce1 = k vdd - Vbe ignored the emitter drop, about 0.35 V at slow_cold
+       with k = 0.95, and the comparator's PMOS diode eats into the Vce of Q2r
+     - minor
+     - k near 0.98 and Vce1 = k vdd - Vbe2 - Ic (Re + R_Le). The PMOS diode is
+       sized for a Vsg near 0.49 V at slow_hot.
+     - rf bench, vce_max_v with vce1_v and vce_q2r_v at every corner: RESULT_VCE
+   * - One unit's thermal time constant (about 4.9 us) is longer than the
+       80-cycle window, and heating moves the core current by 3.4 % a kelvin
+     - minor
+     - The bias runs at code 32 from the supply ramp, pgood rises 20 us after
+       the rails and iref settle, and the trim error is read at least 10 us
+       after done.
+     - top bench, trim_error_pct: RESULT_TRIM
+   * - The comparator's high-impedance node can reach 1.5 V with vdd_logic at
+       1.08 V, and a diode clamp to vdd_logic would back-power the logic rail
+     - minor
+     - An NMOS pass device gated by vdd_logic carries the node to the logic
+       stages, with a leaking pull-down behind it.
+     - comparator bench with vdd at 1.575 V: inverter input at most 0.90 V with
+       vdd_logic at 1.08 V and 0.064 V with vdd_logic at zero, over the four
+       corners
+   * - The kit draws every npn13G2 area with a 10 % sigma, so the untrimmed
+       core-to-replica ratio has a sigma of 6 % with 8 and 4 units, and the
+       worst of 20 samples lands near 13 %
+     - serious
+     - Separate unit instances with their own base resistor and emitter
+       ballast, and three recorded attempts. mm_ok is never set.
+     - top bench, trim_mismatch over 20 samples: RESULT_MISMATCH
+   * - Every one of the 20 samples carries the systematic error too, and the
+       comparator's mirrors add 1.2 % and 0.7 % at 20 um2
+     - serious
+     - Systematic plus 2.8 sigma within 5 %, with at most 1 % systematic at typ.
+       The comparator's mirror devices are 64 um2 (iref diode) to 800 um2
+       (replica diode).
+     - top bench, trim_mismatch, with the sigma of untrimmed_error_pct:
+       RESULT_MISMATCH
+   * - At slow_hot the transit time grows and S21 falls about 3 dB, leaving
+       no margin on a 12 dB typical floor
+     - serious
+     - The match is designed at slow_hot and the output network is centred
+       above mid-band at typical.
+     - rf bench, s21_min_db at every corner: RESULT_S21
+   * - About 45 simulation runs share 8 cores, and a transient with a 1 ps
+       tstep and no tmax takes an hour
+     - serious
+     - Transient decks use a tstep of 10 ns and let the error control resolve
+       the burst, which starts at a breakpoint. Each bench has a CPU budget.
+     - CI wall time, and the time of one top run at slow_cold in
+       design_notes.rst: RESULT_TIME
+   * - The power lines did not add up: four replica units carry 3.0 mW and the
+       comparator branch 0.75 mW
+     - minor
+     - Budget of 11.4 mW with M = 4 and four replica units.
+     - top bench, power_mw at typ: RESULT_POWER
+   * - pgood was defined as high once both rails are up, but top raised it
+       20 us later, so a user who followed the port table would start the
+       search on cold HBTs and lose about 0.8 % to the heating after the latch
+     - minor
+     - The port table now says that pgood must stay low until both rails and
+       iref have been settled for 20 us, also after a supply dip, and top
+       raises pgood exactly 20 us after the rails settle.
+     - top bench: RESULT_TRIM
+   * - The model bench would compare the model's gain with the very S21 that
+       set it, so a 1 dB error, or the planted Cout or Lp fault, would print
+       near 0 dB
+     - serious
+     - The model is not built yet. Its entry on the pending list requires the
+       reference gain to come from a separate 60 GHz burst through the whole
+       self-calibrated circuit, and the model's own gain to be printed and moved
+       by the planted fault.
+     - not run: the model is not built yet
