@@ -96,27 +96,34 @@ def small_signal_deck(header, netlist, code, temp):
         "* supplies, reference and the latched code",
         "vsupply vdd 0 {vdd}",
         "vlogic vdd_logic 0 {vdd_logic}",
-        "iref vdd iref_in dc 20u",
-        "rref vdd iref_in 10meg",
+        "* each copy of the circuit takes its own reference",
+        "ireference_sp 0 iref_sp dc 20u",
+        "rreference_sp iref_sp 0 10meg",
+        "ireference_noise 0 iref_noise dc 20u",
+        "rreference_noise iref_noise 0 10meg",
         *[f"vcode{bit} code{bit} 0 {{code{bit}*vdd_logic}}" for bit in range(6)],
         "vdone done 0 {vdd_logic}",
         "",
         "* two-port for S-parameters",
         "vport1 p1 0 dc 0 ac 1 portnum 1 z0 50",
         "vport2 p2 0 dc 0 ac 0 portnum 2 z0 50",
-        "xsp p1 p2 vdd vdd_logic 0 iref_in cmp_sp code0 code1 code2 code3 code4 code5 done goolna_analog",
+        "xsp p1 p2 vdd vdd_logic 0 iref_sp cmp_sp code0 code1 code2 code3 code4 code5 done goolna_analog",
         "",
         "* noise: source resistor at 290 K, load without noise",
         "vsource src 0 dc 0 ac 1",
         f"rsource src nin 50 dtemp={16.85 - temp:.4f}",
         "rload nout 0 50 noisy=0",
-        "xnoise nin nout vdd vdd_logic 0 iref_in cmp_noise code0 code1 code2 code3 code4 code5 done goolna_analog",
+        "xnoise nin nout vdd vdd_logic 0 iref_noise cmp_noise code0 code1 code2 code3 code4 code5 done goolna_analog",
         "",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
         "op",
+        "let core_ma = -1000*i(l.xsp.xlp.lseries)",
+        "let core_noise_ma = -1000*i(l.xnoise.xlp.lseries)",
+        'echo "core_ma = $&core_ma"',
+        'echo "core_noise_ma = $&core_noise_ma"',
         *probes,
         f"sp {SWEEP}",
         "wrdata sparam.txt S_1_1 S_2_1 S_1_2 S_2_2",
@@ -135,6 +142,9 @@ def main():
     code = calibrate(folder, header, netlist)
     log = simulate(folder, "small_signal", small_signal_deck(header, netlist, code, temp))
     headroom = printed(log, [*CORE_HBTS, *REPLICA_HBTS])
+    current = printed(log, ["core_ma", "core_noise_ma"])
+    if abs(current["core_noise_ma"] / current["core_ma"] - 1) > 0.01:
+        sys.exit(f"rf: the two copies of the circuit draw {current['core_ma']:.4g} and {current['core_noise_ma']:.4g} mA")
 
     try:
         sparam = rf.read_table(folder / "sparam.txt", ["frequency", "S_1_1", "S_2_1", "S_1_2", "S_2_2"])
@@ -151,6 +161,7 @@ def main():
     figures["vce_max_v"] = max(headroom[name] for name in CORE_HBTS)
     figures.update(headroom)
     figures["code"] = code
+    figures["core_ma"] = current["core_ma"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -4,13 +4,48 @@
 .subckt goolna_analog rf_in rf_out vdd vdd_logic vss iref cmp code0 code1 code2 code3 code4 code5 done
 
 * coils, Q = 10, outside the drawn core
-xlb rf_in base coil l=120p
-xle emitter vss coil l=32p
-xls collector tank coil l=60p
-xlp tank vdd coil l=120p
+xlb rf_in base coil l=100p
+xle emitter vss coil l=51p
+xls collector tank coil l=259.5p
+xlp tank vdd coil l=177p
 
 xcore base emitter collector tank rf_out vbias replica vdd vss lna_core
 xdac code0 code1 code2 code3 code4 code5 done nref vbias vdd vdd_logic vss bias_dac
 xcmp iref replica nref cmp vdd vdd_logic vss comparator
 
 .ends goolna_analog
+
+.subckt goolna rf_in rf_out vdd vdd_logic vss iref clk pgood code0 code1 code2 code3 code4 code5 done
+
+xanalog rf_in rf_out vdd vdd_logic vss iref cmp code0 code1 code2 code3 code4 code5 done goolna_analog
+
+* logic inputs
+abridge_in [clk pgood cmp] [clk_logic pgood_logic cmp_logic] logic_input
+* one threshold, so a slow edge never reaches the logic as unknown
+.model logic_input adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2}
+
+* search, run in Icarus
+asearch [clk_logic pgood_logic cmp_logic]
++ [code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic done_logic] sar_ctrl_logic
+.model sar_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
+
+* logic outputs
+abridge_out [code0_logic code1_logic code2_logic code3_logic code4_logic code5_logic done_logic]
++ [code0_drive code1_drive code2_drive code3_drive code4_drive code5_drive done_drive] logic_output
+.model logic_output dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} t_rise=100p t_fall=100p
+xrcode0 code0_drive code0 vss rppd w=0.5u l=2u b=0 $ about 1 kohm, a small flop's output
+xrcode1 code1_drive code1 vss rppd w=0.5u l=2u b=0
+xrcode2 code2_drive code2 vss rppd w=0.5u l=2u b=0
+xrcode3 code3_drive code3 vss rppd w=0.5u l=2u b=0
+xrcode4 code4_drive code4 vss rppd w=0.5u l=2u b=0
+xrcode5 code5_drive code5 vss rppd w=0.5u l=2u b=0
+xrdone done_drive done vss rppd w=0.5u l=2u b=0
+xwcode0 code0 vss cparasitic c=2f
+xwcode1 code1 vss cparasitic c=2f
+xwcode2 code2 vss cparasitic c=2f
+xwcode3 code3 vss cparasitic c=2f
+xwcode4 code4 vss cparasitic c=2f
+xwcode5 code5 vss cparasitic c=2f
+xwdone done vss cparasitic c=2f
+
+.ends goolna
