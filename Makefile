@@ -2,7 +2,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl unit top check test signoff clean
+.PHONY: all rtl unit top comparator check test signoff clean
+
+CORNERS := typ slow_cold slow_hot fast_cold
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: top
 
@@ -25,11 +28,19 @@ unit:
 top: rtl
 	signoff sim signoff/goolna.toml top --corner typ
 
-test:
+# comparator's logic input against its rail, at every corner
+comparator:
+	signoff sim signoff/goolna.toml comparator
+	$(PYTHON) benches/comparator_check.py $(foreach corner,$(CORNERS),$(BUILD)/signoff/goolna.sim.comparator/spec/comparator/$(corner)/run.log)
+
+test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: rtl test
-	signoff run signoff/goolna.toml
+signoff: rtl
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test comparator signoff
 
 clean:
 	rm -rf $(BUILD)
