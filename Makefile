@@ -26,7 +26,7 @@ unit:
 
 # whole circuit at typical
 top: rtl
-	signoff sim signoff/goolna.toml top --corner typ
+	signoff sim signoff/goolna.toml top --corner typ --samples 0
 
 # comparator's logic input against its rail, at every corner
 comparator:
@@ -34,6 +34,7 @@ comparator:
 	$(PYTHON) benches/comparator_check.py $(foreach corner,$(CORNERS),$(BUILD)/signoff/goolna.sim.comparator/spec/comparator/$(corner)/run.log)
 
 test: rtl
+	$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

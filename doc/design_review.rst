@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan. Each finding below was shown with a failing case.
-The table gives its severity, the fix now in the design, and the test or run
-that covers it, with what that run showed on the schematic.
+The findings below come from the review of the plan that was held before any design
+work, with only the specification and the plan as its input. Each was shown with a
+failing case. The table gives its severity, the fix now in the design, and the test or run
+that covers it, with what that run showed on the schematic in the ``signoff run`` of ``.ci/run``
+on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -20,39 +21,39 @@ that covers it, with what that run showed on the schematic.
      - serious
      - No capacitor in the emitter of Q1. Mismatch is fought with per-unit base
        resistors and small unbypassed per-unit emitter ballasts.
-     - rf bench, mu from 1 to 110 GHz at every corner: RESULT_MU
+     - rf bench, mu from 1 to 110 GHz at every corner: least 1.038 at fast_cold
    * - The emitter coil's series resistance (about 1.2 ohm) drops about 5 mV at
        4 mA, which the replica lacks, so the core runs about 15 % below the
        replica's ratio
      - serious
      - The replica's emitter carries an rppd resistor of R_Le n_core / n_replica.
-     - top bench, trim_error_pct at every corner: RESULT_TRIM
+     - top bench, trim_error_pct at every corner: at most 0.51 % (slow_hot)
    * - The search ends on the largest code not above target, so the error lies
        between 0 and -1 step, 2.1 % at low codes
      - minor
      - A half-step DAC cell turns on with done, so the error lies within half a
        step.
      - dac bench, half step 0.500 to 0.502 of a step at every corner; top bench,
-       trim_error_pct: RESULT_TRIM
+       trim_error_pct: at most 0.51 % (slow_hot)
    * - At slow_hot the base-current drop and a resistor-defined fixed current
        need 1.405 times the nominal current, beyond the DAC's 1.3875
      - serious
      - Qd, core and replica are one unit with its own Ru, so base-current drops
        cancel over beta. I_fixed is a copy of iref.
-     - top bench, untrimmed_error_pct and code at every corner: RESULT_UNTRIMMED
+     - top bench, untrimmed_error_pct and code at every corner: -6.4 to -9.8 %, codes 37 to 41, well off 0 and 63
    * - Vce1 = k vdd - Vbe ignored the emitter drop, about 0.35 V at slow_cold
        with k = 0.95, and the comparator's PMOS diode eats into the Vce of Q2r
      - minor
      - k near 0.98 and Vce1 = k vdd - Vbe2 - Ic (Re + R_Le). The PMOS diode is
        sized for a Vsg near 0.49 V at slow_hot.
-     - rf bench, vce_max_v with vce1_v and vce_q2r_v at every corner: RESULT_VCE
+     - rf bench, vce_max_v with vce1_v and vce_q2r_v at every corner: Vce at most 0.885 V (slow_cold), Vce1 at least 0.450 V (slow_cold), Vce of Q2r at least 0.348 V (slow_hot)
    * - One unit's thermal time constant (about 4.9 us) is longer than the
        80-cycle window, and heating moves the core current by 3.4 % a kelvin
      - minor
      - The bias runs at code 32 from the supply ramp, pgood rises 20 us after
        the rails and iref settle, and the trim error is read at least 10 us
        after done.
-     - top bench, trim_error_pct: RESULT_TRIM
+     - top bench, trim_error_pct: at most 0.51 % (slow_hot)
    * - The comparator's high-impedance node can reach 1.5 V with vdd_logic at
        1.08 V, and a diode clamp to vdd_logic would back-power the logic rail
      - minor
@@ -67,7 +68,7 @@ that covers it, with what that run showed on the schematic.
      - serious
      - Separate unit instances with their own base resistor and emitter
        ballast, and three recorded attempts. mm_ok is never set.
-     - top bench, trim_mismatch over 20 samples: RESULT_MISMATCH
+     - top bench, trim_mismatch over 20 samples: worst of 20 samples 3.39 %, untrimmed sigma 3.77 %
    * - Every one of the 20 samples carries the systematic error too, and the
        comparator's mirrors add 1.2 % and 0.7 % at 20 um2
      - serious
@@ -75,25 +76,25 @@ that covers it, with what that run showed on the schematic.
        The comparator's mirror devices are 64 um2 (iref diode) to 800 um2
        (replica diode).
      - top bench, trim_mismatch, with the sigma of untrimmed_error_pct:
-       RESULT_MISMATCH
+       worst of 20 samples 3.39 %, untrimmed sigma 3.77 %
    * - At slow_hot the transit time grows and S21 falls about 3 dB, leaving
        no margin on a 12 dB typical floor
      - serious
      - The match is designed at slow_hot and the output network is centred
        above mid-band at typical.
-     - rf bench, s21_min_db at every corner: RESULT_S21
+     - rf bench, s21_min_db at every corner: least 10.91 dB at slow_hot, 13.90 dB at typ
    * - About 45 simulation runs share 8 cores, and a transient with a 1 ps
        tstep and no tmax takes an hour
      - serious
      - Transient decks use a tstep of 10 ns and let the error control resolve
        the burst, which starts at a breakpoint. Each bench has a CPU budget.
      - CI wall time, and the time of one top run at slow_cold in
-       design_notes.rst: RESULT_TIME
+       design_notes.rst: 56 s of CPU for top at slow_cold, about 5 minutes for the whole CI run
    * - The power lines did not add up: four replica units carry 3.0 mW and the
        comparator branch 0.75 mW
      - minor
      - Budget of 11.4 mW with M = 4 and four replica units.
-     - top bench, power_mw at typ: RESULT_POWER
+     - top bench, power_mw at typ: 11.36 mW
    * - pgood was defined as high once both rails are up, but top raised it
        20 us later, so a user who followed the port table would start the
        search on cold HBTs and lose about 0.8 % to the heating after the latch
@@ -101,7 +102,7 @@ that covers it, with what that run showed on the schematic.
      - The port table now says that pgood must stay low until both rails and
        iref have been settled for 20 us, also after a supply dip, and top
        raises pgood exactly 20 us after the rails settle.
-     - top bench: RESULT_TRIM
+     - top bench: at most 0.51 % (slow_hot)
    * - The model bench would compare the model's gain with the very S21 that
        set it, so a 1 dB error, or the planted Cout or Lp fault, would print
        near 0 dB
