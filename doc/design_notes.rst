@@ -188,7 +188,7 @@ Two copies sharing one reference
 Run time
    One top run at slow_cold took 56 s of CPU (``signoff sim signoff/goolna.toml top --corner
    slow_cold --samples 0``). One rf run, which repeats top's calibration, took about 37 s of wall
-   time at typ. The whole ``.ci/run`` on a clean clone took about 5 minutes on 8 cores.
+   time at typ. The whole ``.ci/run`` on a clean clone took 3.4 minutes of wall time on 8 cores.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------
