@@ -89,7 +89,7 @@ on 2026-12-22.
      - Transient decks use a tstep of 10 ns and let the error control resolve
        the burst, which starts at a breakpoint. Each bench has a CPU budget.
      - CI wall time, and the time of one top run at slow_cold in
-       design_notes.rst: 56 s of CPU for top at slow_cold, 3.4 minutes of wall time for the whole CI run
+       the design notes (Search and top bench): 56 s of CPU for top at slow_cold, 3.4 minutes of wall time for the whole CI run
    * - The power lines did not add up: four replica units carry 3.0 mW and the
        comparator branch 0.75 mW
      - minor
