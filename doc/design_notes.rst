@@ -201,6 +201,12 @@ deviation of 1.12 % and a worst sample of 3.39 %, against 5 %. The row trim_mism
 this attempt, so attempts 2 and 3 were not made. The margin is 1.6 % on one sample, so the core's
 layout must keep the interleaving of the plan.
 
+Diode unit drawn apart from the core unit
+   The first bias_dac drew Qd and its dump diode with Ru of 236 and 19.4 um and an Re of 6 by
+   0.42 um, close to the core unit but not the same geometry. Qd, the dump diode, the core and the
+   replica are now one unit (Ru of 236.03 and 19.415 um, Re of 6.66 by 0.5 um), so they stay alike
+   in layout and over the resistor corners.
+
 Measurement
 -----------
 

@@ -1,6 +1,5 @@
 """S-parameters, stability, noise figure and band picks from ngspice tables."""
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -100,14 +99,3 @@ def at(frequency, values, point):
         raise MeasureError(f"{point:.4g} Hz is not on the grid")
     return np.asarray(values)[index]
 
-
-def worst(values, limit_kind):
-    """The worst of several corners' figures: the least against a minimum, the greatest against a maximum."""
-    numbers = [float(value) for value in values]
-    if not numbers or not all(math.isfinite(number) for number in numbers):
-        raise MeasureError("no finite figures to pick from")
-    if limit_kind == "min":
-        return min(numbers)
-    if limit_kind == "max":
-        return max(numbers)
-    raise MeasureError(f"unknown limit kind {limit_kind!r}")

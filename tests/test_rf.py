@@ -70,8 +70,6 @@ def test_band_picks_in_both_orders(order):
     gain = np.array([3.0, 12.0, 14.0, 9.5, 1.0])[::order]
     assert rf.least(frequency, gain, 57e9, 64e9) == 9.5
     assert rf.greatest(frequency, gain, 57e9, 64e9) == 14.0
-    assert rf.worst(gain[1:4], "min") == 9.5
-    assert rf.worst(gain[1:4], "max") == 14.0
 
 
 def test_band_outside_the_sweep_fails():
