@@ -188,7 +188,7 @@ Two copies sharing one reference
 Run time
    One top run at slow_cold took 56 s of CPU (``signoff sim signoff/goolna.toml top --corner
    slow_cold --samples 0``). One rf run, which repeats top's calibration, took about 37 s of wall
-   time at typ. The whole ``.ci/run`` on a clean clone took 3.4 minutes of wall time on 8 cores.
+   time at typ. The whole ``.ci/run`` on a clean clone took 3.6 minutes of wall time on 8 cores.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------
@@ -196,9 +196,9 @@ Mismatch of the core-to-replica ratio
 Attempt 1 of the mismatch plan: separate unit instances, each with its own Ru (130 kohm) and Re
 (30 ohm), so gm Re is 0.58 and gm Ru / beta is 2.9 at typ, a degeneration factor of about 4.5.
 Over the 20 fixed-seed samples at typ of the ``signoff run`` in ``.ci/run``, the untrimmed error at
-code 32 had a sigma of 3.77 %, and the trimmed error had a mean magnitude of 1.39 %, a standard
-deviation of 1.12 % and a worst sample of 3.39 %, against 5 %. The row trim_mismatch is met with
-this attempt, so attempts 2 and 3 were not made. The margin is 1.6 % on one sample, so the core's
+code 32 had a sigma of 3.77 %, and the trimmed error had a mean magnitude of 1.34 %, a standard
+deviation of 1.09 % and a worst sample of 3.34 %, against 5 %. The row trim_mismatch is met with
+this attempt, so attempts 2 and 3 were not made. The margin is 1.7 % on one sample, so the core's
 layout must keep the interleaving of the plan.
 
 Diode unit drawn apart from the core unit

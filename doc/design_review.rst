@@ -27,20 +27,20 @@ on 2026-12-22.
        replica's ratio
      - serious
      - The replica's emitter carries an rppd resistor of R_Le n_core / n_replica.
-     - top bench, trim_error_pct at every corner: at most 0.51 % (slow_hot)
+     - top bench, trim_error_pct at every corner: at most 0.57 % (slow_hot)
    * - The search ends on the largest code not above target, so the error lies
        between 0 and -1 step, 2.1 % at low codes
      - minor
      - A half-step DAC cell turns on with done, so the error lies within half a
        step.
      - dac bench, half step 0.500 to 0.502 of a step at every corner; top bench,
-       trim_error_pct: at most 0.51 % (slow_hot)
+       trim_error_pct: at most 0.57 % (slow_hot)
    * - At slow_hot the base-current drop and a resistor-defined fixed current
        need 1.405 times the nominal current, beyond the DAC's 1.3875
      - serious
      - Qd, core and replica are one unit with its own Ru, so base-current drops
        cancel over beta. I_fixed is a copy of iref.
-     - top bench, untrimmed_error_pct and code at every corner: -6.4 to -9.8 %, codes 37 to 41, well off 0 and 63
+     - top bench, untrimmed_error_pct and code at every corner: -6.4 to -9.7 %, codes 37 to 41, well off 0 and 63
    * - Vce1 = k vdd - Vbe ignored the emitter drop, about 0.35 V at slow_cold
        with k = 0.95, and the comparator's PMOS diode eats into the Vce of Q2r
      - minor
@@ -53,7 +53,7 @@ on 2026-12-22.
      - The bias runs at code 32 from the supply ramp, pgood rises 20 us after
        the rails and iref settle, and the trim error is read at least 10 us
        after done.
-     - top bench, trim_error_pct: at most 0.51 % (slow_hot)
+     - top bench, trim_error_pct: at most 0.57 % (slow_hot)
    * - The comparator's high-impedance node can reach 1.5 V with vdd_logic at
        1.08 V, and a diode clamp to vdd_logic would back-power the logic rail
      - minor
@@ -68,7 +68,7 @@ on 2026-12-22.
      - serious
      - Separate unit instances with their own base resistor and emitter
        ballast, and three recorded attempts. mm_ok is never set.
-     - top bench, trim_mismatch over 20 samples: worst of 20 samples 3.39 %, untrimmed sigma 3.77 %
+     - top bench, trim_mismatch over 20 samples: worst of 20 samples 3.34 %, untrimmed sigma 3.77 %
    * - Every one of the 20 samples carries the systematic error too, and the
        comparator's mirrors add 1.2 % and 0.7 % at 20 um2
      - serious
@@ -76,7 +76,7 @@ on 2026-12-22.
        The comparator's mirror devices are 64 um2 (iref diode) to 800 um2
        (replica diode).
      - top bench, trim_mismatch, with the sigma of untrimmed_error_pct:
-       worst of 20 samples 3.39 %, untrimmed sigma 3.77 %
+       worst of 20 samples 3.34 %, untrimmed sigma 3.77 %
    * - At slow_hot the transit time grows and S21 falls about 3 dB, leaving
        no margin on a 12 dB typical floor
      - serious
@@ -89,7 +89,7 @@ on 2026-12-22.
      - Transient decks use a tstep of 10 ns and let the error control resolve
        the burst, which starts at a breakpoint. Each bench has a CPU budget.
      - CI wall time, and the time of one top run at slow_cold in
-       the design notes (Search and top bench): 56 s of CPU for top at slow_cold, 3.4 minutes of wall time for the whole CI run
+       the design notes (Search and top bench): 56 s of CPU for top at slow_cold, 3.6 minutes of wall time for the whole CI run
    * - The power lines did not add up: four replica units carry 3.0 mW and the
        comparator branch 0.75 mW
      - minor
@@ -102,7 +102,7 @@ on 2026-12-22.
      - The port table now says that pgood must stay low until both rails and
        iref have been settled for 20 us, also after a supply dip, and top
        raises pgood exactly 20 us after the rails settle.
-     - top bench: at most 0.51 % (slow_hot)
+     - top bench: at most 0.57 % (slow_hot)
    * - The model bench would compare the model's gain with the very S21 that
        set it, so a 1 dB error, or the planted Cout or Lp fault, would print
        near 0 dB

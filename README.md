@@ -34,9 +34,9 @@ clone on 2026-12-22. The worst corner is the worst of typ, slow_cold, slow_hot a
 | mu, least from 1 to 110 GHz | above 1 | 1.045 | 1.038 (fast_cold) | schematic, rf bench |
 | Vce, greatest of the cascode HBTs | under 1 V | 0.843 V | 0.885 V (slow_cold) | schematic, rf bench |
 | total power after calibration | at most 13 mW (typ) | 11.36 mW | | schematic, top bench |
-| trim error, corners | at most 5 % | 0.19 % | 0.51 % (slow_hot) | schematic, top bench |
-| trim error, 20 mismatch samples | at most 5 % | | 3.39 % (worst sample, typ) | schematic, top bench |
-| untrimmed error at code 32 | printed | -6.5 % | -9.8 % (slow_hot) | schematic, top bench |
+| trim error, corners | at most 5 % | 0.13 % | 0.57 % (slow_hot) | schematic, top bench |
+| trim error, 20 mismatch samples | at most 5 % | | 3.34 % (worst sample, typ) | schematic, top bench |
+| untrimmed error at code 32 | printed | -6.5 % | -9.7 % (slow_hot) | schematic, top bench |
 | latch time after pgood | at most 80 cycles | 58.3 cycles | 58.3 cycles | schematic, top bench |
 | gain at 60 GHz of the whole circuit | at least 9 dB | 14.08 dB | 11.67 dB (slow_hot) | schematic, top bench |
 | stretch: S11 at most -10 dB | | -11.52 dB | -10.64 dB (fast_cold) | schematic, rf bench |
