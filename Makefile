@@ -17,8 +17,8 @@ rtl:
 # one npn13G2 unit: NFmin and Rs,opt over collector current
 unit:
 	mkdir -p $(BUILD)/unit
-	cp $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/unit/
-	cd $(BUILD)/unit && PDK_ROOT=$${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2 ngspice -b ../../benches/unit.sp > unit.log 2>&1
+	cp $${PDK_ROOT:?PDK_ROOT must name the folder of the kits}/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/unit/
+	cd $(BUILD)/unit && PDK=ihp-sg13g2 ngspice -b ../../benches/unit.sp > unit.log 2>&1
 	! grep -Eiq '^(error|fatal)' $(BUILD)/unit/unit.log
 	! grep -iq nan $(BUILD)/unit/unit_table.txt
 	test $$(wc -l < $(BUILD)/unit/unit_table.txt) -eq 25

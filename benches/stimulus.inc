@@ -1,5 +1,3 @@
-* supply ramp, reference, clock, power-good and the 50 ohm ports
-
 .param ramp_start=1u ramp_time=4u pgood_time=25u
 
 * rails

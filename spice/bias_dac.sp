@@ -1,5 +1,3 @@
-* bias_dac: iref-scaled pmos current dac into the diode hbt qd
-
 .subckt bias_dac code0 code1 code2 code3 code4 code5 done nref vbias vdd vdd_logic vss
 
 * iref copy and pmos reference
@@ -70,26 +68,26 @@ xibh bh nh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 xjbh bh nh vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * diode hbt qd, one core unit at the core's density
-xqd vbias qdb qde vss npn13G2 Nx=1
-xrqd1 vbias qdm vss rppd w=0.5u l=236.03u b=0 $ ru, 120 kohm part
-xrqd2 qdm qdb vss rppd w=0.5u l=19.415u b=0 $ ru, 10 kohm at the base
-xrqde qde vss vss rppd w=6.66u l=0.5u b=0 $ re, 30 ohm
+xqd vbias diode_base diode_emitter vss npn13G2 Nx=1
+xrqd1 vbias diode_feed vss rppd w=0.5u l=236.03u b=0 $ ru, 120 kohm part
+xrqd2 diode_feed diode_base vss rppd w=0.5u l=19.415u b=0 $ ru, 10 kohm at the base
+xrqde diode_emitter vss vss rppd w=6.66u l=0.5u b=0 $ re, 30 ohm
 
 * dump diode
 * A copy of the qd unit, so the dump node follows vbias over process, supply and
 * temperature and each source keeps nearly the same drain voltage in both states.
-xqx dump qxb qxe vss npn13G2 Nx=1
-xrqx1 dump qxm vss rppd w=0.5u l=236.03u b=0 $ as qd
-xrqx2 qxm qxb vss rppd w=0.5u l=19.415u b=0 $ as qd
-xrqxe qxe vss vss rppd w=6.66u l=0.5u b=0 $ as qd
+xqx dump dump_base dump_emitter vss npn13G2 Nx=1
+xrqx1 dump dump_feed vss rppd w=0.5u l=236.03u b=0 $ as qd
+xrqx2 dump_feed dump_base vss rppd w=0.5u l=19.415u b=0 $ as qd
+xrqxe dump_emitter vss vss rppd w=6.66u l=0.5u b=0 $ as qd
 
 * vbias bypass
 xcb vbias vss cap_cmim w=26u l=26u $ 1 pF, about 1 ns with qd
 
 * wire loads
-xw1 vbias vss cparasitic c=20f
-xw2 nref vss cparasitic c=10f
-xw3 pref vss cparasitic c=20f
-xw4 dump vss cparasitic c=10f
+xwire_vbias vbias vss cparasitic c=20f
+xwire_nref nref vss cparasitic c=10f
+xwire_pref pref vss cparasitic c=20f
+xwire_dump dump vss cparasitic c=10f
 
 .ends bias_dac

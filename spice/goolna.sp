@@ -1,4 +1,3 @@
-* goolna: the four coils and the wiring of the blocks
 .include coil.sp
 
 .subckt goolna_analog rf_in rf_out vdd vdd_logic vss iref cmp code0 code1 code2 code3 code4 code5 done
