@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl unit top comparator check test signoff clean
+.PHONY: all rtl unit top comparator check test signoff clean crossings
 
 CORNERS := typ slow_cold slow_hot fast_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -45,3 +45,81 @@ check: test comparator signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# block benches once at the crossing corners, outside CI
+# The limits are copied with the crossings added, so signoff/ stays as locked.
+CROSSINGS := $(BUILD)/crossings
+CROSSING_BENCHES := comparator dac core top
+CROSSING_CORNERS := cross_slow_cold cross_fast_hot cross_slow_passives cross_fast_passives
+CROSSING_ERRORS := ^\s*(error|fatal)|error:|timestep too small|aborted|interrupted|could not|cannot|no such|unknown|undefined
+crossing_empty :=
+crossing_space := $(crossing_empty) $(crossing_empty)
+crossing_comma := ,
+
+define CROSSING_CORNER_LIST
+
+# crossings of the specification's ranges
+[[corner]]
+name = "cross_slow_cold"
+process = "ss"
+vdd = 1.575
+temp = -10
+hbt = "wcs"
+params = {vdd_logic = 1.08}
+
+[[corner]]
+name = "cross_fast_hot"
+process = "ff"
+vdd = 1.425
+temp = 85
+hbt = "bcs"
+params = {vdd_logic = 1.08}
+
+[[corner]]
+name = "cross_slow_passives"
+process = "tt"
+vdd = 1.5
+temp = 27
+res = "wcs"
+cap = "wcs"
+hbt = "bcs"
+params = {vdd_logic = 1.2}
+
+[[corner]]
+name = "cross_fast_passives"
+process = "tt"
+vdd = 1.5
+temp = 27
+res = "bcs"
+cap = "bcs"
+hbt = "wcs"
+params = {vdd_logic = 1.2}
+endef
+export CROSSING_CORNER_LIST
+
+crossings: rtl
+	mkdir -p $(CROSSINGS)
+	{ cat signoff/goolna.limits.toml; printf '%s\n' "$$CROSSING_CORNER_LIST"; } > $(CROSSINGS)/goolna.limits.toml
+	sed 's#^include = .*#include = "$(CROSSINGS)/goolna.limits.toml"#' signoff/goolna.toml > $(CROSSINGS)/goolna.toml
+	set -o pipefail; signoff sim $(CROSSINGS)/goolna.toml $(CROSSING_BENCHES) --samples 0 -j 2 \
+	  --corner $(subst $(crossing_space),$(crossing_comma),$(CROSSING_CORNERS)) --out $(CROSSINGS)/run | tee $(CROSSINGS)/sim.log
+	@awk -F': ' -v corners="$(CROSSING_CORNERS)" \
+	  '$$1 ~ /^($(subst $(crossing_space),|,$(CROSSING_BENCHES))) cross_/ { \
+	    split($$1, where, " "); count = split($$2, pairs, ", "); \
+	    for (i = 1; i <= count; i++) { split(pairs[i], pair, "="); key = where[1] "." pair[1]; \
+	      if (!(key in seen)) { seen[key] = 1; keys[++rows] = key }; value[key, where[2]] = pair[2] } } \
+	  END { columns = split(corners, corner, " "); line = "figure"; \
+	    for (j = 1; j <= columns; j++) line = line " " corner[j]; print line; \
+	    for (i = 1; i <= rows; i++) { line = keys[i]; \
+	      for (j = 1; j <= columns; j++) line = line " " ((keys[i], corner[j]) in value ? value[keys[i], corner[j]] : "-"); \
+	      print line } }' $(CROSSINGS)/sim.log | column -t | tee $(CROSSINGS)/table.txt
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  folder=$(CROSSINGS)/run/spec/$$bench/$$corner; \
+	  if [ ! -s $$folder/run.log ]; then echo "FAIL $$folder: no run.log"; status=1; continue; fi; \
+	  for log in $$folder/*.log; do \
+	    if grep -Eiq '$(CROSSING_ERRORS)' $$log; then echo "FAIL $$log:"; grep -Ei '$(CROSSING_ERRORS)' $$log | head -3; status=1; fi; \
+	  done; \
+	done; done; \
+	test $$status -eq 0 && echo "no error in the logs of $(words $(CROSSING_BENCHES)) benches at $(words $(CROSSING_CORNERS)) crossings"; \
+	exit $$status

@@ -39,7 +39,9 @@ vreplica_n n_replica 0 {vdd-0.5}
 rload n_out 0 50 noisy=0
 
 .control
-let boltzmann = 1.380649e-23
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
 let target = 4m
 let ibias_now = 0.5m
 
@@ -65,20 +67,11 @@ let vce2r_v = v(s_replica) - v(xcore_s.replica_middle)
 let vbias_v = v(diode)
 print ic_core_ma ic_replica_ma vce1_v vce2_v vce2r_v vbias_v
 
+* small-signal tables, read by the post script
 sp lin 219 1e9 110e9
-let f = real(frequency)
-let passband = (f ge 57e9) & (f le 64e9)
-let matchband = (f ge 59e9) & (f le 63e9)
-let s21_min_db = vecmin(db(S_2_1) + 1e3*(1 - passband))
-let s11_max_db = vecmax(db(S_1_1) - 1e3*(1 - matchband))
-let delta = S_1_1*S_2_2 - S_1_2*S_2_1
-let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
-let mu_min = vecmin(mu)
-print s21_min_db s11_max_db mu_min
-
+wrdata sparam.txt S_1_1 S_2_1 S_1_2 S_2_2
 noise v(n_out) vsignal lin 1 60e9 60e9 1
-let nf_db = 10*log10(inoise_spectrum^2/(4*boltzmann*290*50))
-let source_kelvin = onoise_rsignal^2*(inoise_spectrum/onoise_spectrum)^2/(4*boltzmann*50)
-print nf_db source_kelvin
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rsignal
 .endc
 .end

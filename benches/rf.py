@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""rf bench: the calibration of top, then .op, S-parameters and noise at the latched code."""
-
 import os
 import re
 import subprocess
@@ -11,11 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import rf  # noqa: E402
+from measure import amplifier, rf  # noqa: E402
 from measure.printed import PrintedError, figures  # noqa: E402
 
+GOOLNA = ROOT / "spice" / "goolna.sp"
 SWEEP = "lin 219 1g 110g"
-NOISE = "lin 3 59g 61g"
+NOISE = "lin 3 59g 61g 1"
+SOURCE = "rsource"
 
 # Vce of the core's cascode and of the replica's upper device, as (collector, emitter) in goolna_analog
 CORE_HBTS = {
@@ -35,7 +35,6 @@ def setting(name):
 
 
 def flatten(path, seen=()):
-    """The deck's lines with its .include files written out, and $ROOT made absolute."""
     lines = []
     for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
         match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
@@ -79,7 +78,7 @@ def calibrate(folder, header, netlist):
     return int(code)
 
 
-def small_signal_deck(header, netlist, code, temp):
+def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
     bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(6))
     probes = []
     for name, (collector, emitter) in {**CORE_HBTS, **REPLICA_HBTS}.items():
@@ -89,7 +88,7 @@ def small_signal_deck(header, netlist, code, temp):
         "rf small signal at the latched code",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/spice/goolna.sp",
+        f".include {circuit}",
         f".param {bits}",
         "",
         "* supplies, reference and the latched code",
@@ -110,7 +109,7 @@ def small_signal_deck(header, netlist, code, temp):
         "",
         "* noise: source resistor at 290 K, load without noise",
         "vsource src 0 dc 0 ac 1",
-        f"rsource src nin 50 dtemp={16.85 - temp:.4f}",
+        f"{SOURCE} src nin {amplifier.SOURCE_OHMS:g} dtemp={rf.dtemp_to_t0(temp):.4f}",
         "rload nout 0 50 noisy=0",
         "xnoise nin nout vdd vdd_logic 0 iref_noise cmp_noise code0 code1 code2 code3 code4 code5 done goolna_analog",
         "",
@@ -125,14 +124,27 @@ def small_signal_deck(header, netlist, code, temp):
         'echo "core_noise_ma = $&core_noise_ma"',
         *probes,
         f"sp {SWEEP}",
-        "wrdata sparam.txt S_1_1 S_2_1 S_1_2 S_2_2",
+        f"wrdata sparam.txt {' '.join(amplifier.SPARAM_VECTORS)}",
         f"noise v(nout) vsource {NOISE}",
         "setplot noise1",
-        "wrdata noise.txt inoise_spectrum",
+        f"wrdata noise.txt {' '.join(amplifier.noise_vectors(SOURCE))}",
         ".endc",
         ".end",
         "",
     ])
+
+
+def small_signal_figures(folder, log):
+    headroom = printed(log, [*CORE_HBTS, *REPLICA_HBTS])
+    current = printed(log, ["core_ma", "core_noise_ma"])
+    if abs(current["core_noise_ma"] / current["core_ma"] - 1) > 0.01:
+        sys.exit(f"rf: the two copies of the circuit draw {current['core_ma']:.4g} and {current['core_noise_ma']:.4g} mA")
+    try:
+        found = amplifier.read_figures(folder, SOURCE)
+        found["vce_max_v"] = amplifier.worst_vce({name: headroom[name] for name in CORE_HBTS})
+    except rf.MeasureError as error:
+        sys.exit(f"rf: {error}")
+    return {**found, **headroom, "core_ma": current["core_ma"]}
 
 
 def main():
@@ -140,28 +152,9 @@ def main():
     temp = float(setting("TEMP"))
     code = calibrate(folder, header, netlist)
     log = simulate(folder, "small_signal", small_signal_deck(header, netlist, code, temp))
-    headroom = printed(log, [*CORE_HBTS, *REPLICA_HBTS])
-    current = printed(log, ["core_ma", "core_noise_ma"])
-    if abs(current["core_noise_ma"] / current["core_ma"] - 1) > 0.01:
-        sys.exit(f"rf: the two copies of the circuit draw {current['core_ma']:.4g} and {current['core_noise_ma']:.4g} mA")
-
-    try:
-        sparam = rf.read_table(folder / "sparam.txt", ["frequency", "S_1_1", "S_2_1", "S_1_2", "S_2_2"])
-        noise = rf.read_table(folder / "noise.txt", ["frequency", "inoise_spectrum"])
-        frequency = sparam["frequency"]
-        figures = {
-            "s21_min_db": rf.least(frequency, rf.db20(sparam["S_2_1"]), 57e9, 64e9),
-            "s11_max_db": rf.greatest(frequency, rf.db20(sparam["S_1_1"]), 59e9, 63e9),
-            "mu_min": rf.least(frequency, rf.mu(sparam["S_1_1"], sparam["S_1_2"], sparam["S_2_1"], sparam["S_2_2"]), 1e9, 110e9),
-            "nf_db": float(rf.at(noise["frequency"], rf.noise_figure_db(noise["inoise_spectrum"], 50.0), 60e9)),
-        }
-    except rf.MeasureError as error:
-        sys.exit(f"rf: {error}")
-    figures["vce_max_v"] = max(headroom[name] for name in CORE_HBTS)
-    figures.update(headroom)
-    figures["code"] = code
-    figures["core_ma"] = current["core_ma"]
-    for name, value in figures.items():
+    found = small_signal_figures(folder, log)
+    found["code"] = code
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1,5 +1,3 @@
-"""Figures that an ngspice run printed as 'name = number'."""
-
 import math
 import re
 from pathlib import Path

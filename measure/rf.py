@@ -1,11 +1,10 @@
-"""S-parameters, stability, noise figure and band picks from ngspice tables."""
-
 from pathlib import Path
 
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
+ZERO_CELSIUS = 273.15
 
 
 class MeasureError(Exception):
@@ -24,12 +23,12 @@ def read_table(path, names):
     if len(lines) < 2:
         raise MeasureError(f"{path}: a header and at least one row are needed")
     header, rows = lines[0], lines[1:]
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: a row has not the {len(header)} columns of the header")
     try:
         values = np.array([[float(word) for word in row] for row in rows])
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable number ({error})") from None
-    if any(len(row) != len(header) for row in rows):
-        raise MeasureError(f"{path}: a row has not the {len(header)} columns of the header")
     if not np.all(np.isfinite(values)):
         raise MeasureError(f"{path}: a value is not finite")
     columns, index = {}, 0
@@ -57,6 +56,23 @@ def mu(s11, s12, s21, s22):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
 
 
+def dtemp_to_t0(circuit_celsius):
+    """The dtemp that puts a resistor at 290 K in a circuit at this temperature."""
+    return T0 - ZERO_CELSIUS - circuit_celsius
+
+
+def source_kelvin(source_output_noise, input_noise, output_noise, source_ohms):
+    """Temperature of the source resistor, from its own share of the output noise.
+
+    Referred to the input by the gain (output over input noise), that share is 4 k T R.
+    """
+    source_output_noise, input_noise, output_noise = (
+        np.asarray(value, dtype=float) for value in (source_output_noise, input_noise, output_noise))
+    if source_ohms <= 0 or np.any(output_noise <= 0) or np.any(input_noise <= 0):
+        raise MeasureError("the source temperature needs a positive resistance and noise density")
+    return (source_output_noise * input_noise / output_noise) ** 2 / (4 * BOLTZMANN * source_ohms)
+
+
 def noise_figure_db(input_noise, source_ohms, source_kelvin=T0):
     """Noise figure from ngspice's input-referred noise density (V/sqrt(Hz)) at a source voltage.
 
@@ -65,8 +81,10 @@ def noise_figure_db(input_noise, source_ohms, source_kelvin=T0):
     density = np.asarray(input_noise, dtype=float)
     if source_ohms <= 0 or np.any(density <= 0):
         raise MeasureError("noise figure needs a positive source resistance and noise density")
-    if abs(source_kelvin - T0) > 0.01:
-        raise MeasureError(f"the source resistor is at {source_kelvin} K, not 290 K")
+    kelvin = np.atleast_1d(np.asarray(source_kelvin, dtype=float))
+    farthest = float(kelvin[np.argmax(np.abs(kelvin - T0))])
+    if not abs(farthest - T0) <= 0.01:
+        raise MeasureError(f"the source resistor is at {farthest:.2f} K, not 290 K")
     return 10 * np.log10(density ** 2 / (4 * BOLTZMANN * T0 * source_ohms))
 
 
@@ -94,8 +112,9 @@ def greatest(frequency, values, low, high):
 def at(frequency, values, point):
     """The value at one frequency of the grid."""
     frequency = np.asarray(frequency, dtype=float)
+    if frequency.size == 0:
+        raise MeasureError("the grid is empty")
     index = int(np.argmin(np.abs(frequency - point)))
-    if frequency.size == 0 or abs(frequency[index] - point) > 1e-6 * point:
+    if abs(frequency[index] - point) > 1e-6 * point:
         raise MeasureError(f"{point:.4g} Hz is not on the grid")
     return np.asarray(values)[index]
-

@@ -1,13 +1,18 @@
+import importlib.util
 import math
+import os
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure import rf
+from measure import amplifier, rf
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def simulate(tmp_path, loss_db, body_kelvin=290.0):
@@ -56,12 +61,11 @@ def test_mu_on_each_side_of_one():
 
 
 def test_mu_of_a_lossy_active_two_port_depends_on_its_phase():
-    forward = rf.mu(np.array(0.3 + 0.4j), np.array(0.1j), np.array(4.0 - 1.0j), np.array(-0.2 + 0.5j))
-    backward = rf.mu(np.array(0.3 - 0.4j), np.array(-0.1j), np.array(4.0 + 1.0j), np.array(-0.2 - 0.5j))
-    assert forward == pytest.approx(backward, rel=1e-12)
-    delta = (0.3 + 0.4j) * (-0.2 + 0.5j) - 0.1j * (4.0 - 1.0j)
-    expected = (1 - 0.25) / (abs(-0.2 + 0.5j - (0.3 - 0.4j) * delta) + abs(0.1j * (4.0 - 1.0j)))
-    assert forward == pytest.approx(expected, rel=1e-12)
+    # same magnitudes, S21 turned by 180 degrees: delta is -0.15 against 0.65
+    unstable = rf.mu(np.array(0.5), np.array(0.2), np.array(2.0), np.array(0.5))
+    stable = rf.mu(np.array(0.5), np.array(0.2), np.array(-2.0), np.array(0.5))
+    assert unstable == pytest.approx(0.75 / 0.975, rel=1e-12)
+    assert stable == pytest.approx(0.75 / 0.575, rel=1e-12)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -77,6 +81,23 @@ def test_band_outside_the_sweep_fails():
         rf.least(np.array([1e9, 50e9]), np.array([1.0, 2.0]), 57e9, 64e9)
 
 
+@pytest.mark.parametrize("frequency", [[58e9, 60e9, 70e9], [50e9, 60e9, 63e9]], ids=["low_edge", "high_edge"])
+def test_sweep_short_of_a_band_edge_fails(frequency):
+    with pytest.raises(rf.MeasureError, match="does not cover"):
+        rf.in_band(np.array(frequency), np.array([1.0, 2.0, 3.0]), 57e9, 64e9)
+
+
+def test_band_between_two_points_fails():
+    with pytest.raises(rf.MeasureError, match="no point"):
+        rf.in_band(np.array([50e9, 70e9]), np.array([1.0, 2.0]), 57e9, 64e9)
+
+
+@pytest.mark.parametrize("length", [2, 4])
+def test_values_of_another_length_fail(length):
+    with pytest.raises(rf.MeasureError, match="length"):
+        rf.in_band(np.array([57e9, 60e9, 64e9]), np.ones(length), 57e9, 64e9)
+
+
 def test_point_off_the_grid_fails():
     with pytest.raises(rf.MeasureError):
         rf.at(np.array([59e9, 61e9]), np.array([1.0, 2.0]), 60e9)
@@ -85,6 +106,9 @@ def test_point_off_the_grid_fails():
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "noise.txt"
     path.write_text(" frequency inoise_spectrum\n 6.0e+10 2.1e-09\n 6.1e+10 Error: singular matrix\n")
+    with pytest.raises(rf.MeasureError):
+        rf.read_table(path, ["frequency", "inoise_spectrum"])
+    path.write_text(" frequency inoise_spectrum\n 6.0e+10 2.1e-09\n 6.1e+10 2.1e-09q\n")
     with pytest.raises(rf.MeasureError, match="unreadable"):
         rf.read_table(path, ["frequency", "inoise_spectrum"])
     path.write_text(" frequency inoise_spectrum\n 6.0e+10 nan\n")
@@ -95,11 +119,227 @@ def test_garbled_table_fails(tmp_path):
         rf.read_table(path, ["frequency", "inoise_spectrum"])
 
 
+@pytest.mark.parametrize("rows", [
+    " 6.0e+10 2.1e-09 3.3e-09\n 6.1e+10 2.2e-09 3.4e-09\n",
+    " 6.0e+10 2.1e-09\n 6.1e+10 2.2e-09 3.4e-09\n",
+    " 6.0e+10\n 6.1e+10\n",
+], ids=["every_row_wide", "one_row_wide", "every_row_narrow"])
+def test_row_with_another_column_count_fails(tmp_path, rows):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency inoise_spectrum\n" + rows)
+    with pytest.raises(rf.MeasureError, match="columns"):
+        rf.read_table(path, ["frequency"])
+
+
+@pytest.mark.parametrize("text", [" frequency inoise_spectrum\n", "", "\n \n"], ids=["header", "empty", "blank"])
+def test_table_without_rows_fails(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(rf.MeasureError, match="at least one row"):
+        rf.read_table(path, ["frequency"])
+
+
+def test_complex_columns_are_paired(tmp_path):
+    path = tmp_path / "sparam.txt"
+    path.write_text(" frequency S_2_1 S_2_1 S_1_2 S_1_2\n 6.0e+10 3.0 -4.0 0.1 0.2\n")
+    table = rf.read_table(path, ["frequency", "S_2_1", "S_1_2"])
+    assert table["S_2_1"][0] == 3.0 - 4.0j
+    assert table["S_1_2"][0] == 0.1 + 0.2j
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(rf.MeasureError, match="no such table"):
         rf.read_table(tmp_path / "absent.txt", ["frequency"])
 
 
 def test_noise_figure_refuses_a_source_off_290_kelvin():
-    with pytest.raises(rf.MeasureError):
+    with pytest.raises(rf.MeasureError, match="not 290 K"):
         rf.noise_figure_db([1e-9], 50.0, source_kelvin=300.0)
+    with pytest.raises(rf.MeasureError, match="not 290 K"):
+        rf.noise_figure_db([1e-9, 1e-9], 50.0, source_kelvin=[290.0, 280.0])
+    with pytest.raises(rf.MeasureError, match="not 290 K"):
+        rf.noise_figure_db([1e-9], 50.0, source_kelvin=float("nan"))
+
+
+def test_dtemp_puts_a_resistor_at_290_kelvin():
+    assert rf.dtemp_to_t0(-10.0) == pytest.approx(26.85, abs=1e-9)
+    assert rf.dtemp_to_t0(85.0) == pytest.approx(-68.15, abs=1e-9)
+    assert rf.dtemp_to_t0(16.85) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_source_temperature_from_its_share_of_the_output_noise():
+    gain = 3.0
+    source = math.sqrt(4 * rf.BOLTZMANN * 350.0 * 50.0)
+    amplifier_noise = 2e-9
+    output = gain * math.hypot(source, amplifier_noise)
+    kelvin = rf.source_kelvin([gain * source], [output / gain], [output], 50.0)
+    assert kelvin[0] == pytest.approx(350.0, rel=1e-9)
+
+
+# picks of the rf and core benches
+
+def two_port_table(order):
+    frequency = np.array([1e9, 20e9, 57e9, 59e9, 61e9, 63e9, 64e9, 80e9, 110e9])
+    s21 = 10 ** (np.array([20.0, 18.0, 12.0, 13.0, 14.0, 13.5, 11.0, 5.0, 0.0]) / 20) * np.exp(1j * np.linspace(0, 3, 9))
+    s12 = np.full(9, 0.03 + 0.01j)
+    s11 = 10 ** (np.array([-1.0, -5.0, -6.0, -9.0, -12.0, -8.0, -6.5, -3.0, -1.0]) / 20) * np.exp(-1j * np.linspace(0, 2, 9))
+    s22 = np.array([0.1, 0.2, 0.3, 0.25, 0.35, 0.3, 0.2, 0.4, 0.6]) * np.exp(1j * np.linspace(1, 2, 9))
+    table = {"frequency": frequency, "S_1_1": s11, "S_2_1": s21, "S_1_2": s12, "S_2_2": s22}
+    return {name: values[::order] for name, values in table.items()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_port_picks_in_both_orders(order):
+    table = two_port_table(order)
+    found = amplifier.two_port_figures(table)
+    assert found["s21_min_db"] == pytest.approx(11.0, abs=1e-9)
+    assert found["s11_max_db"] == pytest.approx(-8.0, abs=1e-9)
+    stability = [rf.mu(table["S_1_1"][i], table["S_1_2"][i], table["S_2_1"][i], table["S_2_2"][i]) for i in range(9)]
+    assert found["mu_min"] == pytest.approx(min(stability), rel=1e-12)
+    assert min(stability) < 0.9 * max(stability)
+
+
+def noise_table(order, kelvin=290.0):
+    frequency = np.array([59e9, 60e9, 61e9])
+    gain = np.array([4.0, 3.0, 2.0])
+    source = math.sqrt(4 * rf.BOLTZMANN * kelvin * 50.0)
+    inoise = np.array([1.5, 1.2, 1.8]) * math.sqrt(4 * rf.BOLTZMANN * 290.0 * 50.0)
+    table = {"frequency": frequency, "inoise_spectrum": inoise, "onoise_spectrum": gain * inoise,
+             "onoise_rsource": gain * source}
+    return {name: values[::order] for name, values in table.items()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_figure_pick_at_60_ghz_in_both_orders(order):
+    found = amplifier.noise_figures(noise_table(order), "rsource")
+    assert found["nf_db"] == pytest.approx(20 * math.log10(1.2), abs=1e-9)
+    assert found["source_kelvin"] == pytest.approx(290.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("kelvin", [236.3, 300.0])
+def test_noise_figure_pick_refuses_a_source_off_290_kelvin(kelvin):
+    with pytest.raises(rf.MeasureError, match="not 290 K"):
+        amplifier.noise_figures(noise_table(1, kelvin), "rsource")
+
+
+@pytest.mark.parametrize("vce", [{"vce1_v": 0.45, "vce2_v": 0.88}, {"vce2_v": 0.88, "vce1_v": 0.45}])
+def test_worst_vce_is_the_highest_in_both_orders(vce):
+    assert amplifier.worst_vce(vce) == 0.88
+
+
+def test_worst_vce_of_nothing_fails():
+    with pytest.raises(rf.MeasureError):
+        amplifier.worst_vce({})
+
+
+def write_tables(folder, source="rsignal"):
+    table = two_port_table(1)
+    lines = [" frequency " + " ".join(f"{name} {name}" for name in amplifier.SPARAM_VECTORS)]
+    for i, frequency in enumerate(table["frequency"]):
+        pairs = " ".join(f"{table[name][i].real:.12e} {table[name][i].imag:.12e}" for name in amplifier.SPARAM_VECTORS)
+        lines.append(f" {frequency:.12e} {pairs}")
+    (folder / "sparam.txt").write_text("\n".join(lines) + "\n")
+    noise = noise_table(1)
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum", "onoise_rsource"]
+    rows = [" ".join(f"{noise[name][i]:.12e}" for name in names) for i in range(3)]
+    header = " ".join(names).replace("onoise_rsource", f"onoise_{source}")
+    (folder / "noise.txt").write_text("\n".join([header, *rows]) + "\n")
+
+
+def test_figures_are_read_from_the_tables(tmp_path):
+    write_tables(tmp_path, "rsource")
+    found = amplifier.read_figures(tmp_path, "rsource")
+    assert found["s21_min_db"] == pytest.approx(11.0, abs=1e-9)
+    assert found["s11_max_db"] == pytest.approx(-8.0, abs=1e-9)
+    assert found["nf_db"] == pytest.approx(20 * math.log10(1.2), abs=1e-9)
+
+
+# the core bench's post script
+
+def core_figures(folder):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "core_figures.py")], env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_core_figures_prints_each_figure(tmp_path):
+    write_tables(tmp_path)
+    done = core_figures(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert set(printed) == {"s21_min_db", "s11_max_db", "mu_min", "nf_db", "source_kelvin"}
+    assert float(printed["s21_min_db"]) == pytest.approx(11.0, abs=1e-4)
+    assert float(printed["nf_db"]) == pytest.approx(20 * math.log10(1.2), abs=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["sparam_missing", "noise_missing", "noise_garbled", "source_missing"])
+def test_core_figures_fails_on_a_bad_table(tmp_path, damage):
+    write_tables(tmp_path)
+    if damage == "sparam_missing":
+        (tmp_path / "sparam.txt").unlink()
+    elif damage == "noise_missing":
+        (tmp_path / "noise.txt").unlink()
+    elif damage == "noise_garbled":
+        path = tmp_path / "noise.txt"
+        path.write_text(path.read_text().replace("6.000000000000e+10", "6.0e+10 doAnalyses: TRAN:  Timestep too small"))
+    else:
+        write_tables(tmp_path, "rsource")
+    done = core_figures(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+# the rf bench's own small-signal deck around a matched attenuator
+
+def rf_bench():
+    specification = importlib.util.spec_from_file_location("rf_bench", ROOT / "benches" / "rf.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def rf_small_signal(tmp_path, celsius, loss_db, edit=None):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    bench = rf_bench()
+    header = tmp_path / "header.spice"
+    header.write_text(f"* stand-in corner\n.temp {celsius}\n.param vdd=1.5\n.param vdd_logic=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells: the attenuator stands in for every block\n")
+    circuit = tmp_path / "attenuator_two_port.sp"
+    body_dtemp = 290.0 - 273.15 - celsius
+    text = (CASES / "attenuator_two_port.sp").read_text()
+    text = text.replace(".param loss_db=6", f".param loss_db={loss_db}")
+    text = text.replace(".param body_dtemp=0", f".param body_dtemp={body_dtemp}")
+    circuit.write_text(text)
+    deck = bench.small_signal_deck(header, netlist, 37, celsius, circuit=circuit)
+    if edit:
+        deck = edit(deck)
+    log = bench.simulate(tmp_path, "small_signal", deck)
+    return bench.small_signal_figures(tmp_path, log)
+
+
+@pytest.mark.parametrize("celsius", [-10.0, 85.0])
+def test_rf_deck_around_a_matched_attenuator(tmp_path, celsius):
+    found = rf_small_signal(tmp_path, celsius, 7.0)
+    assert found["s21_min_db"] == pytest.approx(-7.0, abs=0.01)
+    assert found["s11_max_db"] < -60
+    assert found["mu_min"] == pytest.approx(10 ** 0.7, rel=1e-3)
+    assert found["source_kelvin"] == pytest.approx(290.0, abs=0.01)
+    assert found["nf_db"] == pytest.approx(7.0, abs=0.02)
+    assert found["vce1_v"] == pytest.approx(0.3, abs=1e-6)
+    assert found["vce2_v"] == pytest.approx(0.7, abs=1e-6)
+    assert found["vce_q2r_v"] == pytest.approx(1.0, abs=1e-6)
+    assert found["vce_max_v"] == pytest.approx(0.7, abs=1e-6)
+    assert found["core_ma"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_rf_deck_refuses_a_source_off_290_kelvin(tmp_path):
+    def warm_source(deck):
+        lines = deck.splitlines()
+        index = next(i for i, line in enumerate(lines) if line.startswith("rsource "))
+        lines[index] = lines[index].split(" dtemp=")[0] + " dtemp=0"
+        return "\n".join(lines)
+
+    with pytest.raises(SystemExit, match="not 290 K"):
+        rf_small_signal(tmp_path, 85.0, 7.0, warm_source)

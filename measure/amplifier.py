@@ -1,0 +1,52 @@
+from pathlib import Path
+
+from measure import rf
+
+PASSBAND_HZ = (57e9, 64e9)
+MATCH_BAND_HZ = (59e9, 63e9)
+STABILITY_BAND_HZ = (1e9, 110e9)
+NOISE_HZ = 60e9
+SOURCE_OHMS = 50.0
+
+SPARAM_VECTORS = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
+
+
+def noise_vectors(source):
+    """What the noise table holds; source is the source resistor's instance name."""
+    return ["inoise_spectrum", "onoise_spectrum", f"onoise_{source.lower()}"]
+
+
+def two_port_figures(table):
+    frequency = table["frequency"]
+    s11, s21, s12, s22 = (table[name] for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2"))
+    return {
+        "s21_min_db": rf.least(frequency, rf.db20(s21), *PASSBAND_HZ),
+        "s11_max_db": rf.greatest(frequency, rf.db20(s11), *MATCH_BAND_HZ),
+        "mu_min": rf.least(frequency, rf.mu(s11, s12, s21, s22), *STABILITY_BAND_HZ),
+    }
+
+
+def noise_figures(table, source):
+    frequency = table["frequency"]
+    input_noise, output_noise, source_noise = (table[name] for name in noise_vectors(source))
+    kelvin = rf.source_kelvin(source_noise, input_noise, output_noise, SOURCE_OHMS)
+    figure = rf.noise_figure_db(input_noise, SOURCE_OHMS, kelvin)
+    return {
+        "nf_db": float(rf.at(frequency, figure, NOISE_HZ)),
+        "source_kelvin": float(rf.at(frequency, kelvin, NOISE_HZ)),
+    }
+
+
+def read_figures(folder, source):
+    """Figures from the sparam.txt and noise.txt that a small-signal deck wrote in folder."""
+    folder = Path(folder)
+    sparam = rf.read_table(folder / "sparam.txt", ["frequency", *SPARAM_VECTORS])
+    noise = rf.read_table(folder / "noise.txt", ["frequency", *noise_vectors(source)])
+    return {**two_port_figures(sparam), **noise_figures(noise, source)}
+
+
+def worst_vce(vce):
+    """The highest of the HBTs' collector-emitter voltages, given by name."""
+    if not vce:
+        raise rf.MeasureError("no HBT to take a worst Vce from")
+    return max(vce.values())
