@@ -1,7 +1,7 @@
 .subckt bias_dac code0 code1 code2 code3 code4 code5 done nref vbias vdd vdd_logic vss
 
 * iref copy and pmos reference
-xnr pref nref vss vss sg13_lv_nmos w=20u l=8u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u $ 2.5 iref, fingers of the iref diode
+xnr pref nref vss vss sg13_lv_nmos w=40u l=16u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u $ 2.5 iref, fingers of the iref diode
 xpr pref pref vdd vdd sg13_lv_pmos w=142.8u l=0.7u ng=34 ad=27.13p as=28.39p pd=155.7u ps=164.7u $ 8.5 units, for the copies' higher drain voltage
 xcp vdd pref cap_cmim w=18u l=18u $ gate follows vdd
 

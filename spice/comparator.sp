@@ -1,26 +1,27 @@
-* comparator: replica current against iref, logic output on vdd_logic
-
 .subckt comparator iref replica nref cmp vdd vdd_logic vss
 
 * iref diode and its copies
-xm1 iref nref vss vss sg13_lv_nmos w=8u l=8u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ long for matching, 64 um2
+* Every nmos on nref is made of fingers of 2 um by 16 um, 2.5 uA each at iref.
+xm1 iref nref vss vss sg13_lv_nmos w=16u l=16u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ 256 um2, 0.14 % of offset at one sigma
 xrg iref nref vss rppd w=0.5u l=4u b=0 $ gate tie, filters nref
-xm2 x nref vss vss sg13_lv_nmos w=202u l=8u ng=101 ad=38.68p as=38.68p pd=242.7u ps=242.7u $ 25.25 iref, see xpa
-xma gc nref vss vss sg13_lv_nmos w=8u l=8u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ iref through xpa
+xm2 x nref vss vss sg13_lv_nmos w=100u l=16u ng=50 ad=19p as=19.6p pd=119u ps=123.6u $ 6.25 iref, see xpa
+xma gc nref vss vss sg13_lv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ iref / 8 through xpa
 
-* replica diode and quarter copy
+* replica diode and sixteenth copy
 * The diode must stay under about 0.5 V so that Q2r keeps 0.3 V at slow_hot.
 * One finger of 1600 um makes the model lose its width scaling, so every wide
 * device here is split into fingers of at most 10 um.
-xpd replica replica vdd vdd sg13_lv_pmos w=1600u l=0.5u ng=160 ad=304p as=307p pd=1661u ps=1681u $ 2 mA at 0.49 V slow_hot
-xpc sp replica vdd vdd sg13_lv_pmos w=400u l=0.5u ng=40 ad=76p as=79p pd=415.2u ps=435.8u $ quarter of xpd, 200 um2
+* The kit draws each instance's length apart from its area, 2 nm at one sigma,
+* which at 0.5 um moved the copy by 0.27 %. Both devices are 1.5 um long.
+xpd replica replica vdd vdd sg13_lv_pmos w=4800u l=1.5u ng=480 ad=912p as=915p pd=4982u ps=5003u $ 2 mA at 0.48 V slow_hot
+xpc sp replica vdd vdd sg13_lv_pmos w=300u l=1.5u ng=30 ad=57p as=60p pd=311.4u ps=332u $ sixteenth of xpd, 450 um2
 
 * cascode held at the diode's drain voltage
 * xpa drops the cascode's gate-source voltage below the replica node, so sp sits at
-* the replica voltage and xpc sees the diode's drain voltage. xpa's iref also flows
-* through xpd, which xm2 makes good by being 25.25 iref.
-xpk x gc sp sp sg13_lv_pmos w=100u l=0.25u ng=25 ad=19.6p as=19.6p pd=113.8u ps=113.8u $ 25 times the density of xpa
-xpa gc gc replica replica sg13_lv_pmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ one finger of xpk
+* the replica voltage and xpc sees the diode's drain voltage. xpa's iref / 8 also
+* flows through xpd, so the trip lies at 99.875 iref, 0.125 % below the target.
+xpk x gc sp sp sg13_lv_pmos w=100u l=0.25u ng=50 ad=19p as=19.6p pd=119u ps=123.6u $ 50 times xpa, at its density
+xpa gc gc replica replica sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one finger of xpk
 
 * clamp
 * x never rises much above nref plus one pmos threshold, about 1.25 V at slow_cold,
@@ -34,11 +35,11 @@ xmp x vdd_logic z vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u p
 xmz z vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ off, leaks more than xmp
 
 * threshold stage
-* xmq is one finger of xm1 against a quarter of iref, so it trips with z, and so x,
+* xmq is two fingers of xm1 against a quarter of iref, so it trips with z, and so x,
 * at nref. xm2 then sees the drain voltage of xm1, which an inverter threshold
 * would miss by up to 0.15 V, about 1.5 % of current.
-xmq q z vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one finger of xm1
-xmb pb nref vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one finger of xm1
+xmq q z vss vss sg13_lv_nmos w=4u l=16u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ two fingers of xm1
+xmb pb nref vss vss sg13_lv_nmos w=4u l=16u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ two fingers of xm1
 xpb pb pb vdd_logic vdd_logic sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 8 um2 for matching
 xpl q pb vdd_logic vdd_logic sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xpb
 
