@@ -5,6 +5,13 @@ goolna core: RF path with a stand-in bias, S-parameters and noise
 * coils as in goolna_analog
 .param lb=100p le=51p ls=259.5p lp=177p
 
+* capacitance added at the collector by make sensitivity
+.param cextra=0
+
+* S-parameter sweep, widened by make mu-wide
+.param sweep_points=219 sweep_start=1e9 sweep_stop=110e9
+.csparam sweep_points={sweep_points} sweep_start={sweep_start} sweep_stop={sweep_stop}
+
 vsupply vdd 0 {vdd}
 
 * bias stand-in: one unit diode at the core's density
@@ -23,6 +30,7 @@ xlp_s s_tank s_supply coil l={lp}
 vsense s_supply vdd 0
 xcore_s s_base s_emitter s_collector s_tank s_out diode s_replica vdd 0 lna_core
 vreplica_s s_replica 0 {vdd-0.5}
+cextra_s s_collector 0 {cextra}
 vport2 s_out 0 dc 0 ac 0 portnum=2 z0=50
 
 * copy for noise
@@ -36,6 +44,7 @@ xls_n n_collector n_tank coil l={ls}
 xlp_n n_tank vdd coil l={lp}
 xcore_n n_base n_emitter n_collector n_tank n_out diode n_replica vdd 0 lna_core
 vreplica_n n_replica 0 {vdd-0.5}
+cextra_n n_collector 0 {cextra}
 rload n_out 0 50 noisy=0
 
 .control
@@ -68,7 +77,7 @@ let vbias_v = v(diode)
 print ic_core_ma ic_replica_ma vce1_v vce2_v vce2r_v vbias_v
 
 * small-signal tables, read by the post script
-sp lin 219 1e9 110e9
+sp lin $&sweep_points $&sweep_start $&sweep_stop
 wrdata sparam.txt S_1_1 S_2_1 S_1_2 S_2_2
 noise v(n_out) vsignal lin 1 60e9 60e9 1
 setplot noise1

@@ -16,6 +16,9 @@ xgoolna rf_in rf_out vdd vdd_logic 0 iref clk pgood code0 code1 code2 code3 code
 .save v(pgood) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(rf_out) v(vdd) v(vdd_logic)
 .save i(vvdd) i(vvdd_logic) i(viref) l.xgoolna.xanalog.xlp.lseries#branch
 
+* The extracted core's coupling capacitors fill SPARSE's factors about 19 times
+* over, so this transient runs on KLU. Decks with .noise stay on SPARSE.
+.options klu
 .tran 10n {rf_start+rf_length}
 
 * untrimmed, at code 32 before power-good

@@ -5,6 +5,8 @@ from measure import rf
 PASSBAND_HZ = (57e9, 64e9)
 MATCH_BAND_HZ = (59e9, 63e9)
 STABILITY_BAND_HZ = (1e9, 110e9)
+WIDE_BAND_HZ = (0.1e9, 300e9)
+ABOVE_BLOCKS_HZ = (5e9, 110e9)
 NOISE_HZ = 60e9
 SOURCE_OHMS = 50.0
 
@@ -23,6 +25,21 @@ def two_port_figures(table):
         "s21_min_db": rf.least(frequency, rf.db20(s21), *PASSBAND_HZ),
         "s11_max_db": rf.greatest(frequency, rf.db20(s11), *MATCH_BAND_HZ),
         "mu_min": rf.least(frequency, rf.mu(s11, s12, s21, s22), *STABILITY_BAND_HZ),
+    }
+
+
+def wide_stability(table):
+    """mu over the wide sweep, above the input blocks' low-frequency dip, and at its top."""
+    frequency = table["frequency"]
+    factor = rf.mu(table["S_1_1"], table["S_1_2"], table["S_2_1"], table["S_2_2"])
+    wide, wide_hz = rf.where_least(frequency, factor, *WIDE_BAND_HZ)
+    above, above_hz = rf.where_least(frequency, factor, *ABOVE_BLOCKS_HZ)
+    return {
+        "mu_wide_min": wide,
+        "mu_wide_min_ghz": wide_hz / 1e9,
+        "mu_above_blocks_min": above,
+        "mu_above_blocks_min_ghz": above_hz / 1e9,
+        "mu_top": float(rf.at(frequency, factor, WIDE_BAND_HZ[1])),
     }
 
 

@@ -109,6 +109,14 @@ def greatest(frequency, values, low, high):
     return float(np.max(in_band(frequency, values, low, high)))
 
 
+def where_least(frequency, values, low, high):
+    """The least value from low to high and the frequency where it lies."""
+    chosen = in_band(frequency, values, low, high)
+    band = in_band(frequency, frequency, low, high)
+    index = int(np.argmin(chosen))
+    return float(chosen[index]), float(band[index])
+
+
 def at(frequency, values, point):
     """The value at one frequency of the grid."""
     frequency = np.asarray(frequency, dtype=float)

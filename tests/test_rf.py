@@ -232,6 +232,46 @@ def test_worst_vce_of_nothing_fails():
         amplifier.worst_vce({})
 
 
+def pad_table(order, frequency, loss_db):
+    """A matched pad, whose mu is 1 / abs(S21) squared."""
+    gain = 10 ** (-np.asarray(loss_db) / 20) * np.exp(-1j * np.linspace(0, 4, len(frequency)))
+    table = {"frequency": np.asarray(frequency), "S_1_1": np.zeros(len(frequency)), "S_2_1": gain,
+             "S_1_2": gain, "S_2_2": np.zeros(len(frequency))}
+    return {name: values[::order] for name, values in table.items()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_its_frequency_in_both_orders(order):
+    frequency = np.array([1e9, 2e9, 3e9, 4e9])[::order]
+    values = np.array([5.0, 2.0, 7.0, 1.0])[::order]
+    assert rf.where_least(frequency, values, 1e9, 3e9) == (2.0, 2e9)
+    assert rf.where_least(frequency, values, 1e9, 4e9) == (1.0, 4e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wide_stability_in_both_orders(order):
+    frequency = [0.1e9, 1e9, 5e9, 60e9, 110e9, 200e9, 300e9]
+    loss_db = [0.1, 0.3, 1.0, 3.0, 0.5, 0.2, 2.0]
+    found = amplifier.wide_stability(pad_table(order, frequency, loss_db))
+    assert found["mu_wide_min"] == pytest.approx(10 ** 0.01, rel=1e-9)
+    assert found["mu_wide_min_ghz"] == pytest.approx(0.1)
+    assert found["mu_above_blocks_min"] == pytest.approx(10 ** 0.05, rel=1e-9)
+    assert found["mu_above_blocks_min_ghz"] == pytest.approx(110.0)
+    assert found["mu_top"] == pytest.approx(10 ** 0.2, rel=1e-9)
+
+
+def test_wide_stability_needs_the_whole_sweep():
+    with pytest.raises(rf.MeasureError, match="does not cover"):
+        amplifier.wide_stability(pad_table(1, [1e9, 60e9, 110e9], [1.0, 2.0, 3.0]))
+
+
+def test_mu_wide_script_fails_without_a_table(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "mu_wide.py"), str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "sparam.txt" in done.stderr
+
+
 def write_tables(folder, source="rsignal"):
     table = two_port_table(1)
     lines = [" frequency " + " ".join(f"{name} {name}" for name in amplifier.SPARAM_VECTORS)]
