@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl unit top comparator check test signoff clean crossings
+.PHONY: all rtl unit top comparator check test signoff clean crossings sensitivity mu-wide
 
 CORNERS := typ slow_cold slow_hot fast_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -123,3 +123,49 @@ crossings: rtl
 	done; done; \
 	test $$status -eq 0 && echo "no error in the logs of $(words $(CROSSING_BENCHES)) benches at $(words $(CROSSING_CORNERS)) crossings"; \
 	exit $$status
+
+# output match with 5 fF less and more at the collector, slow_hot, outside CI
+sensitivity:
+	set -o pipefail; signoff sim signoff/goolna.toml core --corner slow_hot --at cextra=-5f,0,5f \
+	  --out $(BUILD)/sensitivity | tee $(BUILD)/sensitivity.log
+	grep -c 's21_min_db=' $(BUILD)/sensitivity.log | grep -qx 3
+
+# mu from 0.1 to 300 GHz on the core, at every corner, outside CI
+mu-wide:
+	signoff sim signoff/goolna.toml core -j 2 --at sweep_points=600 --at sweep_start=0.1e9 \
+	  --at sweep_stop=300e9 --out $(BUILD)/mu_wide
+	set -o pipefail; $(PYTHON) benches/mu_wide.py $(foreach corner,$(CORNERS),$(BUILD)/mu_wide/spec/core/$(corner)_*) | column -t
+
+# trim error budget at typ, each contributor over its own mismatch samples, outside CI
+BUDGET_SAMPLES := 40
+BUDGET_OUT := $(BUILD)/budget
+.PHONY: budget
+budget:
+	signoff sim benches/budget.toml ratio offset step --samples $(BUDGET_SAMPLES) -j 3 --out $(BUDGET_OUT)
+	set -o pipefail; $(PYTHON) benches/budget_table.py $(BUDGET_OUT) $(BUDGET_SAMPLES) | tee $(BUDGET_OUT)/table.txt
+
+# signed trimmed error of the whole circuit over 60 samples at typ, outside CI
+SPREAD_SAMPLES := 60
+SPREAD_OUT := $(BUILD)/mismatch60
+.PHONY: mismatch60
+mismatch60: rtl layout
+	signoff sim signoff/goolna.toml top --corner typ --samples $(SPREAD_SAMPLES) -j 3 --out $(SPREAD_OUT)
+	set -o pipefail; $(PYTHON) benches/trim_spread.py $(SPREAD_OUT) $(SPREAD_SAMPLES) | tee $(SPREAD_OUT)/spread.txt
+
+# drawn core: GDS under build/layout, and its picture in doc
+.PHONY: layout layout-picture
+LAYOUT := $(BUILD)/layout
+MAGICRC = $${PDK_ROOT:?PDK_ROOT must name the folder of the kits}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/lna_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	test -s $(LAYOUT)/lna_core.gds
+	$(PYTHON) layout/extblock.py $(LAYOUT)/lna_core.gds
+
+layout-picture: layout
+	$(PYTHON) layout/picture.py $(LAYOUT)/lna_core.gds doc/lna_core.png
+
+# benches and sign-off read the drawn core
+top signoff: layout

@@ -48,9 +48,9 @@ xn2 cmp q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 xp2 cmp q vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the logic
 
 * wire loads
-xw1 replica vss cparasitic c=20f
-xw2 nref vss cparasitic c=20f
-xw3 x vss cparasitic c=5f
-xw4 cmp vss cparasitic c=10f
+xwire_replica replica vss cparasitic c=20f
+xwire_nref nref vss cparasitic c=20f
+xwire_x x vss cparasitic c=5f
+xwire_cmp cmp vss cparasitic c=10f
 
 .ends comparator

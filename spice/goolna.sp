@@ -2,10 +2,15 @@
 
 .subckt goolna_analog rf_in rf_out vdd vdd_logic vss iref cmp code0 code1 code2 code3 code4 code5 done
 
-* coils, Q = 10, outside the drawn core
-xlb rf_in base coil l=100p
-xle emitter vss coil l=51p
-xls collector tank coil l=259.5p
+* input match, outside the drawn core
+* The drawn core's input has about 23 ohm of real part at 60 GHz, so xcin and xlb
+* step the 50 ohm source down to it.
+xcin rf_in vss cap_cmim w=5.1u l=5.1u $ 40 fF
+xlb rf_in base coil l=155p
+xle emitter vss coil l=38p
+
+* output match, centred on the extracted collector at slow_hot
+xls collector tank coil l=215p
 xlp tank vdd coil l=177p
 
 xcore base emitter collector tank rf_out vbias replica vdd vss lna_core

@@ -2,43 +2,43 @@
 
 * input units
 * Ru is split so that the body capacitance of its long piece sits 10 kohm away from the RF base.
-xcu1 base unit_base1 cap_cmim w=13u l=13u $ 256 fF, 2 pF in all, near a short at 60 GHz
+xcu1 base unit_base1 cap_cmim w=6.5u l=6.5u $ 64 fF, 5 ohm for all eight at 60 GHz, kept small for its plates' capacitance
 xrua1 unit_base1 unit_feed1 vss rppd w=0.5u l=19.415u b=0 $ 10 kohm, isolates the long piece
 xrub1 unit_feed1 vbias vss rppd w=0.5u l=236.03u b=0 $ 120 kohm, gm Ru / beta near 3
 xq1_1 middle unit_base1 unit_emitter1 vss npn13G2 Nx=1 $ 8 units put Rs,opt near 50 ohm at 0.5 mA each
 xre1 unit_emitter1 emitter vss rppd w=6.66u l=0.5u b=0 $ 30 ohm, gm Re near 0.6
 * units 2 to 8 as unit 1
-xcu2 base unit_base2 cap_cmim w=13u l=13u
+xcu2 base unit_base2 cap_cmim w=6.5u l=6.5u
 xrua2 unit_base2 unit_feed2 vss rppd w=0.5u l=19.415u b=0
 xrub2 unit_feed2 vbias vss rppd w=0.5u l=236.03u b=0
 xq1_2 middle unit_base2 unit_emitter2 vss npn13G2 Nx=1
 xre2 unit_emitter2 emitter vss rppd w=6.66u l=0.5u b=0
-xcu3 base unit_base3 cap_cmim w=13u l=13u
+xcu3 base unit_base3 cap_cmim w=6.5u l=6.5u
 xrua3 unit_base3 unit_feed3 vss rppd w=0.5u l=19.415u b=0
 xrub3 unit_feed3 vbias vss rppd w=0.5u l=236.03u b=0
 xq1_3 middle unit_base3 unit_emitter3 vss npn13G2 Nx=1
 xre3 unit_emitter3 emitter vss rppd w=6.66u l=0.5u b=0
-xcu4 base unit_base4 cap_cmim w=13u l=13u
+xcu4 base unit_base4 cap_cmim w=6.5u l=6.5u
 xrua4 unit_base4 unit_feed4 vss rppd w=0.5u l=19.415u b=0
 xrub4 unit_feed4 vbias vss rppd w=0.5u l=236.03u b=0
 xq1_4 middle unit_base4 unit_emitter4 vss npn13G2 Nx=1
 xre4 unit_emitter4 emitter vss rppd w=6.66u l=0.5u b=0
-xcu5 base unit_base5 cap_cmim w=13u l=13u
+xcu5 base unit_base5 cap_cmim w=6.5u l=6.5u
 xrua5 unit_base5 unit_feed5 vss rppd w=0.5u l=19.415u b=0
 xrub5 unit_feed5 vbias vss rppd w=0.5u l=236.03u b=0
 xq1_5 middle unit_base5 unit_emitter5 vss npn13G2 Nx=1
 xre5 unit_emitter5 emitter vss rppd w=6.66u l=0.5u b=0
-xcu6 base unit_base6 cap_cmim w=13u l=13u
+xcu6 base unit_base6 cap_cmim w=6.5u l=6.5u
 xrua6 unit_base6 unit_feed6 vss rppd w=0.5u l=19.415u b=0
 xrub6 unit_feed6 vbias vss rppd w=0.5u l=236.03u b=0
 xq1_6 middle unit_base6 unit_emitter6 vss npn13G2 Nx=1
 xre6 unit_emitter6 emitter vss rppd w=6.66u l=0.5u b=0
-xcu7 base unit_base7 cap_cmim w=13u l=13u
+xcu7 base unit_base7 cap_cmim w=6.5u l=6.5u
 xrua7 unit_base7 unit_feed7 vss rppd w=0.5u l=19.415u b=0
 xrub7 unit_feed7 vbias vss rppd w=0.5u l=236.03u b=0
 xq1_7 middle unit_base7 unit_emitter7 vss npn13G2 Nx=1
 xre7 unit_emitter7 emitter vss rppd w=6.66u l=0.5u b=0
-xcu8 base unit_base8 cap_cmim w=13u l=13u
+xcu8 base unit_base8 cap_cmim w=6.5u l=6.5u
 xrua8 unit_base8 unit_feed8 vss rppd w=0.5u l=19.415u b=0
 xrub8 unit_feed8 vbias vss rppd w=0.5u l=236.03u b=0
 xq1_8 middle unit_base8 unit_emitter8 vss npn13G2 Nx=1
@@ -51,8 +51,8 @@ xq2_3 collector cascode middle vss npn13G2 Nx=1
 xq2_4 collector cascode middle vss npn13G2 Nx=1
 
 * cascode base
-xrd1 vdd cascode vss rppd w=4u l=1.21u b=0 $ 96 ohm, k = 0.98
-xrd2 cascode vss vss rppd w=0.5u l=8.98u b=0 $ 4.7 kohm, 11 times the base current at slow_hot
+xrd1 vdd cascode vss rppd w=2u l=1.21u b=0 $ 191 ohm, k = 0.98
+xrd2 cascode vss vss rppd w=0.5u l=18.19u b=0 $ 9.4 kohm, about 6 times the base current at slow_hot
 xrdamp cascode damp vss rppd w=40u l=0.5u b=0 $ 5 ohm, damps the bypass without costing gain
 xcbypass damp vss cap_cmim w=30u l=30u $ 1.35 pF
 
@@ -83,16 +83,7 @@ xq1r_4 replica_middle replica_base4 replica_emitter4 vss npn13G2 Nx=1
 xrre4 replica_emitter4 replica_common vss rppd w=6.66u l=0.5u b=0
 xq2r_4 replica cascode replica_middle vss npn13G2 Nx=1
 
-* series resistance of the 51 pH emitter coil times 8 / 4, so it must follow xle
-xrle replica_common vss vss rppd w=51.97u l=0.5u b=0 $ 3.85 ohm
-
-* estimated wire loads
-xwbase base vss cparasitic c=5f
-xwemitter emitter vss cparasitic c=5f
-xwcollector collector vss cparasitic c=5f
-xwtank tank vss cparasitic c=3f
-xwvbias vbias vss cparasitic c=10f
-xwcascode cascode vss cparasitic c=5f
-xwmiddle middle vss cparasitic c=3f
+* series resistance of the 38 pH emitter coil times 8 / 4, so it must follow xle
+xrle replica_common vss vss rppd w=69.85u l=0.5u b=0 $ 2.86 ohm
 
 .ends lna_core

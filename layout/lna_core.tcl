@@ -1,0 +1,466 @@
+# lengths in um
+
+# devices
+set unit_pitch 5.8
+set row_pitch 6.21
+set ru_w 0.5
+set rua_l 19.415
+set rub_l 236.03
+set rub_pieces 3
+set strip_pitch 0.98
+set re_w 6.66
+set re_l 0.5
+set cu_side 6.5
+set rd1_w 2
+set rd1_l 1.21
+set rd2_w 0.5
+set rd2_l 18.19
+set rdamp_w 40
+set rdamp_l 0.5
+set rle_w 69.85
+set rle_l 0.5
+set cbypass_side 30
+set cout_side 30.5
+set csupply_side 40
+
+# floorplan
+set slots {replica core core replica core core core core replica core core replica}
+set dummy_strips 2
+set ru_offset 1.6
+set re_offset -0.9
+set unit_top -3.45
+set cu_gap 0.6
+set cu_clear 0.8
+set cap_gap 8.0
+set emitter_y -11.2
+set emitter_half 0.5
+set replica_common_y -12.4
+set middle_y 1.8
+set middle_join_y 2.7
+set replica_middle_y 4.3
+set collector_y 8.3
+set collector_half 0.5
+set replica_y 10.2
+set cascode_y 5.08
+set feed_pitch 0.6
+set tap_x_gap 1.0
+set tap_pitch 5.0
+set array_gap 2.5
+set stack_side 0.4
+set top_width 1.64
+
+set left_x [expr {-($unit_pitch + 3.15 + $tap_x_gap)}]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out $root/build/layout/lna_core.gds
+
+proc um {value} { return [format %.4fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layers x y width {height ""}} {
+    if {$height eq ""} { set height $width }
+    foreach layer $layers {
+        set dx [expr {$width / 2.0}]
+        set dy [expr {$height / 2.0}]
+
+        # one TopVia1 cut only, so that TopMetal1 encloses it by 0.42 um
+        if {$layer eq "via5"} {
+            set dx [expr {min($dx, 0.7)}]
+            set dy [expr {min($dy, 0.7)}]
+        }
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    label $name c $layer
+    port make
+}
+
+proc name {text layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $text c $layer
+}
+
+proc npn {x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell npn13G2 child 0 0 parent [um $x] [um $y]
+}
+
+# rppd centred on (x, y), current along y; returns the top and bottom pad centres
+proc resistor {name x y w l} {
+    set height [expr {$l + 0.86}]
+    set left [um [expr {$x - $w / 2.0}]]
+    set bottom [um [expr {$y - $height / 2.0}]]
+    box $left $bottom $left $bottom
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    set pads [list [expr {$y + $l / 2.0 + 0.24}] [expr {$y - $l / 2.0 - 0.24}]]
+
+    # the generator's metal2 end pads are under the minimum area
+    foreach pad $pads {
+        rect metal2 [expr {$x - $w / 2.0 + 0.07}] [expr {$pad - 0.23}] [expr {$x + $w / 2.0 - 0.07}] [expr {$pad + 0.23}]
+    }
+    return $pads
+}
+
+# rppd centred on (x, y), current along x; returns the left and right pad centres
+proc resistor_across {name x y w l} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0 vias 0
+    select cell $name
+    clockwise 90
+    box values {*}[select bbox]
+    move to [um [expr {$x - ($l + 0.86) / 2.0}]] [um [expr {$y - $w / 2.0}]]
+    select clear
+    return [list [expr {$x - $l / 2.0 - 0.24}] [expr {$x + $l / 2.0 + 0.24}]]
+}
+
+# cap_cmim centred on (x, y): top plate on metal6, bottom plate on metal5
+proc mim {name x y side} {
+    set half [expr {($side + 1.2) / 2.0}]
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x - $half}]] [um [expr {$y - $half}]]
+    # the generator clamps sides to 30 um unless told otherwise
+    magic::gencell sg13g2::cap_cmim $name w $side l $side wmax $side lmax $side
+}
+
+# substrate ties in a column or a row
+proc taps {x1 y1 x2 y2} {
+    global tap_pitch
+    rect metal1 [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
+    set length [expr {hypot($x2 - $x1, $y2 - $y1)}]
+    set count [expr {max(1, int($length / $tap_pitch))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {$x1 + ($x2 - $x1) * $k / double($count)}]
+        set y [expr {$y1 + ($y2 - $y1) * $k / double($count)}]
+        via psd $x $y 0.6
+        via psc $x $y 0.34
+    }
+}
+
+# kit cells
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load lna_core
+box 0 0 0 0
+
+set slot_count [llength $slots]
+set last_slot [expr {($slot_count - 1) * $unit_pitch}]
+set rua_y [expr {$unit_top - ($rua_l + 1.22) / 2.0}]
+set rua_top [expr {$rua_y + $rua_l / 2.0 + 0.24}]
+set rua_bottom [expr {$rua_y - $rua_l / 2.0 - 0.24}]
+set re_y [expr {$unit_top - $re_w / 2.0 - 0.2}]
+set re_top [expr {$re_y + $re_w / 2.0 - 0.2}]
+set cu_half [expr {($cu_side + 1.2) / 2.0}]
+set cu_pitch [expr {2.0 * $cu_half + $cu_gap}]
+set cu_y [expr {$replica_common_y - 0.2 - $cu_clear - $cu_half}]
+set feed_top [expr {min($cu_y - $cu_half, $rua_bottom - 0.23) - 0.8}]
+set rle_y [expr {$feed_top - ($slot_count - 1) * $feed_pitch - 2.0}]
+set vss_y [expr {$rle_y - 3.0}]
+
+# core pairs share one cascode unit and one column of the Cu block
+set pairs {}
+set run {}
+for {set k 0} {$k < $slot_count} {incr k} {
+    if {[lindex $slots $k] eq "core"} {
+        lappend run $k
+        if {[llength $run] == 2} {
+            lappend pairs $run
+            set run {}
+        }
+    }
+}
+set core_count [expr {2 * [llength $pairs]}]
+set cu_centre [expr {($last_slot / 2.0) + $ru_offset}]
+set cu_columns {}
+for {set c 0} {$c < $core_count} {incr c} {
+    lappend cu_columns [expr {$cu_centre + ($c - ($core_count - 1) / 2.0) * $cu_pitch}]
+}
+
+# input row: every unit alike, Re and the short Ru straight under it
+set core_unit 0
+set replica_unit 0
+set unit_of {}
+for {set k 0} {$k < $slot_count} {incr k} {
+    set cx [expr {$k * $unit_pitch}]
+    if {[lindex $slots $k] eq "core"} {
+        set unit [incr core_unit]
+        set prefix ""
+        set net unit
+    } else {
+        set unit [incr replica_unit]
+        set prefix "r"
+        set net replica
+    }
+    lappend unit_of [list $prefix $unit $net]
+    npn $cx 0
+
+    # base to the top of the short Ru piece
+    set rx [expr {$cx + $ru_offset}]
+    resistor x${prefix}rua$unit $rx $rua_y $ru_w $rua_l
+    rect metal1 [expr {$cx + 0.8}] -1.25 [expr {$rx + 0.23}] -1.01
+    rect metal1 [expr {$rx - 0.23}] -1.25 [expr {$rx + 0.23}] $rua_top
+    name ${net}_base$unit metal1 $rx -2.0
+    name ${net}_feed$unit metal1 $rx $rua_bottom
+
+    # emitter straight down onto its ballast
+    set re_pads [resistor_across x${prefix}re$unit [expr {$cx + $re_offset}] $re_y $re_w $re_l]
+    set inner [lindex $re_pads 1]
+    set outer [lindex $re_pads 0]
+    rect metal2 [expr {$inner - 0.2}] -0.77 [expr {$inner + 0.2}] $re_top
+    via via1 $inner $re_top $stack_side
+    name ${net}_emitter$unit metal2 $inner -2.0
+    if {$net eq "unit"} {
+        rect metal1 [expr {$outer - 0.145}] $emitter_y [expr {$outer + 0.145}] $re_top
+        via {via1 via2} $outer $emitter_y $stack_side
+    } else {
+        rect metal1 [expr {$outer - 0.145}] $replica_common_y [expr {$outer + 0.145}] $re_top
+    }
+
+    # collector pad
+    rect metal1 [expr {$cx - 0.3}] 1.01 [expr {$cx + 0.3}] [expr {$middle_y + 0.2}]
+    via via1 $cx $middle_y $stack_side
+}
+
+# cascode row: one unit over each core pair, one over each replica unit
+set cascode_xs {}
+foreach pair $pairs {
+    set left [expr {[lindex $pair 0] * $unit_pitch}]
+    set right [expr {[lindex $pair 1] * $unit_pitch}]
+    set mx [expr {($left + $right) / 2.0}]
+    lappend cascode_xs $mx
+    npn $mx $row_pitch
+    rect metal2 [expr {$left - 0.25}] [expr {$middle_y - 0.2}] [expr {$right + 0.25}] [expr {$middle_y + 0.2}]
+    rect metal2 [expr {$mx - 0.25}] [expr {$middle_y - 0.2}] [expr {$mx + 0.25}] $row_pitch
+    via via2 $mx $middle_join_y $stack_side
+    rect metal1 [expr {$mx - 0.3}] [expr {$row_pitch + 1.01}] [expr {$mx + 0.3}] [expr {$collector_y + 0.22}]
+    via {via1 via2} $mx $collector_y $stack_side
+}
+set replica_xs {}
+for {set k 0} {$k < $slot_count} {incr k} {
+    if {[lindex $slots $k] ne "replica"} { continue }
+    set cx [expr {$k * $unit_pitch}]
+    lappend replica_xs $cx
+    npn $cx $row_pitch
+    rect metal2 [expr {$cx - 0.25}] [expr {$middle_y - 0.2}] [expr {$cx + 0.25}] $row_pitch
+    via {via2 via3} $cx $replica_middle_y $stack_side
+    rect metal1 [expr {$cx - 0.3}] [expr {$row_pitch + 1.01}] [expr {$cx + 0.3}] $replica_y
+}
+
+# dummy units at both ends, every pin on vss
+foreach k [list -1 $slot_count] {
+    set cx [expr {$k * $unit_pitch}]
+    foreach y [list 0 $row_pitch] {
+        npn $cx $y
+        rect metal1 [expr {$cx - 0.975}] [expr {$y - 1.25}] [expr {$cx + 0.975}] [expr {$y + 1.26}]
+        set side [expr {$k < 0 ? -1 : 1}]
+        rect metal1 $cx [expr {$y - 0.2}] [expr {$cx + $side * (3.15 + $tap_x_gap)}] [expr {$y + 0.2}]
+    }
+}
+
+# Cu block, one plate below each core unit and clear of the emitter strip
+# Each unit_base rises on metal5 to its via stack, jogging only where the plate sits off its unit.
+set cu_reach [expr {$cu_half - 0.6}]
+set column 0
+foreach pair $pairs {
+    foreach k $pair {
+        set unit [lindex $unit_of $k 1]
+        set rx [expr {$k * $unit_pitch + $ru_offset}]
+        set cx [lindex $cu_columns $column]
+        mim xcu$unit $cx $cu_y $cu_side
+        via {via2 via3 via4} $rx $rua_top $stack_side
+        set neck_x [expr {max($cx - $cu_reach, min($cx + $cu_reach, $rx))}]
+        rect metal5 [expr {min($rx, $neck_x) - 0.3}] [expr {$rua_top - 0.3}] [expr {max($rx, $neck_x) + 0.3}] [expr {$rua_top + 0.3}]
+        rect metal5 [expr {$neck_x - 0.3}] [expr {$cu_y + $cu_half - 0.1}] [expr {$neck_x + 0.3}] $rua_top
+        incr column
+    }
+}
+
+# top plates joined into one base node
+set column_first [lindex $cu_columns 0]
+set column_last [lindex $cu_columns end]
+rect metal6 $column_first [expr {$cu_y - $top_width / 2.0}] $column_last [expr {$cu_y + $top_width / 2.0}]
+set base_y [expr {$cu_y - $top_width / 2.0}]
+
+# row-wide lines
+set first_replica [lindex $replica_xs 0]
+set last_replica [lindex $replica_xs end]
+set first_cascode [lindex $cascode_xs 0]
+set last_cascode [lindex $cascode_xs end]
+set first_core [expr {[lindex $pairs 0 0] * $unit_pitch}]
+set last_core [expr {[lindex $pairs end 1] * $unit_pitch}]
+set first_outer [expr {$first_core + $re_offset - $re_l / 2.0 - 0.24}]
+set last_outer [expr {$last_core + $re_offset - $re_l / 2.0 - 0.24}]
+rect metal3 [expr {$first_outer - 0.5}] [expr {$emitter_y - $emitter_half}] [expr {$last_outer + 0.5}] [expr {$emitter_y + $emitter_half}]
+rect metal3 [expr {$first_cascode - 0.2}] [expr {$middle_join_y - 0.15}] [expr {$last_cascode + 0.2}] [expr {$middle_join_y + 0.15}]
+rect metal4 [expr {$first_replica - 0.2}] [expr {$replica_middle_y - 0.2}] [expr {$last_replica + 0.2}] [expr {$replica_middle_y + 0.2}]
+rect metal3 [expr {$first_cascode - 0.3}] [expr {$collector_y - $collector_half}] [expr {$last_cascode + 0.3}] [expr {$collector_y + $collector_half}]
+rect metal1 [expr {$first_replica - 0.3}] [expr {$replica_y - 0.2}] [expr {$last_replica + 0.3}] [expr {$replica_y + 0.2}]
+rect metal1 [expr {$first_replica - 0.925}] [expr {$cascode_y - 0.12}] [expr {$last_replica + 0.925}] [expr {$cascode_y + 0.12}]
+set first_common [expr {$first_replica + $re_offset - $re_l / 2.0 - 0.24}]
+set last_common [expr {$last_replica + $re_offset - $re_l / 2.0 - 0.24}]
+rect metal1 [expr {$first_common - 0.23}] [expr {$replica_common_y - 0.2}] [expr {$last_common + 0.23}] [expr {$replica_common_y + 0.2}]
+name middle metal3 $first_cascode $middle_join_y
+name replica_middle metal4 $first_replica $replica_middle_y
+name cascode metal1 $first_replica $cascode_y
+name replica_common metal1 $first_common $replica_common_y
+
+# replica emitter coil stand-in below the feeds, its far side on the vss row
+set rle_pads [resistor xrle [expr {$last_slot / 2.0}] $rle_y $rle_w $rle_l]
+set rle_left [expr {$last_slot / 2.0 - $rle_w / 2.0 + 0.3}]
+rect metal1 [expr {$first_common - 0.23}] [expr {[lindex $rle_pads 0] - 0.145}] $rle_left [expr {[lindex $rle_pads 0] + 0.145}]
+rect metal1 [expr {$first_common - 0.23}] $replica_common_y [expr {$first_common + 0.23}] [lindex $rle_pads 0]
+rect metal1 $rle_left [expr {$vss_y + 0.3}] [expr {$last_slot / 2.0 + $rle_w / 2.0 - 0.3}] [lindex $rle_pads 1]
+
+# long Ru pieces: an array of their own beside the row, in the units' order
+set piece_l [expr {$rub_l / $rub_pieces}]
+set strip_y [expr {$feed_top + 2.0 + $piece_l / 2.0 + 0.24}]
+set strip_top [expr {$strip_y + $piece_l / 2.0 + 0.24}]
+set strip_bottom [expr {$strip_y - $piece_l / 2.0 - 0.24}]
+
+# an odd count of pieces ends at the top, an even one at the bottom
+if {$rub_pieces % 2} {
+    set vbias_y [expr {$strip_top + 1.0}]
+    set vbias_layer metal2
+} else {
+    set vbias_y [expr {$strip_bottom - 0.8}]
+    set vbias_layer metal3
+}
+set right_x [expr {$slot_count * $unit_pitch + 3.15 + $tap_x_gap}]
+set array_x [expr {$right_x + $array_gap}]
+set strip 0
+set vbias_xs {}
+foreach side {left body right} {
+    if {$side ne "body"} {
+        for {set d 1} {$d <= $dummy_strips} {incr d} {
+            set x [expr {$array_x + $strip * $strip_pitch}]
+            resistor xdummy_${side}$d $x $strip_y $ru_w $piece_l
+            rect metal1 [expr {$x - 0.23}] $vss_y [expr {$x + 0.23}] $strip_top
+            incr strip
+        }
+        continue
+    }
+    for {set k 0} {$k < $slot_count} {incr k} {
+        lassign [lindex $unit_of $k] prefix unit net
+        set first_x [expr {$array_x + $strip * $strip_pitch}]
+        for {set j 0} {$j < $rub_pieces} {incr j} {
+            set x [expr {$array_x + $strip * $strip_pitch}]
+            resistor x${prefix}rub${unit}_[expr {$j + 1}] $x $strip_y $ru_w $piece_l
+            if {$j < $rub_pieces - 1} {
+                set y [expr {$j % 2 ? $strip_bottom : $strip_top}]
+                rect metal1 $x [expr {$y - 0.145}] [expr {$x + $strip_pitch}] [expr {$y + 0.145}]
+            }
+            incr strip
+        }
+
+        # the last piece ends on the vbias line
+        set end_y [expr {$rub_pieces % 2 ? $strip_top : $strip_bottom}]
+        rect metal2 [expr {$x - 0.18}] $end_y [expr {$x + 0.18}] $vbias_y
+        if {$vbias_layer eq "metal3"} {
+            via via2 $x $vbias_y $stack_side
+        }
+        lappend vbias_xs $x
+
+        # feed: down from the short piece, along its own track, up into the array
+        set rx [expr {$k * $unit_pitch + $ru_offset}]
+        set track [expr {$feed_top - ($slot_count - 1 - $k) * $feed_pitch}]
+        rect metal1 [expr {$rx - 0.23}] $track [expr {$rx + 0.23}] $rua_bottom
+        via via1 $rx $track $stack_side
+        rect metal2 $rx [expr {$track - 0.15}] $first_x [expr {$track + 0.15}]
+        via via1 $first_x $track $stack_side
+        rect metal1 [expr {$first_x - 0.23}] $track [expr {$first_x + 0.23}] $strip_bottom
+    }
+}
+set array_right [expr {$array_x + ($strip - 1) * $strip_pitch}]
+rect $vbias_layer [expr {[lindex $vbias_xs 0] - 0.2}] [expr {$vbias_y - 0.3}] [expr {[lindex $vbias_xs end] + 0.2}] [expr {$vbias_y + 0.3}]
+
+# cascode base: divider and damped bypass to the left of the row
+set exit_x [expr {-$unit_pitch + 2.2}]
+rect metal1 $exit_x [expr {$cascode_y - 0.12}] [expr {$first_replica - 0.9}] [expr {$cascode_y + 0.12}]
+via {via1 via2} $exit_x $cascode_y $stack_side
+set rd_x [expr {$left_x - 1.3}]
+set rd1_x [expr {$left_x - 1.9}]
+set rdamp_x [expr {$left_x - 4.5}]
+set rd2_pads [resistor xrd2 $rd_x [expr {$cascode_y - $rd2_l / 2.0 - 0.24}] $rd2_w $rd2_l]
+via via2 $rd_x $cascode_y $stack_side
+rect metal1 [expr {$rd_x - 0.23}] [expr {[lindex $rd2_pads 1] - 0.145}] $left_x [expr {[lindex $rd2_pads 1] + 0.145}]
+set rd1_bottom [expr {$cascode_y + 1.1}]
+set rd1_pads [resistor xrd1 $rd1_x [expr {$rd1_bottom + $rd1_l / 2.0 + 0.24}] $rd1_w $rd1_l]
+via via2 $rd1_x $rd1_bottom $stack_side
+rect metal3 [expr {$rd1_x - 0.18}] $cascode_y [expr {$rd1_x + 0.18}] $rd1_bottom
+set rdamp_y [expr {$cascode_y + 0.6 - $rdamp_w / 2.0 - 0.18}]
+set rdamp_pads [resistor_across xrdamp $rdamp_x $rdamp_y $rdamp_w $rdamp_l]
+set damp_x [lindex $rdamp_pads 0]
+set strap_x [lindex $rdamp_pads 1]
+set pad_low [expr {$rdamp_y - $rdamp_w / 2.0 + 0.2}]
+set pad_high [expr {$rdamp_y + $rdamp_w / 2.0 - 0.2}]
+rect metal3 [expr {$strap_x - 0.18}] [expr {$cascode_y - 0.3}] $exit_x [expr {$cascode_y + 0.3}]
+via {via1 via2} $strap_x $rdamp_y 0.29 [expr {$pad_high - $pad_low}]
+via {via1 via2 via3 via4} $damp_x $rdamp_y 0.29 [expr {$pad_high - $pad_low}]
+name cascode metal3 $exit_x $cascode_y
+name damp metal2 $damp_x $rdamp_y
+
+set cbypass_half [expr {($cbypass_side + 1.2) / 2.0}]
+set cbypass_x [expr {$damp_x - 1.35 - $cbypass_half}]
+mim xcbypass $cbypass_x $rdamp_y $cbypass_side
+set damp_reach [expr {$cbypass_x + $cbypass_side / 2.0 - 1.0}]
+foreach y [list [expr {$rdamp_y - 10.0}] $rdamp_y [expr {$rdamp_y + 10.0}]] {
+    rect metal5 [expr {$damp_x - 0.6}] [expr {$y - 0.6}] [expr {$damp_x + 0.6}] [expr {$y + 0.6}]
+    via via5 $damp_x $y 1.0
+    rect metal6 $damp_reach [expr {$y - $top_width / 2.0}] [expr {$damp_x + 0.9}] [expr {$y + $top_width / 2.0}]
+}
+set cbypass_bottom [expr {$rdamp_y - $cbypass_half}]
+rect metal5 [expr {$cbypass_x - 1.0}] $vss_y [expr {$cbypass_x + 1.0}] [expr {$cbypass_bottom + 0.1}]
+via {via1 via2 via3 via4} $cbypass_x $vss_y 0.6
+
+# supply cap over the left half of the row, output cap over the right half
+set csupply_half [expr {($csupply_side + 1.2) / 2.0}]
+set cout_half [expr {($cout_side + 1.2) / 2.0}]
+set cap_floor [expr {$row_pitch + 3.58 + 2.5}]
+set csupply_x [expr {$rd1_x - 2.0 + $csupply_half}]
+set csupply_y [expr {$cap_floor + $csupply_half}]
+mim xcsupply $csupply_x $csupply_y $csupply_side
+set cout_x [expr {$csupply_x + $csupply_half + $cap_gap + $cout_half}]
+set cout_y [expr {$cap_floor + $cout_half}]
+mim xcout $cout_x $cout_y $cout_side
+set rd1_top [lindex $rd1_pads 0]
+via {via2 via3} $rd1_x $rd1_top $stack_side
+via {via4 via5} $rd1_x $rd1_top 1.0
+rect metal6 [expr {$rd1_x - $top_width / 2.0}] [expr {$rd1_top - $top_width / 2.0}] \
+    [expr {$rd1_x + $top_width / 2.0}] [expr {$cap_floor + 3.0}]
+rect metal5 [expr {$left_x - 0.5}] [expr {$cap_floor - 0.5}] [expr {$left_x + 0.5}] [expr {$cap_floor + 0.5}]
+via {via1 via2 via3 via4} $left_x $cap_floor 0.6
+set out_x [expr {$cout_x + $cout_half}]
+rect metal5 [expr {$out_x - 0.1}] [expr {$cap_floor + 1.0}] [expr {$out_x + 3.0}] [expr {$cap_floor + 3.0}]
+
+# substrate ties beside the dummy units and along the bottom
+taps $left_x [expr {$vss_y + $tap_pitch}] $left_x $cap_floor
+taps $right_x [expr {$vss_y + $tap_pitch}] $right_x $row_pitch
+rect metal1 [expr {$left_x - 0.3}] $vss_y [expr {$left_x + 0.3}] [expr {$vss_y + $tap_pitch}]
+rect metal1 [expr {$right_x - 0.3}] $vss_y [expr {$right_x + 0.3}] [expr {$vss_y + $tap_pitch}]
+taps [expr {$cbypass_x - 1.0}] $vss_y [expr {$array_right + 1.0}] $vss_y
+
+# ports
+set emitter_left [expr {$first_outer - 0.5}]
+pin base metal6 [expr {$column_first - 1.0}] $base_y [expr {$column_first + 1.0}] [expr {$base_y + $top_width}]
+pin emitter metal3 $emitter_left [expr {$emitter_y - $emitter_half}] [expr {$emitter_left + 1.0}] [expr {$emitter_y + $emitter_half}]
+pin collector metal3 [expr {$last_cascode - 0.7}] [expr {$collector_y - $collector_half}] [expr {$last_cascode + 0.3}] [expr {$collector_y + $collector_half}]
+pin tank metal6 [expr {$cout_x - 1.0}] [expr {$cap_floor + 1.0}] [expr {$cout_x + 1.0}] [expr {$cap_floor + 3.0}]
+pin rf_out metal5 [expr {$out_x + 1.0}] [expr {$cap_floor + 1.0}] [expr {$out_x + 3.0}] [expr {$cap_floor + 3.0}]
+pin vbias $vbias_layer [expr {[lindex $vbias_xs end] - 1.0}] [expr {$vbias_y - 0.3}] [expr {[lindex $vbias_xs end] + 0.2}] [expr {$vbias_y + 0.3}]
+pin replica metal1 [expr {$last_replica - 0.8}] [expr {$replica_y - 0.2}] [expr {$last_replica + 0.3}] [expr {$replica_y + 0.2}]
+pin vdd metal6 [expr {$rd1_x - $top_width / 2.0}] [expr {$rd1_top}] [expr {$rd1_x + $top_width / 2.0}] [expr {$rd1_top + 1.0}]
+pin vss metal1 [expr {$cbypass_x - 1.3}] [expr {$vss_y - 0.3}] [expr {$cbypass_x - 0.3}] [expr {$vss_y + 0.3}]
+
+select top cell
+puts "lna_core: [box values]"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
