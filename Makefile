@@ -97,7 +97,7 @@ params = {vdd_logic = 1.2}
 endef
 export CROSSING_CORNER_LIST
 
-crossings: rtl
+crossings: rtl layout
 	mkdir -p $(CROSSINGS)
 	{ cat signoff/goolna.limits.toml; printf '%s\n' "$$CROSSING_CORNER_LIST"; } > $(CROSSINGS)/goolna.limits.toml
 	sed 's#^include = .*#include = "$(CROSSINGS)/goolna.limits.toml"#' signoff/goolna.toml > $(CROSSINGS)/goolna.toml
@@ -125,13 +125,13 @@ crossings: rtl
 	exit $$status
 
 # output match with 5 fF less and more at the collector, slow_hot, outside CI
-sensitivity:
+sensitivity: layout
 	set -o pipefail; signoff sim signoff/goolna.toml core --corner slow_hot --at cextra=-5f,0,5f \
 	  --out $(BUILD)/sensitivity | tee $(BUILD)/sensitivity.log
 	grep -c 's21_min_db=' $(BUILD)/sensitivity.log | grep -qx 3
 
 # mu from 0.1 to 300 GHz on the core, at every corner, outside CI
-mu-wide:
+mu-wide: layout
 	signoff sim signoff/goolna.toml core -j 2 --at sweep_points=600 --at sweep_start=0.1e9 \
 	  --at sweep_stop=300e9 --out $(BUILD)/mu_wide
 	set -o pipefail; $(PYTHON) benches/mu_wide.py $(foreach corner,$(CORNERS),$(BUILD)/mu_wide/spec/core/$(corner)_*) | column -t

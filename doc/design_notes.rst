@@ -83,15 +83,18 @@ Cascode size
 
 Cascode divider current
    Q2 runs at 1 mA a unit, where its beta is about 260 at slow_hot rather than the 417 of the plan,
-   so Q2 and Q2r draw 23 uA of base current there. The divider carries 268 uA at slow_hot, 11.6 times
-   that.
+   so Q2 and Q2r draw 23 uA of base current there. The first divider carried 268 uA at slow_hot,
+   11.6 times that. Rd1 is now 191 ohm and Rd2 9.4 kohm, so the divider carries 157 uA at typ and
+   134 uA at slow_hot, 5.8 times the base current. This saved 0.23 mW and cost at most 0.013 dB of
+   S21 and 0.006 dB of noise figure (rf bench on the schematic, four corners).
 
 Output network and the planted fault
    With the coils found by a search over the worst-corner S21 at an S11 near -11.5 dB (Lb 100 pH,
    Le 51 pH, Ls 259.5 pH, Lp 177 pH), halving or doubling Lp or Cout left S21 at 10.6 dB or more at
    every corner in the ``core`` bench, so spec:s21 would not catch such a slip. Doubling Ls gives
    3.5 dB at slow_hot and 7.6 dB at typical in the same bench, so the planted output-match fault
-   doubles Ls. It gave 7.58 dB in the rf bench at typ.
+   doubles Ls. It gave 7.58 dB in the rf bench at typ. On the extracted core with Ls at 215 pH,
+   doubling it gives 6.59 dB at slow_hot and 10.61 dB at typ in the core bench.
 
 Noise contributions
    At typical (F = 2.20 in the ``core`` bench) the source makes 46 % of the output noise, Q1 24 %,
@@ -146,8 +149,24 @@ Comparator offset
    nref. Even at L = 8 um the NMOS copy moves about 1 % per 0.1 V of Vds, and an
    inverter tripped with the copy's drain 0.16 V below nref, which cost 1.7 %.
    A threshold stage made of one finger of the iref diode against a quarter of
-   iref now trips with that node at nref. The offset is now -0.10 to +0.22 %
+   iref now trips with that node at nref. The offset was then -0.10 to +0.22 %
    over the corners (``comparator`` bench).
+
+Comparator offset from device length
+   With a quarter copy of the replica current the comparator's offset had a sigma of 0.58 % over
+   40 samples at typ (``make budget``). The kit draws each MOS instance's length with a sigma of
+   2 nm whatever its width, which at 0.5 um moved the trip by about 0.27 % for each device of the
+   PMOS pair, and the 64 um2 iref diode added about 0.28 %. The threshold stage moves the trip by
+   only about 0.012 % per mV, because it sits behind the gain of the high-impedance node. The PMOS
+   pair is now 1.5 um long and every NMOS on nref is made of 2 um by 16 um fingers, with an iref
+   diode of 256 um2, and the sigma is 0.29 %.
+
+Sixteenth copy
+   The mirrored branch now takes a sixteenth of the replica current, which saved 0.56 mW at typ
+   (top bench). The cascode's reference takes an eighth of iref through the replica diode, so the
+   trip lies 0.125 % below target, and the comparator bench reads -0.21 to -0.13 % over the
+   corners. At fast_cold the replica reads 0.57 % high and the comparator trips 0.21 % low, so the
+   search keeps code 37 and the trimmed error there is 1.15 % (top bench, schematic).
 
 Search and top bench
 --------------------
@@ -186,20 +205,61 @@ Two copies sharing one reference
    currents differ by more than 1 %.
 
 Run time
-   One top run at slow_cold took 56 s of CPU (``signoff sim signoff/goolna.toml top --corner
-   slow_cold --samples 0``). One rf run, which repeats top's calibration, took about 37 s of wall
-   time at typ. The whole ``.ci/run`` on a clean clone took 3.6 minutes of wall time on 8 cores.
+   One top run at slow_cold took 56 s of CPU on the schematic (``signoff sim
+   signoff/goolna.toml top --corner slow_cold --samples 0 --schematic``) and 48 s of analysis on
+   the extracted core, once the transient ran on KLU (Drawn core, Sparse factors of the extracted
+   core). ``signoff run signoff/goolna.toml`` on the extracted core took 6.7 minutes of wall time
+   and 43 minutes of CPU on 8 cores.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------
 
 Attempt 1 of the mismatch plan: separate unit instances, each with its own Ru (130 kohm) and Re
 (30 ohm), so gm Re is 0.58 and gm Ru / beta is 2.9 at typ, a degeneration factor of about 4.5.
-Over the 20 fixed-seed samples at typ of the ``signoff run`` in ``.ci/run``, the untrimmed error at
-code 32 had a sigma of 3.77 %, and the trimmed error had a mean magnitude of 1.34 %, a standard
-deviation of 1.09 % and a worst sample of 3.34 %, against 5 %. The row trim_mismatch is met with
-this attempt, so attempts 2 and 3 were not made. The margin is 1.7 % on one sample, so the core's
-layout must keep the interleaving of the plan.
+Over the 20 fixed-seed samples at typ of the ``signoff run`` in ``.ci/run``, on the schematic,
+the untrimmed error at code 32 had a sigma of 3.77 %, and the trimmed error had a mean magnitude
+of 1.34 %, a standard deviation of 1.09 % and a worst sample of 3.34 %, against 5 %. On the
+extracted core with the resized comparator, the same 20 samples give an untrimmed sigma of
+2.94 % and a worst trimmed sample of 2.68 %. The row trim_mismatch is met with this attempt, so
+attempts 2 and 3 were not made.
+
+Trim error budget
+   The trimmed core current departs from 200 iref through the core-to-replica ratio, the
+   comparator's offset and the rounding of the search. ``make budget`` measures each over its own
+   40 fixed-seed mismatch samples at typ on the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Contributor
+        - Mean
+        - Sigma
+        - Sigma in the core current
+      * - core-to-replica ratio
+        - -0.12 %
+        - 1.98 %
+        - 1.98 %
+      * - comparator offset
+        - -0.07 %
+        - 0.29 %
+        - 0.29 %
+      * - DAC step at code 32
+        - 1.227 % of the current
+        - 0.002 %
+        - 0.35 % (one step, uniform)
+      * - half step
+        - 0.499 of a step
+        - 0.010 of a step
+        - 0.01 %
+
+   The search keeps the largest code not above target and then adds the half step, so the
+   rounding is uniform over one step. The terms add to a sigma of 2.03 % about a mean of -0.19 %,
+   so mean plus three sigma is 6.3 %. Before the comparator was resized its offset sigma was
+   0.58 % and the total 6.4 %. The comparator's share is now 0.14 of the ratio's, under the
+   third that the design aims at, and the ratio alone sets the tail. It comes from the kit's 10 %
+   area sigma on every npn13G2, reduced by the units' degeneration. To bring mean plus three
+   sigma within 5 %, the ratio's sigma must fall to about 1.5 %, which needs more replica units
+   or more degeneration. Neither was tried here.
 
 Diode unit drawn apart from the core unit
    The first bias_dac drew Qd and its dump diode with Ru of 236 and 19.4 um and an Re of 6 by
@@ -207,12 +267,236 @@ Diode unit drawn apart from the core unit
    replica are now one unit (Ru of 236.03 and 19.415 um, Re of 6.66 by 0.5 um), so they stay alike
    in layout and over the resistor corners.
 
+Drawn core
+----------
+
+lna_core is drawn by layout/lna_core.tcl in Magic and extracted by signoff for capacitance only.
+Its figures below come from the extracted netlist unless they say otherwise.
+
+Each Q1 collector abuts its Q2 emitter (two Q1 units under each core Q2 unit, one Q1r under each
+Q2r), the replica units are interleaved with the core units in the order R CC R CC CC R CC R at a
+5.8 um pitch in one orientation, and both rows end in dummy units. The core's area is 15,412 um2.
+The extracted capacitance of the RF nodes, from the netlist of ``signoff run
+signoff/lna_core.toml``, stands against the schematic's first estimates as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate
+     - Extracted, to vss
+     - Extracted, in all
+   * - base
+     - 5 fF
+     - 4.6 fF
+     - 10.6 fF
+   * - unit_base, each
+     - none
+     - 1.4 to 1.8 fF
+     - 4.0 to 4.5 fF
+   * - emitter
+     - 5 fF
+     - 10.2 fF
+     - 17.5 fF
+   * - middle
+     - 3 fF
+     - 6.9 fF
+     - 12.1 fF
+   * - collector
+     - 5 fF
+     - 3.8 fF
+     - 6.1 fF
+   * - tank
+     - 3 fF
+     - 4.2 fF
+     - 6.6 fF
+   * - cascode
+     - 5 fF
+     - 13.6 fF
+     - 25.2 fF
+   * - vbias
+     - 10 fF
+     - 3.5 fF
+     - 6.4 fF
+
+Most of the emitter's capacitance comes from the eight Re pads, and most of the middle node's
+from the bar that joins the four Q2 emitters. At about 0.022 dB of noise figure a femtofarad,
+the middle node's 9 fF over its estimate costs about 0.2 dB. The cascode node sits behind a
+1.35 pF bypass, so its capacitance does no harm.
+
+First floorplan too wide
+   The first floorplan gave each pair of units its own strips of the 120 kohm Ru beside it, so
+   the interleaved row was about 200 um wide. On the extracted netlist the core bench gave S21 of
+   1.2 dB and S11 of -3.5 dB at typ and a noise figure of 8.28 dB at slow_hot, with 27 fF on the
+   base, 30 fF on the emitter, 24 fF on the middle node and 23 fF on the collector
+   (``signoff sim signoff/goolna.toml core``). The twelve units now stand at a 5.8 um pitch with
+   each Re and 10 kohm Ru piece under its own unit, and the 120 kohm pieces form an array of their
+   own beside the row, behind the 10 kohm pieces, where capacitance does no harm.
+
+Folded resistor
+   Magic's snake option for rppd extracted as a resistor shorted onto one end. Each 120 kohm
+   piece is drawn as straight strips joined in series on Metal1, which netgen merges, so the LVS
+   rule on bent resistors does not apply. The extra contacts add about 0.3 % to its resistance.
+
+Supply capacitor drawn at 30 um
+   The kit's cap_cmim generator clamps each side to 30 um unless its wmax and lmax are given. The
+   40 um supply capacitor was drawn 30 um on a side, the via placed for 40 um missed its top
+   plate, and LVS found that plate unconnected. The script now passes wmax and lmax equal to the
+   side.
+
+Dummy units and the operating point
+   The rows of units were first closed by npn13G2 dummies with every pin on vss. At slow_hot
+   their zero-current operating point sent ngspice into gmin stepping, and the extracted core
+   bench did not finish in its minute. The dummies now keep every layer of the unit except the
+   emitter window and its contacts, so they extract as no device.
+
+Resistor body nodes
+   Magic gives each rppd body a node that only capacitors reach, and each such node slowed the
+   operating point, so one core run at slow_hot took 25 s against 1 s for the schematic. The
+   simulation options now include ``rshunt=1e12``, which gives every node a path to ground, and
+   the same run takes 4 s with the same figures to five digits.
+
+Sparse factors of the extracted core
+   The extracted core's coupling capacitors filled the sparse solver's LU factors to 23979
+   entries against 1259 for the schematic, so the transient of the top bench ran ten times slower
+   with the same number of time points (140 s against 14 s for the first 20 us at typ). The top
+   deck, which the rf bench also uses for its calibration, runs on KLU, which took 23 s for the
+   same stretch. The decks with .noise stay on the sparse solver, because KLU breaks .noise.
+
+Input capacitor plates
+   The eight 13 um Cu capacitors put about 2.25 fF each of plate capacitance on their unit_base
+   nets, and about 1 fF each to the emitter strip beneath them. These nets sit at the transistor
+   bases, so the input's real part at 60 GHz fell from 34 to 16 ohm, S11 rose to -5.5 dB and the
+   noise figure at typ rose from 3.35 to 4.53 dB. Deleting the unit_base nets' extracted
+   capacitors from a copy of the netlist brought S11 back to -10.9 dB and the noise figure to
+   3.67 dB. The Cu capacitors are now 6.5 um on a side (64 fF, 5 ohm for all eight at 60 GHz) and
+   stand in one row below the units, clear of the emitter strip. Each unit_base now has 1.4 to
+   1.8 fF to vss and at most 0.25 fF to the emitter, and the base 4.6 fF to vss. In that row the
+   plate edges and the fixed base wiring set what is left, so a shorter neck or a closer row
+   changed it by less than 0.02 fF.
+
+Input match on the extracted core
+   With the smaller plates the core bench gave S11 of -7.5 dB at typ and -6.9 dB at fast_cold,
+   because the input's real part at 60 GHz is still only about 23 ohm, and no pair of Lb and Le
+   from 100 to 160 pH and 51 to 80 pH did better than -7.3 dB at every corner. A 40 fF cap_cmim
+   (xcin) from rf_in to ground with Lb at 155 pH now steps the 50 ohm source down to it. Le fell
+   from 51 to 38 pH for gain, and the replica's emitter resistor follows it (2.86 ohm). S11 is
+   now -10.7 dB or better at every corner, at a cost of about 0.18 dB of noise figure at typ
+   against the best noise match (``signoff sim signoff/goolna.toml core``, extracted).
+
+Output network on the extracted core
+   The extracted collector carries 3.75 fF to vss and 1.17 fF to the middle node, close to the
+   schematic's 5 fF estimate. At slow_hot the first network (Ls 259.5 pH, Lp 177 pH) gave S21 of
+   10.0 dB nominal but 7.8 dB with 5 fF more at the collector. Ls is now 215 pH, which centres the
+   band at slow_hot, and the larger Cout that a lower loaded Q would need was tried with an ideal
+   capacitor beside it in a copy of the bench and gained less than 0.1 dB. ``make sensitivity``
+   gives 9.61, 10.50 and 9.45 dB at slow_hot with 5 fF less, none and 5 fF more at the
+   collector (extracted).
+
+Crossings
+---------
+
+``make crossings`` runs the comparator, dac, core and top benches once at four corners that the
+specification's ranges allow but CI does not run, from a copy of the limits in build/crossings
+with those corners added: slow transistors at -10 C with vdd at 1.575 V (cross_slow_cold), fast
+transistors at 85 C with vdd at 1.425 V (cross_fast_hot), both with vdd_logic at 1.08 V, and
+typical transistors with slow passives (res and cap wcs, hbt bcs) and with fast ones (the
+reverse). It ran on the extracted core and took 3.0 minutes. Every row was met at every
+crossing, and no log holds an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cross_slow_cold
+     - cross_fast_hot
+     - cross_slow_passives
+     - cross_fast_passives
+   * - core S21, least from 57 to 64 GHz
+     - 12.03 dB
+     - 12.60 dB
+     - 13.22 dB
+     - 11.38 dB
+   * - core S11, greatest from 59 to 63 GHz
+     - -13.65 dB
+     - -12.16 dB
+     - -11.91 dB
+     - -12.90 dB
+   * - core noise figure at 60 GHz
+     - 4.31 dB
+     - 4.21 dB
+     - 3.56 dB
+     - 4.84 dB
+   * - core mu, least from 1 to 110 GHz
+     - 1.045
+     - 1.045
+     - 1.053
+     - 1.038
+   * - Vce of Q2r (core bench)
+     - 0.422 V
+     - 0.316 V
+     - 0.368 V
+     - 0.392 V
+   * - top gain at 60 GHz
+     - 12.19 dB
+     - 12.83 dB
+     - 13.52 dB
+     - 11.57 dB
+   * - trimmed error, code
+     - 0.14 %, 37
+     - 0.75 %, 36
+     - 0.24 %, 37
+     - 0.49 %, 37
+   * - power
+     - 11.09 mW
+     - 9.94 mW
+     - 10.49 mW
+     - 10.53 mW
+   * - comparator offset
+     - -0.16 %
+     - -0.27 %
+     - -0.17 %
+     - -0.17 %
+   * - comparator inverter input, vdd_logic at 1.08 V
+     - 0.769 V
+     - 0.845 V
+     - 0.840 V
+     - 0.840 V
+   * - dac half step, least Vds margin
+     - 0.500, 0.361 V
+     - 0.500, 0.342 V
+     - 0.500, 0.407 V
+     - 0.500, 0.269 V
+   * - dac off-switch Vsg, greatest
+     - +0.020 V
+     - -0.144 V
+     - -0.235 V
+     - -0.097 V
+
+The off switch of the DAC sees +0.020 V at cross_slow_cold, as it does at the slow corners of CI
+(Bias DAC, Off switch above zero Vsg), and its leakage stays far below a step.
+
 Measurement
 -----------
 
 Resistor temperature in ngspice
    ngspice 45 adds the nominal temperature to a resistor's instance ``temp``,
    so ``temp=16.85`` put the noise source at 317 K in a test deck. The rf bench
-   sets the source resistor with ``dtemp`` from the corner's temperature
-   instead, and the attenuator tests in tests/test_rf.py hold the result to the
-   attenuator's loss within 0.02 dB.
+   sets the source resistor's ``dtemp`` from the corner's temperature instead.
+   The first attenuator tests ran at 16.85 C with ``dtemp = 0``, where a wrong
+   sign or a missing ``dtemp`` changes nothing. tests/test_rf.py now also builds
+   the rf bench's own small-signal deck around a matched 7 dB attenuator at
+   -10 C and at 85 C and holds S21 and the noise figure to the loss within
+   0.01 and 0.02 dB. The noise figure code measures the source's temperature
+   from its share of the output noise and refuses one that is not 290 K, which
+   the same test shows by setting the source's ``dtemp`` to zero at 85 C.
+
+Untested picks
+   Which S-parameter is the gain, which band pick is a worst case, the Vce
+   worst and the source temperature were first chosen inside benches/rf.py,
+   and a swap of any of them passed every test. They now live in
+   measure/amplifier.py, which the rf bench and the core bench's post script
+   both call, and each has a test with unequal values in both orders. Twenty
+   such swaps (S12 for S21, least for greatest, the sign of ``dtemp`` and
+   others) were each planted in a copy of the code, and each made at least one
+   test of ``make test`` fail.

@@ -7,43 +7,61 @@ and a successive-approximation search in SystemVerilog set the core collector cu
 an outside 20 uA reference, so the current density of minimum noise holds over process, supply and
 temperature.
 
+The part inside the double frame, lna_core, is drawn in Magic (layout/lna_core.tcl), and every
+figure of the whole circuit is simulated on its extracted netlist. The coils, the input
+capacitor, the bias DAC, the comparator and the search are simulated from their schematics.
+
 ```
-              vdd (1.5 V)                                   vdd_logic (1.2 V)
-                 |                                                 |
- rf_in -- Lb --+-- Cu (per unit) --+-- Q1/Q2 cascode -- Ls --+-- Cout -- rf_out
-                                  |    |       |             Lp
-                                  Ru   Re, Le  Rd1/Rd2      vdd
-                                  |            (cascode base, damped bypass)
- vbias <--------------------------+---- Ru -- replica Q1r/Q2r ---> comparator <-- iref
-   ^                                                         |
-   |   diode HBT Qd <-- bias_dac: fixed (from iref) + 6-bit +-40 %  <-- sar_ctrl <-- clk, pgood
-                                                         code[5:0], done
+                                              vdd (1.5 V)
+                                                   |
+              +=============== lna_core, drawn ================+
+rf_in -+- Lb -|- base -- Cu, Ru (each unit) -- Q1 (8), Q2 (4)  |
+       |      |                                collector ------|-- Ls --+-- Lp -- vdd
+      Cin     |  Re (each unit) -- emitter --------------------|-- Le   |
+       |      |  Rd1, Rd2, damped bypass at the cascode base   |        |
+      vss     |  Cout ---------------------------------- tank -|--------+
+              |                                        rf_out -|--> rf_out
+              |  replica Q1r, Q2r (4), among the core units    |
+              +=====|=======================|==================+
+                    | vbias                 | replica
+                    |                       v
+      Qd, bias_dac <-- code, done     comparator <-- iref        vdd_logic (1.2 V)
+                    ^                       | cmp
+                    +------- sar_ctrl <-----+ <-- clk, pgood
 ```
+
+lna_core holds the eight input units and four cascode units, the four replica units interleaved
+with them, every Cu, Ru and Re, the cascode divider and its damped bypass, Cout and the supply
+capacitor. Its area is 15,412 um2 (`signoff run signoff/lna_core.toml`).
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with the search co-simulated
-in Icarus through d_cosim, from `signoff run signoff/goolna.toml` as run by `.ci/run` on a clean
-clone on 2026-12-22. The worst corner is the worst of typ, slow_cold, slow_hot and fast_cold.
+Every figure below comes from `signoff run signoff/goolna.toml` on 2026-12-22, on the extracted
+netlist of lna_core with bias_dac, the comparator and the coils from their schematics, and with
+the search co-simulated in Icarus through d_cosim. The worst corner is the worst of typ,
+slow_cold, slow_hot and fast_cold.
 
 | figure | limit | typical | worst corner | source |
 |---|---|---|---|---|
-| S21, least from 57 to 64 GHz | at least 9 dB | 13.90 dB | 10.91 dB (slow_hot) | schematic, rf bench |
-| noise figure at 60 GHz, from .noise | at most 7.5 dB | 3.42 dB | 4.94 dB (slow_hot) | schematic, rf bench |
-| S11, greatest from 59 to 63 GHz | at most -7 dB | -11.52 dB | -10.64 dB (fast_cold) | schematic, rf bench |
-| mu, least from 1 to 110 GHz | above 1 | 1.045 | 1.038 (fast_cold) | schematic, rf bench |
-| Vce, greatest of the cascode HBTs | under 1 V | 0.843 V | 0.885 V (slow_cold) | schematic, rf bench |
-| total power after calibration | at most 13 mW (typ) | 11.36 mW | | schematic, top bench |
-| trim error, corners | at most 5 % | 0.13 % | 0.57 % (slow_hot) | schematic, top bench |
-| trim error, 20 mismatch samples | at most 5 % | | 3.34 % (worst sample, typ) | schematic, top bench |
-| untrimmed error at code 32 | printed | -6.5 % | -9.7 % (slow_hot) | schematic, top bench |
-| latch time after pgood | at most 80 cycles | 58.3 cycles | 58.3 cycles | schematic, top bench |
-| gain at 60 GHz of the whole circuit | at least 9 dB | 14.08 dB | 11.67 dB (slow_hot) | schematic, top bench |
-| stretch: S11 at most -10 dB | | -11.52 dB | -10.64 dB (fast_cold) | schematic, rf bench |
-| stretch: noise figure at most 6 dB at typ | | 3.42 dB | | schematic, rf bench |
+| S21, least from 57 to 64 GHz | at least 9 dB | 12.54 dB | 10.48 dB (slow_hot) | extracted core, rf bench |
+| noise figure at 60 GHz, from .noise | at most 7.5 dB | 4.14 dB | 5.77 dB (slow_hot) | extracted core, rf bench |
+| S11, greatest from 59 to 63 GHz | at most -7 dB | -12.87 dB | -10.73 dB (fast_cold) | extracted core, rf bench |
+| mu, least from 1 to 110 GHz | above 1 | 1.045 | 1.038 (fast_cold) | extracted core, rf bench |
+| Vce, greatest of the cascode HBTs | under 1 V | 0.850 V | 0.893 V (slow_cold) | extracted core, rf bench |
+| total power after calibration | at most 13 mW (typ) | 10.56 mW | | extracted core, top bench |
+| trim error, corners | at most 5 % | 0.22 % | 1.42 % (fast_cold) | extracted core, top bench |
+| trim error, 20 mismatch samples | at most 5 % | | 2.68 % (worst sample, typ) | extracted core, top bench |
+| untrimmed error at code 32 | printed | -6.2 % | -9.7 % | extracted core, top bench |
+| latch time after pgood | at most 80 cycles | 58.3 cycles | 58.3 cycles | extracted core, top bench |
+| gain at 60 GHz of the whole circuit | at least 9 dB | 12.70 dB | 10.83 dB (slow_hot) | extracted core, top bench |
+| stretch: S11 at most -10 dB | | -12.87 dB | -10.73 dB (fast_cold) | extracted core, rf bench |
+| stretch: noise figure at most 6 dB at typ | | 4.14 dB | | extracted core, rf bench |
+| core noise figure at 60 GHz, core bench | at most 7.5 dB | 4.14 dB | 5.77 dB (slow_hot) | extracted core, `signoff run signoff/lna_core.toml` |
 
-The model, the logic testbench, the logic's flow and the core's layout are not built yet, so their
-rows stand open in `signoff/pending`, which CI prints.
+The drawing cost about 0.8 dB of noise figure at typ against the schematic's 3.35 dB with the
+same coils, mostly through the input capacitors' plates and the input match that they forced
+(see the design notes, Drawn core). The model, the logic testbench and the logic's flow are not
+built yet, so their rows stand open in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -60,9 +78,10 @@ rows stand open in `signoff/pending`, which CI prints.
 | code[5:0] | output | logic | trim code |
 | done | output | logic | high once the code is latched |
 
-pgood must stay low until both rails and iref have been settled for 20 us, also after a supply dip,
-because the HBTs warm up with a time constant of about 5 us and the search takes 2.95 us. The top
-bench raises pgood exactly 20 us after the rails settle.
+pgood must stay low until both rails and iref have been settled for 20 us, also after a supply
+dip, because the HBTs warm up with a time constant of about 5 us. The search then takes 2.9 us
+(58.3 cycles at 20 MHz, top bench). The top bench raises pgood exactly 20 us after the rails
+settle.
 
 ## Files
 
@@ -72,19 +91,21 @@ bench raises pgood exactly 20 us after the rails settle.
 | spice/lna_core.sp | cascode of 8 input and 4 cascode units, replica, divider, Cout, bypasses |
 | spice/bias_dac.sp | iref copy, 6-bit PMOS current-steering DAC with half-step cell, diode HBT Qd |
 | spice/comparator.sp | replica and iref mirrors, pass device, threshold stage, output inverter |
-| spice/goolna.sp | the coils and the wiring (goolna_analog), and the search through d_cosim (goolna) |
+| spice/goolna.sp | the input capacitor, the coils and the wiring (goolna_analog), and the search through d_cosim (goolna) |
+| layout/lna_core.tcl | Magic script that draws lna_core; extblock.py adds EXTBlock and empties the dummy units, picture.py makes doc/lna_core.png |
 | rtl/sar_ctrl.sv | the successive-approximation search |
-| benches/ | top, rf, and the block benches core, dac, comparator and unit |
+| benches/ | top, rf, the block benches core, dac, comparator and unit, and the trim budget's benches |
 | measure/ | noise figure, S-parameters, mu and band picks |
 | tests/ | tests of the measurement code and of the search through d_cosim; planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the picture of the layout |
+| signoff/ | goolna.toml for the whole circuit, lna_core.toml for the drawn core, their locked limits, and the pending list |
 
 ## Use
 
 The project needs the `signoff` command, which is the project's sign-off and is installed on the
-machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failing item is on the pending list. It also needs ngspice 45 with d_cosim, Icarus Verilog and the
-IHP SG13G2 PDK under $PDK_ROOT.
+machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on the pending list. It also needs ngspice 45 with d_cosim, Icarus Verilog, Magic,
+Netgen, KLayout with its Python module, and the IHP SG13G2 PDK under $PDK_ROOT.
 
 On a fresh machine two commands do all the set-up and runs:
 
@@ -93,5 +114,16 @@ make          # builds the search and runs the whole circuit at typical, printin
 make check    # builds, runs the tests, the comparator check and signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the checks use and calls `make check`. `make unit` prints the unit
-characterisation used to size the input device.
+`.ci/run` installs what the checks use and calls `make check`, which draws the core
+(`make layout`) before sign-off. The design runs below stay outside CI, and the design notes give
+their results.
+
+| command | run |
+|---|---|
+| `make unit` | unit characterisation used to size the input device |
+| `make layout-picture` | doc/lna_core.png from the drawn core |
+| `make sensitivity` | S21 at slow_hot with 5 fF less, none and 5 fF more at the collector |
+| `make mu-wide` | mu from 0.1 to 300 GHz at every corner |
+| `make crossings` | comparator, dac, core and top at the crossings of the specification's ranges |
+| `make budget` | the trim's error budget over 40 mismatch samples at typ |
+| `make mismatch60` | the signed trimmed error over 60 mismatch samples at typ |
