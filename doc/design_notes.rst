@@ -261,6 +261,14 @@ Trim error budget
    sigma within 5 %, the ratio's sigma must fall to about 1.5 %, which needs more replica units
    or more degeneration. Neither was tried here.
 
+   ``make mismatch60`` runs the whole circuit on the extracted core over 60 fixed-seed samples at
+   typ (``signoff sim signoff/goolna.toml top --corner typ --samples 60``, 25.7 minutes on three
+   cores beside other runs). The signed trimmed error has a mean of -0.13 % and a standard
+   deviation of 1.97 %, so mean plus three sigma is 6.0 %, as the budget foretold, and the 5 %
+   aim is not met. The least and greatest samples are -4.43 % and +3.51 %, and none lies beyond
+   5 %. In the worst sample the core sat 2.6 % low at code 32 and the search moved the code to
+   30, so the replica read about 7 % off the core. The untrimmed sigma is 3.17 %.
+
 Diode unit drawn apart from the core unit
    The first bias_dac drew Qd and its dump diode with Ru of 236 and 19.4 um and an Re of 6 by
    0.42 um, close to the core unit but not the same geometry. Qd, the dump diode, the core and the
@@ -392,6 +400,36 @@ Output network on the extracted core
    capacitor beside it in a copy of the bench and gained less than 0.1 dB. ``make sensitivity``
    gives 9.61, 10.50 and 9.45 dB at slow_hot with 5 fF less, none and 5 fF more at the
    collector (extracted).
+
+Stability from 0.1 to 300 GHz
+   ``make mu-wide`` runs the core bench with its S-parameter sweep widened to 600 points from
+   0.1 to 300 GHz at every corner, on the extracted core. mu stays above 1 over the whole sweep.
+   Its least value sits at the lowest frequency, where the input DC blocks take abs(S11)
+   towards 1, and it falls slowly above 110 GHz.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Least, 0.1 to 300 GHz
+        - Least, 5 to 110 GHz
+        - At 300 GHz
+      * - typ
+        - 1.0005 at 0.1 GHz
+        - 1.172 at 110 GHz
+        - 1.0064
+      * - slow_cold
+        - 1.0006 at 0.1 GHz
+        - 1.193 at 110 GHz
+        - 1.0067
+      * - slow_hot
+        - 1.0006 at 0.1 GHz
+        - 1.210 at 110 GHz
+        - 1.0068
+      * - fast_cold
+        - 1.0004 at 0.1 GHz
+        - 1.124 at 69 GHz
+        - 1.0059
 
 Crossings
 ---------

@@ -144,9 +144,10 @@ The dac bench is a design run that no row of CI runs, and its figures come from
      - An error budget measured contributor by contributor (``make budget``).
        The comparator's offset sigma fell from 0.58 to 0.29 %, 0.14 of the
        ratio's 1.98 %, with longer mirror devices and a sixteenth copy.
-     - ``make mismatch60`` outside CI, extracted: see the design notes (Trim
-       error budget). The ratio's sigma still keeps mean plus three sigma above
-       the 5 % aim.
+     - ``make mismatch60`` outside CI, extracted: signed trimmed error over 60
+       samples at typ with a mean of -0.13 % and a sigma of 1.97 %, so mean
+       plus three sigma is 6.0 %, above the 5 % aim, with no sample beyond 5 %.
+       The ratio's sigma sets the rest.
    * - mu's least value sits at 1 GHz, where the input DC blocks take abs(S11)
        towards 1, and above 110 GHz mu keeps falling
      - minor
