@@ -13,6 +13,7 @@ from measure import amplifier, rf  # noqa: E402
 from measure.printed import PrintedError, figures  # noqa: E402
 
 GOOLNA = ROOT / "spice" / "goolna.sp"
+LOGIC = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
 SWEEP = "lin 219 1g 110g"
 NOISE = "lin 3 59g 61g 1"
 SOURCE = "rsource"
@@ -36,7 +37,10 @@ def setting(name):
 
 def flatten(path, seen=()):
     lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+    # ngspice lower-cases d_cosim's sim_args, so the search is reached through a link in the
+    # run folder, whose relative name survives that, rather than through the project's path
+    text = path.read_text().replace("$ROOT/build/rtl/sar_ctrl.vvp", LOGIC.name).replace("$ROOT", str(ROOT))
+    for line in text.splitlines():
         match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
         if not match:
             lines.append(line)
@@ -70,6 +74,9 @@ def printed(log, names):
 
 
 def calibrate(folder, header, netlist):
+    link = folder / LOGIC.name
+    if not link.exists():
+        link.symlink_to(LOGIC)
     body = flatten(ROOT / "benches" / "top.sp")[1:]
     text = "\n".join(["rf calibration, as in top", f".include {header}", f".include {netlist}", *body])
     code = printed(simulate(folder, "calibration", text), ["code"])["code"]

@@ -176,6 +176,14 @@ Unsubstituted path in d_cosim
    error printed. signoff substitutes ``$ROOT`` in a deck and its includes, and the rf bench does the
    same in the decks it writes.
 
+Upper case in the search's path
+   ngspice lower-cases the sim_args of a d_cosim model, so a project checked out under a path
+   with capital letters (``mktemp -d`` makes such names) pointed Icarus at a file that does not
+   exist. The run then hung with no error, or not, from one run to the next, and the four search
+   tests of a clean-clone CI run timed out. The rf bench and the search tests now reach
+   sar_ctrl.vvp through a link in their run folder by its relative name, as signoff does for the
+   top bench.
+
 Reset at time zero
    ivlng sets the Verilog inputs to 0 before any always block waits, so there is no pgood edge at
    time zero and code and done read 0 for the first clock period. The bench's clock runs from time

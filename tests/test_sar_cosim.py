@@ -15,8 +15,10 @@ def search(tmp_path, trip):
         pytest.fail("ngspice is not installed")
     if not LOGIC.is_file():
         pytest.fail(f"{LOGIC} is missing; run make rtl first")
-    text = DECK.read_text().replace("- 40.3)", f"- {trip})").replace('"build/rtl/sar_ctrl.vvp"', f'"{LOGIC}"')
-    assert f"- {trip})" in text
+    # ngspice lower-cases sim_args, so the search is reached through a link beside the deck
+    (tmp_path / LOGIC.name).symlink_to(LOGIC)
+    text = DECK.read_text().replace("- 40.3)", f"- {trip})").replace('"build/rtl/sar_ctrl.vvp"', f'"{LOGIC.name}"')
+    assert f"- {trip})" in text and f'"{LOGIC.name}"' in text
     (tmp_path / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
