@@ -216,8 +216,8 @@ Run time
    One top run at slow_cold took 56 s of CPU on the schematic (``signoff sim
    signoff/goolna.toml top --corner slow_cold --samples 0 --schematic``) and 48 s of analysis on
    the extracted core, once the transient ran on KLU (Drawn core, Sparse factors of the extracted
-   core). ``signoff run signoff/goolna.toml`` on the extracted core took 6.7 minutes of wall time
-   and 43 minutes of CPU on 8 cores.
+   core). The whole ``.ci/run`` on a clean clone, with both configurations signed off on the
+   extracted core, took 6.4 minutes of wall time and 40 minutes of CPU on 8 cores.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------

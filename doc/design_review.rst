@@ -96,7 +96,7 @@ The dac bench is a design run that no row of CI runs, and its figures come from
        the burst, which starts at a breakpoint. Every bench has a ``minutes``
        bound in signoff/goolna.toml (top and rf 2, core, dac and comparator 1).
      - CI wall time, and the time of one top run at slow_cold in
-       the design notes (Search and top bench): 56 s of CPU for top at slow_cold, 3.6 minutes of wall time for the whole CI run
+       the design notes (Search and top bench): 48 s of analysis for top at slow_cold on the extracted core, 6.4 minutes of wall time for the whole ``.ci/run`` on a clean clone
    * - The power lines did not add up: four replica units carry 3.0 mW and the
        comparator branch 0.75 mW
      - minor

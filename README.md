@@ -36,8 +36,8 @@ capacitor. Its area is 15,412 um2 (`signoff run signoff/lna_core.toml`).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/goolna.toml` on 2026-12-22, on the extracted
-netlist of lna_core with bias_dac, the comparator and the coils from their schematics, and with
+Every figure below comes from `signoff run signoff/goolna.toml`, as run by `.ci/run` on a clean
+clone on 2026-12-23, on the extracted netlist of lna_core with bias_dac, the comparator and the coils from their schematics, and with
 the search co-simulated in Icarus through d_cosim. The worst corner is the worst of typ,
 slow_cold, slow_hot and fast_cold.
 
