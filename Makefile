@@ -157,12 +157,16 @@ mismatch60: rtl layout
 LAYOUT := $(BUILD)/layout
 MAGICRC = $${PDK_ROOT:?PDK_ROOT must name the folder of the kits}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout:
+# The GDS is remade only when its scripts change, so design runs side by side never see it
+# half written.
+layout: $(LAYOUT)/lna_core.gds
+
+$(LAYOUT)/lna_core.gds: layout/lna_core.tcl layout/extblock.py
 	mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/lna_core.gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
-	test -s $(LAYOUT)/lna_core.gds
-	$(PYTHON) layout/extblock.py $(LAYOUT)/lna_core.gds
+	test -s $@
+	$(PYTHON) layout/extblock.py $@ || { rm -f $@; exit 1; }
 
 layout-picture: layout
 	$(PYTHON) layout/picture.py $(LAYOUT)/lna_core.gds doc/lna_core.png
