@@ -1,0 +1,145 @@
+import numpy as np
+import pytest
+
+from measure import envelope
+from measure.rf import MeasureError
+
+
+def uneven_time(stop, points, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / steps.sum()
+
+
+def test_port_power_and_peak_volts():
+    assert envelope.peak_volts(-40.0) == pytest.approx(np.sqrt(1e-5), rel=1e-12)
+    assert envelope.peak_volts(0.0) == pytest.approx(0.316228, rel=1e-5)
+    assert envelope.tone_dbm(envelope.peak_volts(-13.5)) == pytest.approx(-13.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("phase", [0.7, -2.1])
+def test_tone_amplitude_and_phase_on_an_uneven_grid(phase):
+    time = uneven_time(2e-9, 40000)
+    values = 0.25 * np.cos(2 * np.pi * 60e9 * time + phase) + 0.05 * np.cos(2 * np.pi * 120e9 * time) + 0.1
+    found = envelope.tone(time, values, 60e9, 1e-9, 1.5e-9)
+    assert abs(found) == pytest.approx(0.25, rel=1e-3)
+    assert np.angle(found) == pytest.approx(phase, abs=1e-3)
+
+
+def test_tone_needs_whole_periods_inside_the_run():
+    time = np.linspace(0, 1e-9, 2001)
+    values = np.cos(2 * np.pi * 60e9 * time)
+    with pytest.raises(MeasureError):
+        envelope.tone(time, values, 60e9, 0.5e-9, 0.99e-9)
+    with pytest.raises(MeasureError):
+        envelope.tone(time, values, 60e9, 0.5e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        envelope.tone(time, values[:-1], 60e9, 0.5e-9, 1e-9)
+
+
+def test_carrier_gain_reads_the_carrier_point():
+    frequency = np.array([58e9, 59e9, 60e9, 61e9, 62e9])
+    s21 = np.array([1.0, 2.0, 4 * np.exp(0.5j), 2.0, 1.0])
+    gain_db, phase_deg = envelope.carrier_gain(frequency, s21)
+    assert gain_db == pytest.approx(20 * np.log10(4), abs=1e-9)
+    assert phase_deg == pytest.approx(np.degrees(0.5), abs=1e-9)
+    with pytest.raises(MeasureError):
+        envelope.carrier_gain(frequency[[0, 1, 3, 4]], s21[[0, 1, 3, 4]])
+
+
+def test_coherent_gain_sees_through_noise():
+    rng = np.random.default_rng(5)
+    inputs = 1e-3 * np.exp(2j * np.pi * 0.01 * np.arange(20000))
+    gain = 3.0 * np.exp(-1.0j)
+    noise = 1e-3 * (rng.standard_normal(inputs.size) + 1j * rng.standard_normal(inputs.size))
+    found = envelope.coherent_gain(inputs, gain * inputs + noise)
+    assert abs(found) == pytest.approx(3.0, rel=0.01)
+    assert np.angle(found) == pytest.approx(-1.0, abs=0.01)
+
+
+def test_coherent_gain_refuses_a_silent_or_short_input():
+    with pytest.raises(MeasureError):
+        envelope.coherent_gain(np.zeros(10), np.ones(10))
+    with pytest.raises(MeasureError):
+        envelope.coherent_gain(np.ones(10), np.ones(9))
+    with pytest.raises(MeasureError):
+        envelope.coherent_gain([], [])
+
+
+def test_gain_error_in_both_orders():
+    assert envelope.gain_error_db(12.0, 12.7) == pytest.approx(0.7, abs=1e-12)
+    assert envelope.gain_error_db(12.7, 12.0) == pytest.approx(0.7, abs=1e-12)
+    with pytest.raises(MeasureError):
+        envelope.gain_error_db(float("nan"), 12.0)
+
+
+def test_rapp_curve_is_one_db_down_at_its_point():
+    assert envelope.rapp_gain_db(-11.0, 12.5, -11.0, 2.3) == pytest.approx(11.5, abs=1e-12)
+    assert envelope.rapp_gain_db(-60.0, 12.5, -11.0, 2.3) == pytest.approx(12.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_rapp_recovers_its_curve_in_either_order(order):
+    power = np.array([-40, -30, -25, -21, -18, -16, -14, -12, -10, -8.0])[::order]
+    noise = 0.01 * np.random.default_rng(7).standard_normal(power.size)
+    gain = envelope.rapp_gain_db(power, 12.6, -11.0, 2.3) + noise
+    fit = envelope.fit_rapp(power, gain)
+    assert fit["p1db_dbm"] == pytest.approx(-11.0, abs=0.1)
+    assert fit["small_signal_db"] == pytest.approx(12.6, abs=0.02)
+    assert fit["smoothness"] == pytest.approx(2.3, rel=0.15)
+    assert fit["rms_error_db"] < 0.02
+
+
+def test_fit_rapp_refuses_a_short_or_garbled_sweep():
+    power = np.array([-40, -30, -20, -15.0])
+    with pytest.raises(MeasureError):
+        envelope.fit_rapp(power, envelope.rapp_gain_db(power, 12.6, -5.0, 2.0))
+    with pytest.raises(MeasureError):
+        envelope.fit_rapp(power[:3], [12.6, 12.5, 11.0])
+    with pytest.raises(MeasureError):
+        envelope.fit_rapp(power, [12.6, float("nan"), 12.0, 10.0])
+    with pytest.raises(MeasureError):
+        envelope.fit_rapp([-40, -30, -30, -15.0], [12.6, 12.5, 12.4, 10.0])
+
+
+def bias_current(untrimmed, step, code, done):
+    return (1 + untrimmed) * (48 + (code + 0.5 * done) * step) / (48 + 32 * step)
+
+
+@pytest.mark.parametrize("step_error, code", [(-0.02, 37), (0.05, 25)])
+def test_dac_step_error_goes_through_both_currents(step_error, code):
+    untrimmed = bias_current(-0.0616, 1 + step_error, 32, 0)
+    trimmed = bias_current(-0.0616, 1 + step_error, code, 1)
+    assert envelope.dac_step_error(untrimmed, trimmed, code) == pytest.approx(step_error, abs=1e-9)
+
+
+def test_dac_step_error_at_the_reset_code_and_with_bad_currents():
+    assert envelope.dac_step_error(0.95, 0.956, 32) == 0.0
+    with pytest.raises(MeasureError):
+        envelope.dac_step_error(-0.95, 1.0, 37)
+    with pytest.raises(MeasureError):
+        envelope.dac_step_error(0.95, 1.0, 64)
+    with pytest.raises(MeasureError):
+        envelope.dac_step_error(1.0, 0.9, 40)
+
+
+def search(untrimmed, step, offset):
+    code, trial = 32, 32
+    while trial:
+        if bias_current(untrimmed, step, code, 0) > 1 + offset:
+            code &= ~trial
+        trial >>= 1
+        code |= trial
+    return code
+
+
+@pytest.mark.parametrize("untrimmed, step_error, code", [(-0.0616, -0.02, 37), (-0.0616, -0.02, 36), (0.3, 0.1, 0), (-0.3, 0.0, 63)])
+def test_comparator_offset_makes_the_search_latch_the_code(untrimmed, step_error, code):
+    offset = envelope.comparator_offset(1 + untrimmed, step_error, code)
+    assert search(untrimmed, 1 + step_error, offset) == code
+
+
+def test_comparator_offset_refuses_a_bad_code():
+    with pytest.raises(MeasureError):
+        envelope.comparator_offset(0.94, -0.02, 64)
+    with pytest.raises(MeasureError):
+        envelope.comparator_offset(0.94, -1.5, 37)
