@@ -1,0 +1,6 @@
+# repair against the built tree
+set ::clock_tree_built 1
+source $::env(GOOLNA_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,62 @@
+`timescale 1ns / 1ps
+
+module sar_ctrl_reset_tb;
+
+    localparam real CLOCK_NS = 50.0;
+
+    logic       clk = 1'b0;
+    logic       cmp = 1'bx;
+    logic       pgood_direct = 1'bx;
+    logic       pgood_running = 1'bx;
+    logic [5:0] code_direct, code_running;
+    logic       done_direct, done_running;
+    int         unknown = 0;
+
+    always #(CLOCK_NS / 2.0) clk = ~clk;
+
+    // pgood falls straight from unknown
+    sar_ctrl direct (
+        .clk(clk), .pgood(pgood_direct), .cmp(cmp), .code(code_direct), .done(done_direct)
+    );
+
+    // pgood rises from unknown, so no reset until it falls
+    sar_ctrl running (
+        .clk(clk), .pgood(pgood_running), .cmp(cmp), .code(code_running), .done(done_running)
+    );
+
+    task automatic count_unknown(input string name, input logic [5:0] code, input logic done);
+        for (int bit_index = 0; bit_index < 6; bit_index++)
+            if ($isunknown(code[bit_index])) begin
+                unknown++;
+                $display("UNKNOWN %s code[%0d] = %b at %0t", name, bit_index, code[bit_index], $time);
+            end
+        if ($isunknown(done)) begin
+            unknown++;
+            $display("UNKNOWN %s done = %b at %0t", name, done, $time);
+        end
+    endtask
+
+    initial begin
+        repeat (3) @(posedge clk);
+        #7 pgood_direct = 1'b0;
+        pgood_running = 1'b1;
+        @(posedge clk);
+        #1 count_unknown("direct", code_direct, done_direct);
+
+        // a search on an unknown cmp, then a second fall
+        repeat (70) @(posedge clk);
+        #7 pgood_running = 1'b0;
+        @(posedge clk);
+        #1 count_unknown("running", code_running, done_running);
+
+        pgood_running = 1'b1;
+        repeat (70) @(posedge clk);
+        #7 pgood_running = 1'b0;
+        @(posedge clk);
+        #1 count_unknown("running again", code_running, done_running);
+
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+
+endmodule
