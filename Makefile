@@ -173,3 +173,40 @@ layout-picture: layout
 
 # benches and sign-off read the drawn core
 top signoff: layout
+
+# datasheet plots from a sign-off run and the power sweep
+# Point PLOT_RUN, or PLOT_RF and PLOT_VALUES apart, at another run to plot it instead.
+PLOT_RUN ?= $(BUILD)/signoff/goolna
+PLOT_RF ?= $(PLOT_RUN)
+PLOT_VALUES ?= $(PLOT_RUN)
+POWER_SWEEP ?= $(BUILD)/power_sweep/sweep.txt
+PLOT_DIR ?= doc
+PLOTS ?= s21 s11 noise mu gain trim
+.PHONY: plots
+plots:
+	$(PYTHON) -c 'import matplotlib, numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
+	$(PYTHON) doc/plots.py --rf $(PLOT_RF) --values $(PLOT_VALUES) --sweep $(POWER_SWEEP) --out $(PLOT_DIR) $(PLOTS)
+
+# gain against input power at typ on the latched code, from -40 dBm past the 1 dB point, outside CI
+# The model bench runs with a 1 dB step here, which outlasts its time-out, so a copy of the
+# configuration triples it.
+POWER_SWEEP_OUT := $(BUILD)/power_sweep
+POWER_STEP_DB := 1
+.PHONY: power-sweep
+power-sweep: rtl layout
+	mkdir -p $(POWER_SWEEP_OUT)
+	{ echo 'patience = 3'; cat signoff/goolna.toml; } > $(POWER_SWEEP_OUT)/goolna.toml
+	set -o pipefail; signoff sim $(POWER_SWEEP_OUT)/goolna.toml model --corner typ --at power_step_db=$(POWER_STEP_DB) \
+	  --out $(POWER_SWEEP_OUT)/run | tee $(POWER_SWEEP_OUT)/sim.log
+	test $$(ls $(POWER_SWEEP_OUT)/run/spec/model/typ*/sweep.txt | wc -l) -eq 1
+	cp $(POWER_SWEEP_OUT)/run/spec/model/typ*/sweep.txt $(POWER_SWEEP_OUT)/sweep.txt
+	column -t $(POWER_SWEEP_OUT)/sweep.txt
+	@grep -o 'p1db_dbm=[^,]*' $(POWER_SWEEP_OUT)/sim.log | sed 's/p1db_dbm=/fitted input 1 dB compression point, dBm: /'
+
+# the search: its testbench and reset test, and the stock flow on it, once each
+.PHONY: logic flow
+logic:
+	signoff sim signoff/goolna.toml logic --out $(BUILD)/logic/run
+
+flow:
+	signoff sim signoff/goolna.toml flow --out $(BUILD)/flow/signoff

@@ -15,7 +15,7 @@ from measure.printed import PrintedError, figures  # noqa: E402
 GOOLNA = ROOT / "spice" / "goolna.sp"
 LOGIC = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
 SWEEP = "lin 219 1g 110g"
-NOISE = "lin 3 59g 61g 1"
+NOISE = "lin 21 55g 65g 1"
 SOURCE = "rsource"
 
 # Vce of the core's cascode and of the replica's upper device, as (collector, emitter) in goolna_analog
@@ -73,16 +73,22 @@ def printed(log, names):
         sys.exit(f"rf: {error}")
 
 
-def calibrate(folder, header, netlist):
+def calibration(folder, header, netlist, names=()):
+    """The top bench's figures, the latched code among them, from a run in folder."""
     link = folder / LOGIC.name
     if not link.exists():
         link.symlink_to(LOGIC)
     body = flatten(ROOT / "benches" / "top.sp")[1:]
     text = "\n".join(["rf calibration, as in top", f".include {header}", f".include {netlist}", *body])
-    code = printed(simulate(folder, "calibration", text), ["code"])["code"]
-    if code != int(code) or not 0 <= code <= 63:
-        sys.exit(f"rf: the latched code {code} is not one of 0 to 63")
-    return int(code)
+    found = printed(simulate(folder, "calibration", text), ["code", *names])
+    if found["code"] != int(found["code"]) or not 0 <= found["code"] <= 63:
+        sys.exit(f"rf: the latched code {found['code']} is not one of 0 to 63")
+    found["code"] = int(found["code"])
+    return found
+
+
+def calibrate(folder, header, netlist):
+    return calibration(folder, header, netlist)["code"]
 
 
 def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):

@@ -439,6 +439,81 @@ Stability from 0.1 to 300 GHz
         - 1.124 at 69 GHz
         - 1.0059
 
+Model
+-----
+
+model/goolna_model.sv takes every parameter from the model bench's own runs at the same corner,
+on the extracted core: S21 and the noise figure at 60 GHz at the latched code and at code 32
+before the latch, the core current at both, and a Rapp curve fitted to short bursts at twelve
+input levels from -40 to -4 dBm. ``signoff run signoff/goolna.toml`` gave at typ a model gain of
+12.739 dB against 12.697 dB for the 60 GHz burst through the whole self-calibrated circuit, so
+model.gain_error_db is 0.042 dB. The model latched code 37 after 58.3 cycles, as the circuit did.
+
+Gain between the two codes
+   The model first took the bias model's nominal DAC step. Its current at the latched code was
+   then not the one that the top bench measured, so the gain interpolated between the two codes
+   landed 0.2 degrees off at the latched code, and at fast_cold the model's search latched code 36
+   where the circuit latched 35. The bench now fits the DAC step through the two measured
+   currents (code 32 before power-good, the latched code after it) and puts the comparator's
+   threshold halfway between the latched code and the next one up. The model then latches the
+   circuit's code at typ and fast_cold and settles on the latched S21.
+
+Power sweep
+   ``make power-sweep`` runs the model bench at typ with the input stepped by 1 dB from -40 dBm
+   (``signoff sim build/power_sweep/goolna.toml model --corner typ --at power_step_db=1``) and
+   writes build/power_sweep/sweep.txt up to the first level past the fitted 1 dB point.
+   On the extracted core it took 4.5 minutes on one core. The gain stays within 0.02 dB of
+   12.645 dB from -40 to -24 dBm, falls by 0.11 dB at -16 dBm and by 0.66 dB at -13 dBm, and the
+   fitted input 1 dB point is -11.16 dBm (smoothness 2.00, 0.041 dB rms), where the output is
+   about +0.5 dBm. The model bench's own twelve levels give -11.21 dBm.
+   The sweep's 37 bursts outlast the bench's 4-minute time-out, so the target runs a copy of the
+   configuration with ``patience = 3``.
+
+Sweep reads below S21
+   Each level is a fresh 1.3 ns burst from the operating point, read from 0.8 to 1.3 ns. The tone
+   is projected from ngspice's own time points, so the step is capped at 0.5 ps. At -40 dBm the
+   sweep reads 12.645 dB against 12.738 dB of S21 at 60 GHz at the same code. About 0.03 dB of the
+   difference comes from the step cap, and the rest was not traced. The fit's shape does not
+   depend on it, because the model takes its small-signal gain from S21.
+
+Series coil doubled
+   The planted fault doubles Ls. Run once on a patched copy (``signoff sim signoff/goolna.toml
+   model --corner typ``), it moved the model's gain from 12.739 to 13.010 dB and its input 1 dB
+   point from -11.2 to -19.0 dBm, while the reference burst moved only from 12.697 to 12.680 dB.
+   gain_error_db rose from 0.04 to 0.33 dB, within the row's 0.7 dB, so the fault is caught by
+   spec:s21, which fell to 6.59 dB at slow_hot in the fault run of ``signoff run
+   signoff/goolna.toml``. Under the fault the
+   sweep read 0.55 dB below S21 at -40 dBm, against 0.09 dB without it. A detuned tank that has not
+   rung up within the 0.8 ns before the window may explain it. This was not checked.
+
+The model holds no AM-PM, although the circuit's phase moved by about 20 degrees at -10 dBm in a
+run by hand. The slow corners were not run through the model bench except once at slow_hot with
+an earlier version of the bench (gain_error_db 0.085 dB).
+
+Search testbench and flow
+-------------------------
+
+tests/logic/sar_ctrl_tb.sv runs sar_ctrl against model/goolna_bias.sv in 40 cases drawn from seed 1,
+with the untrimmed error within 25 %, the DAC step error within 5 % and the comparator offset
+within 2 %. Each case runs a first search, 40 cycles of cmp toggling after done, a pgood drop after
+the latch and one mid-search. ``signoff run signoff/goolna.toml`` gave logic.failures 0 (codes 15 to
+57, each latched within 58 to 59 cycles) and logic.unknown_outputs 0 from the reset test
+(tests/logic/sar_ctrl_reset_tb.sv). The planted fault that decides the bits from the LSB up
+failed 228 checks in 114 of the 120 latches. The routed sar_ctrl has 39.15 ns of setup slack and
+0.115 ns of hold slack over the kit's slow and fast cell corners with a 5 % derate, and no
+violation left by the router. The flow took 52 s in that run.
+
+Half step at the top code
+   The testbench first took the step from the currents of the latched code and the next one. At
+   code 63 that looks up code 64, which the 6-bit bias model reads as code 0. The half step is now
+   the current that done adds at the latched code, read from a second copy of the bias model
+   without its settling delay.
+
+Hold at the fast corner
+   The worst hold path is the cmp synchroniser's second stage at the fast corner, 0.115 ns, with a
+   hold margin of 0.1 ns given to the flow's repair. No buffer was inserted, so nothing sits
+   between the synchroniser's two stages.
+
 Crossings
 ---------
 

@@ -115,11 +115,12 @@ The dac bench is a design run that no row of CI runs, and its figures come from
        set it, so a 1 dB error, or the planted Cout or Lp fault, would print
        near 0 dB
      - serious
-     - The model is not built yet. Its entry on the pending list requires the
-       reference gain to come from a separate 60 GHz burst through the whole
-       self-calibrated circuit, and the model's own gain to be printed and moved
-       by the planted fault.
-     - not run: the model is not built yet
+     - The model bench takes its reference gain from a separate 60 GHz burst
+       through the whole self-calibrated circuit (the top bench's transient)
+       and prints the model's own gain beside it.
+     - model bench at typ, extracted: model 12.739 dB, circuit 12.697 dB,
+       gain_error_db 0.042 dB. Under the doubled series coil the model's gain
+       moved to 13.010 dB and the circuit's to 12.680 dB (design notes, Model)
    * - 5 fF more at the collector takes S21 at slow_hot from 10.9 to 8.5 dB
        at 64 GHz, because the band sits on the falling side of a high-Q
        output network

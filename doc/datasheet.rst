@@ -1,0 +1,527 @@
+Goolna datasheet
+================
+
+Goolna is a 60 GHz low-noise amplifier for the front of a wearable receiver, built on IHP
+SG13G2. A single npn13G2 cascode is matched for noise and input power at once, and its bias is
+trimmed at start-up so that the core runs at the current density of minimum noise over process,
+supply and temperature.
+
+Design
+------
+
+The input device Q1 is made of eight npn13G2 units (emitter 0.07 by 0.9 um) at 0.5 mA each, which
+puts the optimum source resistance near 50 ohm. The cascode device Q2 has four units at 1 mA each.
+Every Q1 unit has its own coupling capacitor Cu, base resistor Ru and emitter ballast Re, so the
+area mismatch of one unit is degenerated. The emitter coil Le sets the real part of the input
+impedance, the base coil Lb cancels its reactance, and a 40 fF capacitor from rf_in to ground steps
+the 50 ohm source down to the input. The output is matched by a series coil Ls, a shunt coil Lp
+to vdd and a series capacitor Cout. An rppd divider with a damped bypass holds the cascode base, so
+that each HBT stays below 1 V of collector-emitter voltage.
+
+The bias loop sets the core collector current to 200 times the outside reference iref, which is
+4 mA at 20 uA. A replica of the cascode (four units) is interleaved with the core units and shares
+their base feed. bias_dac sinks a current into the diode HBT Qd, whose base voltage feeds the core
+and the replica through the units' own Ru. That current is a copy of iref scaled by a 6-bit PMOS
+DAC, from 60 % of its mid-scale value at code 0 to 139 % at code 63 in steps of 1.25 %. The
+comparator weighs a sixteenth of the replica's collector current against iref, and sar_ctrl
+searches for the code. A half-step DAC cell is turned on with done, so the search rounds instead
+of truncating.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Simulated from
+   * - lna_core
+     - eight input and four cascode units, four replica units, every Cu, Ru and Re, the cascode
+       divider and its bypass, Cout and the supply capacitor
+     - extracted layout (capacitance only)
+   * - coils Lb, Le, Ls, Lp
+     - lumped coil, Q of 10 at 60 GHz, outside the drawn core
+     - schematic
+   * - input capacitor
+     - 40 fF cap_cmim from rf_in to vss
+     - schematic
+   * - bias_dac
+     - iref copy, 6-bit PMOS current-steering DAC with half-step cell, diode HBT Qd
+     - schematic
+   * - comparator
+     - replica and iref mirrors, pass device, threshold stage, output inverter
+     - schematic
+   * - sar_ctrl
+     - successive-approximation search in SystemVerilog
+     - RTL, co-simulated in Icarus through d_cosim
+
+The whole circuit is simulated with lna_core from its extracted netlist and the other blocks as
+listed. In the tables below such a figure is marked extracted. A figure marked schematic comes
+from the schematic of every block, and one marked model from the SystemVerilog model.
+
+Operation
+---------
+
+With pgood low, sar_ctrl holds code 32 and done low, and the core runs at its untrimmed current.
+When pgood rises, the search waits 2 cycles in the synchroniser and 8 cycles for the bias to
+settle, and then tries each of the six bits from the MSB down for 8 cycles. It latches the code,
+raises done and turns on the half-step cell. The code then holds until pgood falls. The latch
+takes 58.3 cycles of the 20 MHz clock (2.9 us) at every corner.
+
+Once done is high the amplifier runs at its trimmed bias, and the figures of the electrical
+characteristics apply.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - rf_in
+     - input
+     - RF
+     - 50 ohm input, AC-coupled
+   * - rf_out
+     - output
+     - RF
+     - 50 ohm output, AC-coupled
+   * - vdd
+     - supply
+     - 1.5 V (1.425 to 1.575 V)
+     - RF stage and bias
+   * - vdd_logic
+     - supply
+     - 1.2 V (1.08 to 1.32 V)
+     - comparator, DAC switch drivers, logic
+   * - vss
+     - ground
+     -
+     - one ground for both rails
+   * - iref
+     - input
+     - analog
+     - 20 uA reference current, sunk into an NMOS diode
+   * - clk
+     - input
+     - logic
+     - 20 MHz
+   * - pgood
+     - input
+     - logic
+     - power-good, asynchronous, active high
+   * - code[5:0]
+     - output
+     - logic
+     - trim code
+   * - done
+     - output
+     - logic
+     - high once the code is latched
+
+Conditions
+----------
+
+Every figure is simulated in ngspice at the four corners below, with the kit's models, unless its
+row names fewer. The worst corner in the tables is the worst of these four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - HBT, resistors, capacitors
+     - vdd
+     - vdd_logic
+     - Temperature
+   * - typ
+     - tt
+     - typical
+     - 1.5 V
+     - 1.2 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.425 V
+     - 1.08 V
+     - -10 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.425 V
+     - 1.08 V
+     - 85 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.575 V
+     - 1.32 V
+     - -10 C
+
+The mismatch rows draw 20 fixed-seed samples at typ. The kit draws the area of every npn13G2
+instance with a sigma of 10 % and the length of every MOS instance with a sigma of 2 nm.
+
+Electrical characteristics
+--------------------------
+
+Unless its row says otherwise, every figure below comes from ``signoff run signoff/goolna.toml`` on
+2026-12-23, the run that ``.ci/run`` makes, with the bias trimmed by the co-simulated search.
+The rf bench repeats the calibration of the top bench and then runs .op, .sp from 1 to 110 GHz and
+.noise at the latched code. The top bench ramps the supplies, raises pgood, and sends a 60 GHz
+burst through the whole circuit between 50 ohm terminations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 16 10 18
+
+   * - Figure
+     - Limit
+     - Typical
+     - Worst corner
+     - Source
+     - Bench
+   * - S21, least from 57 to 64 GHz
+     - at least 9 dB
+     - 12.54 dB
+     - 10.48 dB (slow_hot)
+     - extracted
+     - rf
+   * - S11, greatest from 59 to 63 GHz
+     - at most -7 dB
+     - -12.87 dB
+     - -10.73 dB (fast_cold)
+     - extracted
+     - rf
+   * - noise figure at 60 GHz, from .noise
+     - at most 7.5 dB
+     - 4.14 dB
+     - 5.77 dB (slow_hot)
+     - extracted
+     - rf
+   * - mu, least from 1 to 110 GHz
+     - above 1
+     - 1.045
+     - 1.038 (fast_cold)
+     - extracted
+     - rf
+   * - Vce, greatest of the cascode HBTs
+     - under 1 V
+     - 0.850 V
+     - 0.893 V (slow_cold)
+     - extracted
+     - rf
+   * - gain at 60 GHz of the whole circuit
+     - at least 9 dB
+     - 12.70 dB
+     - 10.83 dB (slow_hot)
+     - extracted
+     - top
+   * - total power from both rails after calibration
+     - at most 13 mW, typ only
+     - 10.56 mW
+     -
+     - extracted
+     - top
+   * - trimmed core current error, magnitude
+     - at most 5 %
+     - 0.22 %
+     - 1.42 % (fast_cold)
+     - extracted
+     - top
+   * - trimmed core current error, 20 mismatch samples at typ
+     - at most 5 %, every sample
+     -
+     - 2.68 % (worst sample)
+     - extracted
+     - top
+   * - untrimmed core current error at code 32, signed
+     - reported
+     - -6.2 %
+     - -9.7 %
+     - extracted
+     - top
+   * - untrimmed error, sigma over 20 mismatch samples at typ
+     - reported
+     - 2.94 %
+     -
+     - extracted
+     - top
+   * - latch time after pgood rises
+     - at most 80 cycles
+     - 58.3 cycles
+     - 58.3 cycles
+     - extracted
+     - top
+   * - stretch: S11, greatest from 59 to 63 GHz
+     - at most -10 dB
+     - -12.87 dB
+     - -10.73 dB (fast_cold)
+     - extracted
+     - rf
+   * - stretch: noise figure at 60 GHz, typ only
+     - at most 6 dB
+     - 4.14 dB
+     -
+     - extracted
+     - rf
+   * - core noise figure at 60 GHz
+     - at most 7.5 dB
+     - 4.14 dB
+     - 5.77 dB (slow_hot)
+     - extracted
+     - core, ``signoff run signoff/lna_core.toml``
+   * - input 1 dB compression point at 60 GHz, latched code, typ only
+     - reported
+     - -11.2 dBm
+     -
+     - extracted
+     - model
+   * - model gain at 60 GHz against the transistors, magnitude of the difference, typ only
+     - at most 0.7 dB
+     - 0.042 dB
+     -
+     - model
+     - model
+   * - failed checks of the self-checking logic testbench around the model
+     - 0
+     - 0
+     -
+     - model
+     - logic
+   * - unknown or floating output bits after reset, Icarus
+     - 0
+     - 0
+     -
+     - model
+     - logic
+   * - worst setup slack of the routed sar_ctrl, slow and fast corners, 5 % derate
+     - at least 0 ns
+     -
+     - 39.15 ns
+     - extracted
+     - flow
+   * - worst hold slack of the routed sar_ctrl, slow and fast corners, 5 % derate
+     - at least 0 ns
+     -
+     - 0.115 ns (fast)
+     - extracted
+     - flow
+   * - violations left by the router in sar_ctrl
+     - 0
+     - 0
+     -
+     - extracted
+     - flow
+
+The compression point comes from the model bench's short bursts at the latched code on the
+extracted core. The model row compares the model's gain at 60 GHz with a -40 dBm burst through
+the whole self-calibrated circuit (model 12.739 dB, circuit 12.697 dB). The logic rows run the RTL
+of sar_ctrl against the model of the analog part, and the flow rows time the routed sar_ctrl,
+with its wiring extracted by OpenRCX, at the kit's slow and fast cell corners, which do not follow
+the analog corners above.
+
+The drawn core costs about 0.8 dB of noise figure at typ against the schematic's 3.35 dB with the
+same coils, mostly through the plates of the input capacitors and the input match that they forced.
+
+Start-up and pgood
+------------------
+
+pgood must stay low until both rails and iref have been settled for 20 us. The HBTs warm up with a
+thermal time constant of about 5 us, and the bias runs at code 32 from the supply ramp, so the
+search then sees the current that the core will keep. The top bench raises pgood exactly 20 us
+after the rails settle, and reads the trimmed error and the power at least 10 us after done rises.
+
+A falling pgood resets the search at once and asynchronously. The code returns to 32, done falls
+and the half-step cell turns off, so the core sits at its untrimmed current (-6.2 % at typ and
+-9.7 % at the worst corner). The search starts again when pgood rises and steps the code through
+its trials for 2.9 us before it latches. Gain, noise figure and match are not guaranteed from the
+fall of pgood until done rises again, so pgood must not toggle while the receiver is receiving.
+After a supply dip, pgood must again stay low until the rails and iref have been settled for
+20 us.
+
+Calibration error budget
+------------------------
+
+The trimmed core current departs from 200 iref through the core-to-replica ratio, the
+comparator's offset and the rounding of the search. ``make budget`` measures each contributor over
+its own 40 fixed-seed mismatch samples at typ, on the schematic (``signoff sim benches/budget.toml
+ratio offset step --samples 40 -j 3``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Mean
+     - Sigma
+     - Sigma in the core current
+   * - core-to-replica ratio
+     - -0.12 %
+     - 1.98 %
+     - 1.98 %
+   * - comparator offset
+     - -0.07 %
+     - 0.29 %
+     - 0.29 %
+   * - DAC step at code 32
+     - 1.227 % of the current
+     - 0.002 %
+     - 0.35 % (one step, uniform)
+   * - half step
+     - 0.499 of a step
+     - 0.010 of a step
+     - 0.01 %
+
+The terms add to a sigma of 2.03 % about a mean of -0.19 %, so mean plus three sigma is 6.3 %.
+``make mismatch60`` runs the whole circuit on the extracted core over 60 fixed-seed samples at typ
+(``signoff sim signoff/goolna.toml top --corner typ --samples 60``). The signed trimmed error has a
+mean of -0.13 % and a sigma of 1.97 %, so mean plus three sigma is 6.0 %, and the least and
+greatest samples are -4.43 % and +3.51 %. No sample lies beyond the 5 % limit, but the aim of
+bringing mean plus three sigma within 5 % is missed. The core-to-replica ratio sets the tail,
+through the kit's 10 % area sigma on every npn13G2.
+
+Area
+----
+
+The area of lna_core is 15,412 um2 (``signoff run signoff/lna_core.toml``, drawn layout). It is
+reported and not bound by any limit. The coils, the input capacitor, bias_dac, the comparator and
+sar_ctrl are not drawn, so the area of the whole circuit is not known.
+
+.. figure:: lna_core.png
+   :width: 100 %
+
+   The drawn lna_core, from the GDS that layout/lna_core.tcl writes in Magic. Picture made by
+   layout/picture.py (``make layout-picture``) in KLayout.
+
+The replica units are interleaved with the core units at a 5.8 um pitch in one orientation, and
+both rows end in dummy units. Each Q1 collector abuts its Q2 emitter. The eight Cu capacitors
+stand in a row below the units, and the 120 kohm Ru pieces form an array of their own beside the
+row.
+
+Plots
+-----
+
+The plots are made by doc/plots.py through ``make plots``, which reads the tables that a run leaves
+and measures them with the same code as the benches. The script refuses a run whose curves do not
+give the figures that the run judged. Each PNG carries its generator and its source in its text
+chunks. The rf and top runs named below gave every figure of the rf and top rows in the table of
+electrical characteristics to the digits shown there.
+
+.. figure:: goolna_s21.png
+
+   S21 from 1 to 110 GHz at the four corners, extracted lna_core, rf bench (``signoff run
+   signoff/goolna.toml``). The orange line is the limit from 57 to 64 GHz. Made by doc/plots.py
+   (``make plots``).
+
+.. figure:: goolna_s11.png
+
+   S11 from 1 to 110 GHz at the four corners, extracted lna_core, rf bench (``signoff run
+   signoff/goolna.toml``). The orange line is the limit from 59 to 63 GHz. Made by doc/plots.py
+   (``make plots``).
+
+.. figure:: goolna_noise.png
+
+   Noise figure from 55 to 65 GHz at the four corners, from .noise on the extracted lna_core, rf
+   bench (``signoff run signoff/goolna.toml``). The limit applies at 60 GHz. Made by doc/plots.py
+   (``make plots``).
+
+.. figure:: goolna_mu.png
+
+   mu from 1 to 110 GHz at the four corners, extracted lna_core, rf bench (``signoff run
+   signoff/goolna.toml``). Its least value lies at the lowest frequency, where the input DC blocks
+   take abs(S11) towards 1. Made by doc/plots.py (``make plots``).
+
+.. figure:: goolna_trim.png
+
+   Magnitude of the trimmed core current error at the four corners (row trim) and over the 20
+   mismatch samples at typ (row trim_mismatch), extracted lna_core, top bench (``signoff run
+   signoff/goolna.toml``). Made by doc/plots.py (``make plots``).
+
+.. figure:: goolna_gain.png
+
+   Gain at 60 GHz against input power at typ on the latched code, extracted lna_core, from the
+   model bench's burst sweep in 1 dB steps (``make power-sweep``). Made by doc/plots.py (``make
+   plots``).
+
+Model
+-----
+
+model/goolna_model.sv stands for the whole amplifier, its bias trim included, in the receiver's
+simulations. Its input and output are complex envelopes about the 60 GHz carrier, in peak volts
+across 50 ohm, so a port's power is abs(v)^2 / 100 W. Every output sample applies, in order:
+noise added at the input with a power of k T0 B (F - 1), where T0 is 290 K and B is 1 / STEP_NS,
+drawn by $dist_normal from SEED; a Rapp AM-AM curve with its input 1 dB point at P1DB_DBM and its
+smoothness SMOOTHNESS; and the gain and phase of S21 at the carrier. The model instantiates
+rtl/sar_ctrl.sv against model/goolna_bias.sv, a behavioural core current that moves with the
+code, so the output sits at the untrimmed gain until done rises and again after a pgood drop. Gain,
+phase and noise factor are interpolated in core current between the two measured codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, pgood
+     - input
+     - as on the circuit
+   * - in_i, in_q
+     - input, real
+     - input envelope, V peak
+   * - out_i, out_q
+     - output, real
+     - output envelope, V peak, updated every STEP_NS
+   * - code[5:0], done
+     - output
+     - as on the circuit
+
+.. list-table:: Parameters at typ (``signoff run signoff/goolna.toml``, model bench on the extracted core)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Taken from
+   * - GAIN_DB, PHASE_DEG
+     - 12.738 dB, -21.6 degrees
+     - S21 at 60 GHz, latched code 37
+   * - UNTRIMMED_GAIN_DB, UNTRIMMED_PHASE_DEG
+     - 12.589 dB, -21.6 degrees
+     - S21 at 60 GHz, code 32 with done low
+   * - NF_DB, UNTRIMMED_NF_DB
+     - 4.141 dB, 4.165 dB
+     - .noise at 60 GHz, the same two codes
+   * - P1DB_DBM, SMOOTHNESS
+     - -11.21 dBm, 1.96
+     - Rapp fit to twelve bursts from -40 to -4 dBm, 0.054 dB rms
+   * - TRIMMED_CURRENT, UNTRIMMED_CURRENT
+     - 1.0022, 0.9384
+     - core current over 200 iref, top bench's transient
+   * - STEP_ERROR, OFFSET
+     - -0.0195, 0.0022
+     - fitted so that the bias model passes through both currents
+   * - STEP_NS, SEED
+     - 0.25 ns, 1
+     - set by the user
+
+The model bench writes these parameters as an include (goolna_model_params.svh) in its run
+folder, and a receiver simulation takes them from there at the corner it needs. The model has no
+AM-PM, although the circuit's phase moved by about 20 degrees at -10 dBm in a run outside CI.
+
+Not covered
+-----------
+
+- ngspice has no periodic noise analysis, so the noise figure is a small-signal estimate from
+  .noise at the latched bias.
+- The coils are lumped models with a Q of 10 at 60 GHz and sit outside the drawn core. No
+  electromagnetic model of the coils or of the wiring between the blocks was simulated.
+- The core is extracted for capacitance only. The resistance and inductance of its wiring are not
+  in the netlist.
+- bias_dac, the comparator and the input capacitor are simulated from their schematics.
+- Mismatch is simulated at typ only, over 20 samples in sign-off and 60 in ``make mismatch60``.
+  The trim's aim of mean plus three sigma within 5 % is missed (6.0 %).
+- Compression is measured at typ only and bound by no limit. The model holds no AM-PM and no
+  frequency response away from the carrier.
+- Four more corners within the specification's ranges, which cross process, supply, temperature
+  and the passives' corners, were simulated once by ``make crossings`` on the extracted core, and
+  every row was met there. No other combination was simulated.

@@ -10,6 +10,8 @@ temperature.
 The part inside the double frame, lna_core, is drawn in Magic (layout/lna_core.tcl), and every
 figure of the whole circuit is simulated on its extracted netlist. The coils, the input
 capacitor, the bias DAC, the comparator and the search are simulated from their schematics.
+A real-number SystemVerilog model (model/goolna_model.sv) stands for the whole amplifier in the
+receiver's simulations, and doc/datasheet.rst is the datasheet.
 
 ```
                                               vdd (1.5 V)
@@ -57,11 +59,17 @@ slow_cold, slow_hot and fast_cold.
 | stretch: S11 at most -10 dB | | -12.87 dB | -10.73 dB (fast_cold) | extracted core, rf bench |
 | stretch: noise figure at most 6 dB at typ | | 4.14 dB | | extracted core, rf bench |
 | core noise figure at 60 GHz, core bench | at most 7.5 dB | 4.14 dB | 5.77 dB (slow_hot) | extracted core, `signoff run signoff/lna_core.toml` |
+| model gain at 60 GHz against the whole circuit | at most 0.7 dB (typ) | 0.042 dB | | model against the extracted core, model bench |
+| input 1 dB compression point | reported | -11.2 dBm | | extracted core, model bench |
+| failed checks of the search's testbench | 0 | 0 | | model of the bias, logic bench |
+| unknown outputs one clock after pgood falls | 0 | 0 | | Icarus, logic bench |
+| setup and hold slack of the routed search, slow and fast, 5 % derate | at least 0 ns | | 39.15 ns, 0.115 ns | routed and extracted sar_ctrl, flow bench |
+| violations left by the router | 0 | 0 | | routed sar_ctrl, flow bench |
 
 The drawing cost about 0.8 dB of noise figure at typ against the schematic's 3.35 dB with the
 same coils, mostly through the input capacitors' plates and the input match that they forced
-(see the design notes, Drawn core). The model, the logic testbench and the logic's flow are not
-built yet, so their rows stand open in `signoff/pending`, which CI prints.
+(see the design notes, Drawn core). Every row of the specification is met, and `signoff/pending`
+holds no row. Both configurations end in SIGNOFF PASS.
 
 ## Ports
 
@@ -94,10 +102,12 @@ settle.
 | spice/goolna.sp | the input capacitor, the coils and the wiring (goolna_analog), and the search through d_cosim (goolna) |
 | layout/lna_core.tcl | Magic script that draws lna_core; extblock.py adds EXTBlock and empties the dummy units, picture.py makes doc/lna_core.png |
 | rtl/sar_ctrl.sv | the successive-approximation search |
-| benches/ | top, rf, the block benches core, dac, comparator and unit, and the trim budget's benches |
-| measure/ | noise figure, S-parameters, mu and band picks |
-| tests/ | tests of the measurement code and of the search through d_cosim; planted faults |
-| doc/ | design notes, the design review and the picture of the layout |
+| model/ | the complex-envelope model goolna_model.sv, the behavioural bias current goolna_bias.sv that it shares with the search's testbench, and the tone driver of the model bench |
+| flow/ | the search's stock OpenROAD flow: config.mk, constraint.sdc and run.sh |
+| benches/ | top, rf, model, logic, the block benches core, dac, comparator and unit, and the trim budget's benches |
+| measure/ | noise figure, S-parameters, mu, band picks, and the model's gain, tone and compression fit |
+| tests/ | tests of the measurement code and of the search through d_cosim; the search's testbench and reset test in tests/logic; planted faults |
+| doc/ | the datasheet and its plots, design notes, the design review and the picture of the layout |
 | signoff/ | goolna.toml for the whole circuit, lna_core.toml for the drawn core, their locked limits, and the pending list |
 
 ## Use
@@ -105,7 +115,8 @@ settle.
 The project needs the `signoff` command, which is the project's sign-off and is installed on the
 machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list. It also needs ngspice 45 with d_cosim, Icarus Verilog, Magic,
-Netgen, KLayout with its Python module, and the IHP SG13G2 PDK under $PDK_ROOT.
+Netgen, KLayout with its Python module, OpenROAD-flow-scripts with Yosys and OpenROAD under
+$FLOW_HOME, and the IHP SG13G2 PDK under $PDK_ROOT.
 
 On a fresh machine two commands do all the set-up and runs:
 
@@ -127,3 +138,7 @@ their results.
 | `make crossings` | comparator, dac, core and top at the crossings of the specification's ranges |
 | `make budget` | the trim's error budget over 40 mismatch samples at typ |
 | `make mismatch60` | the signed trimmed error over 60 mismatch samples at typ |
+| `make power-sweep` | gain against input power at typ from -40 dBm past the 1 dB compression point |
+| `make logic` | the search's testbench and reset test once |
+| `make flow` | the search's stock OpenROAD flow once |
+| `make plots` | the datasheet's plots in doc/ from a sign-off run and the power sweep (PLOT_RUN, POWER_SWEEP) |
