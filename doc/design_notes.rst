@@ -217,7 +217,10 @@ Run time
    signoff/goolna.toml top --corner slow_cold --samples 0 --schematic``) and 48 s of analysis on
    the extracted core, once the transient ran on KLU (Drawn core, Sparse factors of the extracted
    core). The whole ``.ci/run`` on a clean clone, with both configurations signed off on the
-   extracted core, took 6.4 minutes of wall time and 40 minutes of CPU on 8 cores.
+   extracted core, took 6.4 minutes of wall time and 40 minutes of CPU on 8 cores. With the
+   model, logic and flow benches and the logic fault added it took 9.4 minutes of wall time
+   (exit 0, empty HOME), of which the goolna configuration's rows took 382 s and its three
+   faults 149 s. ``signoff run signoff/goolna.toml`` alone took 8.3 minutes and 41 minutes of CPU.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------

@@ -69,7 +69,8 @@ slow_cold, slow_hot and fast_cold.
 The drawing cost about 0.8 dB of noise figure at typ against the schematic's 3.35 dB with the
 same coils, mostly through the input capacitors' plates and the input match that they forced
 (see the design notes, Drawn core). Every row of the specification is met, and `signoff/pending`
-holds no row. Both configurations end in SIGNOFF PASS.
+holds no row. Both configurations end in SIGNOFF PASS. The whole `.ci/run` on a clean clone
+with an empty HOME took 9.4 minutes of wall time on 8 cores.
 
 ## Ports
 
