@@ -60,6 +60,8 @@ let logic_level = op1.v(vdd_logic)
 let idac = vector(65)
 let vsg_off = vector(65)
 let vbias_code = vector(65)
+let dump_drop = vector(65)
+let vce_qd = vector(65)
 let margin = vector(65)
 let code = 0
 while code < 65
@@ -109,6 +111,8 @@ while code < 65
   let sat[7] = @n.xdac.xsf.nsg13_lv_pmos[vsat]
   let const.idac[const.code] = idac_now
   let const.vbias_code[const.code] = v(vbias)
+  let const.dump_drop[const.code] = v(vbias) - v(xdac.dump)
+  let const.vce_qd[const.code] = v(vbias) - v(xdac.diode_emitter)
   let const.vsg_off[const.code] = vecmax(offs)
   let const.margin[const.code] = vecmin(sat)
   let const.code = const.code + 1
@@ -133,6 +137,14 @@ let vbias_code63_v = vbias_code[63]
 print i_code0_ua i_code32_ua i_code63_ua step_pct half_step_lsb
 print dnl_max_lsb step_min_lsb vsg_off_max_v vds_margin_code63_v vds_margin_min_v
 print vbias_code0_v vbias_code32_v vbias_code63_v
+
+* qd and the dump diode against the 1 V rule of the cascode
+let dump_drop_code32_v = dump_drop[32]
+let dump_drop_code63_v = dump_drop[63]
+let dump_drop_max_v = vecmax(dump_drop)
+let vce_qd_code32_v = vce_qd[32]
+let vce_qd_max_v = vecmax(vce_qd)
+print dump_drop_code32_v dump_drop_code63_v dump_drop_max_v vce_qd_code32_v vce_qd_max_v
 .endc
 
 .end

@@ -55,7 +55,8 @@ of truncating.
 
 The whole circuit is simulated with lna_core from its extracted netlist and the other blocks as
 listed. In the tables below such a figure is marked extracted. A figure marked schematic comes
-from the schematic of every block, and one marked model from the SystemVerilog model.
+from the schematic of every block, and one marked model from the SystemVerilog model. A figure
+marked routed comes from the routed sar_ctrl with its wiring extracted by OpenRCX.
 
 Operation
 ---------
@@ -300,19 +301,19 @@ burst through the whole circuit between 50 ohm terminations.
      - at least 0 ns
      -
      - 39.15 ns
-     - extracted
+     - routed
      - flow
    * - worst hold slack of the routed sar_ctrl, slow and fast corners, 5 % derate
      - at least 0 ns
      -
      - 0.115 ns (fast)
-     - extracted
+     - routed
      - flow
    * - violations left by the router in sar_ctrl
      - 0
      - 0
      -
-     - extracted
+     - routed
      - flow
 
 The compression point comes from the model bench's short bursts at the latched code on the
@@ -506,7 +507,7 @@ phase and noise factor are interpolated in core current between the two measured
 
 The model bench writes these parameters as an include (goolna_model_params.svh) in its run
 folder, and a receiver simulation takes them from there at the corner it needs. The model has no
-AM-PM, although the circuit's phase moved by about 20 degrees at -10 dBm in a run outside CI.
+AM-PM, and no kept run measures the circuit's phase against input power.
 
 Not covered
 -----------

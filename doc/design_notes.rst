@@ -131,6 +131,25 @@ Off switch above zero Vsg
    at slow_hot and code 63, about 0.002 of a step. This stays open, because a
    lower vbias needs a smaller Ru, which would weaken the mismatch degeneration.
 
+Collector-emitter voltage of Qd and the dump diode
+   Qd and the dump diode are diode-connected through their own Ru, so their Vce is vbias less
+   the Re drop: Vbe plus Ib Ru. At slow_hot it is 1.035 V at code 32 and 1.150 V at code 63, and
+   at slow_cold 1.002 V and 1.069 V (``signoff sim signoff/goolna.toml dac``, vce_qd_code32_v
+   and vce_qd_max_v, schematic). The 1 V rule is kept for the cascode HBTs, whose Vce the
+   divider sets and which carry the RF swing on top of it. Qd and the dump diode carry DC only,
+   through a 130 kohm base feed that raises their breakdown above BVceo, and 1.15 V stays
+   0.25 V below the minimum BVceo of 1.4 V in the kit's process specification (SG13G2 Process
+   Specification, section 3.1). A lower Vce would need a smaller Ru, and Ru must equal the core
+   unit's so that base-current drops cancel.
+
+Dump node below vbias
+   The dump diode carries only the current of the sources that are switched off, so it sits
+   below vbias by 0.10 V at code 32 and 0.31 V at code 63 at typ, and by 0.19 V and 0.54 V at
+   slow_hot (dac bench, dump_drop_code32_v and dump_drop_code63_v). A source's drain therefore
+   moves when its bit switches. The steps stay within 0.07 of an lsb of each other at every
+   corner (dnl_max_lsb), so the comment in spice/bias_dac.sp now says this, and the circuit is
+   kept.
+
 Comparator
 ----------
 
@@ -489,8 +508,8 @@ Series coil doubled
    sweep read 0.55 dB below S21 at -40 dBm, against 0.09 dB without it. A detuned tank that has not
    rung up within the 0.8 ns before the window may explain it. This was not checked.
 
-The model holds no AM-PM, although the circuit's phase moved by about 20 degrees at -10 dBm in a
-run by hand. The slow corners were not run through the model bench except once at slow_hot with
+The model holds no AM-PM, and no kept run measures the circuit's phase against input power. The
+slow corners were not run through the model bench except once at slow_hot with
 an earlier version of the bench (gain_error_db 0.085 dB).
 
 Search testbench and flow
