@@ -17,6 +17,7 @@ LOGIC = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
 SWEEP = "lin 219 1g 110g"
 NOISE = "lin 21 55g 65g 1"
 SOURCE = "rsource"
+REFERENCE_AMPS = 20e-6
 
 # Vce of the core's cascode and of the replica's upper device, as (collector, emitter) in goolna_analog
 CORE_HBTS = {
@@ -92,6 +93,8 @@ def calibrate(folder, header, netlist):
 
 
 def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
+    if code != int(code) or not 0 <= code <= 63:
+        sys.exit(f"rf: code {code} is not one of 0 to 63")
     bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(6))
     probes = []
     for name, (collector, emitter) in {**CORE_HBTS, **REPLICA_HBTS}.items():
@@ -108,9 +111,9 @@ def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
         "vsupply vdd 0 {vdd}",
         "vlogic vdd_logic 0 {vdd_logic}",
         "* each copy of the circuit takes its own reference",
-        "ireference_sp 0 iref_sp dc 20u",
+        f"ireference_sp 0 iref_sp dc {REFERENCE_AMPS:g}",
         "rreference_sp iref_sp 0 10meg",
-        "ireference_noise 0 iref_noise dc 20u",
+        f"ireference_noise 0 iref_noise dc {REFERENCE_AMPS:g}",
         "rreference_noise iref_noise 0 10meg",
         *[f"vcode{bit} code{bit} 0 {{code{bit}*vdd_logic}}" for bit in range(6)],
         "vdone done 0 {vdd_logic}",
@@ -153,11 +156,14 @@ def small_signal_figures(folder, log):
     if abs(current["core_noise_ma"] / current["core_ma"] - 1) > 0.01:
         sys.exit(f"rf: the two copies of the circuit draw {current['core_ma']:.4g} and {current['core_noise_ma']:.4g} mA")
     try:
+        # Both copies starve alike when they share one reference, so each is held to its target.
+        core_error = amplifier.check_core_current(
+            {name: value / 1000 for name, value in current.items()}, REFERENCE_AMPS)
         found = amplifier.read_figures(folder, SOURCE)
         found["vce_max_v"] = amplifier.worst_vce({name: headroom[name] for name in CORE_HBTS})
     except rf.MeasureError as error:
         sys.exit(f"rf: {error}")
-    return {**found, **headroom, "core_ma": current["core_ma"]}
+    return {**found, **headroom, "core_ma": current["core_ma"], "core_error_pct": core_error}
 
 
 def main():

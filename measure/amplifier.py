@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from measure import rf
@@ -9,6 +10,10 @@ WIDE_BAND_HZ = (0.1e9, 300e9)
 ABOVE_BLOCKS_HZ = (5e9, 110e9)
 NOISE_HZ = 60e9
 SOURCE_OHMS = 50.0
+
+# core collector current over the reference, and the specification's trim limit
+CORE_RATIO = 200
+TRIM_LIMIT_PCT = 5.0
 
 SPARAM_VECTORS = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
 
@@ -67,3 +72,24 @@ def worst_vce(vce):
     if not vce:
         raise rf.MeasureError("no HBT to take a worst Vce from")
     return max(vce.values())
+
+
+def core_current_error_pct(currents, reference):
+    """Signed error in percent of the core current, by name, farthest from CORE_RATIO times the reference."""
+    if not currents:
+        raise rf.MeasureError("no core current to hold against the reference")
+    values = [reference, *currents.values()]
+    if not all(math.isfinite(value) for value in values) or not reference > 0:
+        raise rf.MeasureError(f"the reference {reference!r} or a core current is not a positive finite number")
+    errors = {name: 100 * (value / (CORE_RATIO * reference) - 1) for name, value in currents.items()}
+    return errors[max(errors, key=lambda name: abs(errors[name]))]
+
+
+def check_core_current(currents, reference, limit_pct=TRIM_LIMIT_PCT):
+    """The worst signed error of the core currents; one beyond the trim limit fails."""
+    error = core_current_error_pct(currents, reference)
+    if not abs(error) <= limit_pct:
+        shown = ", ".join(f"{name} {1000 * value:.4g} mA" for name, value in currents.items())
+        raise rf.MeasureError(f"the core current ({shown}) is {error:+.2f} % from {CORE_RATIO} times "
+                              f"{1e6 * reference:.4g} uA, beyond {limit_pct:g} %")
+    return error

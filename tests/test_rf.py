@@ -338,7 +338,7 @@ def rf_bench():
     return module
 
 
-def rf_small_signal(tmp_path, celsius, loss_db, edit=None):
+def rf_small_signal(tmp_path, celsius, loss_db, edit=None, code=37, trimmed_code=37):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
     bench = rf_bench()
@@ -351,8 +351,9 @@ def rf_small_signal(tmp_path, celsius, loss_db, edit=None):
     text = (CASES / "attenuator_two_port.sp").read_text()
     text = text.replace(".param loss_db=6", f".param loss_db={loss_db}")
     text = text.replace(".param body_dtemp=0", f".param body_dtemp={body_dtemp}")
+    text = text.replace(".param trimmed_code=37", f".param trimmed_code={trimmed_code}")
     circuit.write_text(text)
-    deck = bench.small_signal_deck(header, netlist, 37, celsius, circuit=circuit)
+    deck = bench.small_signal_deck(header, netlist, code, celsius, circuit=circuit)
     if edit:
         deck = edit(deck)
     log = bench.simulate(tmp_path, "small_signal", deck)
@@ -372,6 +373,7 @@ def test_rf_deck_around_a_matched_attenuator(tmp_path, celsius):
     assert found["vce_q2r_v"] == pytest.approx(1.0, abs=1e-6)
     assert found["vce_max_v"] == pytest.approx(0.7, abs=1e-6)
     assert found["core_ma"] == pytest.approx(4.0, rel=1e-6)
+    assert found["core_error_pct"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_rf_deck_refuses_a_source_off_290_kelvin(tmp_path):
@@ -383,3 +385,83 @@ def test_rf_deck_refuses_a_source_off_290_kelvin(tmp_path):
 
     with pytest.raises(SystemExit, match="not 290 K"):
         rf_small_signal(tmp_path, 85.0, 7.0, warm_source)
+
+
+@pytest.mark.parametrize("trimmed_code, error_pct", [(35, 100 * (85.5 / 83.5 - 1)), (39, 100 * (85.5 / 87.5 - 1))])
+def test_rf_deck_prints_the_core_current_error(tmp_path, trimmed_code, error_pct):
+    # a stand-in trimmed at another code draws 200 iref (48 + 37.5) / (48 + trimmed_code + 0.5) at code 37
+    found = rf_small_signal(tmp_path, 27.0, 7.0, trimmed_code=trimmed_code)
+    assert found["core_error_pct"] == pytest.approx(error_pct, abs=1e-4)
+    assert found["core_ma"] == pytest.approx(4.0 * (1 + error_pct / 100), rel=1e-6)
+
+
+@pytest.mark.parametrize("trimmed_code", [33, 41])
+def test_rf_deck_fails_on_a_core_current_beyond_the_trim_limit(tmp_path, trimmed_code):
+    # 85.5 / 81.5 and 85.5 / 89.5 are 4.9 % and 4.5 % away, beyond 5 % only at twice the step
+    with pytest.raises(SystemExit, match="beyond 5 %"):
+        rf_small_signal(tmp_path, 27.0, 7.0, code=37 + 2 * (37 - trimmed_code), trimmed_code=trimmed_code)
+
+
+def test_rf_deck_fails_when_both_copies_share_one_reference(tmp_path):
+    def shared_reference(deck):
+        assert deck.count(" iref_noise cmp_noise ") == 1
+        return deck.replace(" iref_noise cmp_noise ", " iref_sp cmp_noise ")
+
+    with pytest.raises(SystemExit, match="-50.00 % from 200 times 20 uA"):
+        rf_small_signal(tmp_path, 27.0, 7.0, shared_reference)
+
+
+def test_rf_deck_fails_when_the_copies_draw_unlike_currents(tmp_path):
+    def weaker_reference(deck):
+        assert deck.count("ireference_noise 0 iref_noise dc 2e-05") == 1
+        return deck.replace("ireference_noise 0 iref_noise dc 2e-05", "ireference_noise 0 iref_noise dc 19.5u")
+
+    with pytest.raises(SystemExit, match="two copies"):
+        rf_small_signal(tmp_path, 27.0, 7.0, weaker_reference)
+
+
+@pytest.mark.parametrize("code", [64 + 37, -64 + 37])
+def test_rf_deck_refuses_a_code_out_of_range(tmp_path, code):
+    # the low six bits are 37, the stand-in's own trim, so only the range check stops the run
+    with pytest.raises(SystemExit, match="not one of 0 to 63"):
+        rf_small_signal(tmp_path, 27.0, 7.0, code=code)
+
+
+def test_core_current_error_against_its_target():
+    assert amplifier.core_current_error_pct({"core": 4e-3}, 20e-6) == pytest.approx(0.0, abs=1e-12)
+    assert amplifier.core_current_error_pct({"core": 2.08e-3}, 20e-6) == pytest.approx(-48.0, abs=1e-9)
+    assert amplifier.core_current_error_pct({"core": 4.2e-3}, 20e-6) == pytest.approx(5.0, abs=1e-9)
+    assert amplifier.core_current_error_pct({"core": 4e-3}, 10e-6) == pytest.approx(100.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("currents", [
+    {"sparameter": 3.9e-3, "noise": 4.3e-3},
+    {"noise": 4.3e-3, "sparameter": 3.9e-3},
+    {"sparameter": 4.3e-3, "noise": 3.9e-3},
+], ids=["high_last", "high_first", "high_in_the_first_copy"])
+def test_core_current_error_picks_the_farthest_copy_in_both_orders(currents):
+    assert amplifier.core_current_error_pct(currents, 20e-6) == pytest.approx(7.5, abs=1e-9)
+    low = {name: 8e-3 - value for name, value in currents.items()}
+    assert amplifier.core_current_error_pct(low, 20e-6) == pytest.approx(-7.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("core_ma, passes", [(4.19, True), (3.81, True), (4.21, False), (3.79, False)])
+def test_core_current_check_holds_the_trim_limit(core_ma, passes):
+    currents = {"sparameter": 4e-3, "noise": core_ma / 1000}
+    if passes:
+        assert amplifier.check_core_current(currents, 20e-6) == pytest.approx(100 * (core_ma / 4 - 1), abs=1e-9)
+    else:
+        with pytest.raises(rf.MeasureError, match="beyond 5 %"):
+            amplifier.check_core_current(currents, 20e-6)
+
+
+@pytest.mark.parametrize("currents, reference", [
+    ({}, 20e-6),
+    ({"core": float("nan")}, 20e-6),
+    ({"core": 4e-3}, 0.0),
+    ({"core": 4e-3}, -20e-6),
+    ({"core": 4e-3}, float("inf")),
+], ids=["no_current", "nan_current", "zero_reference", "negative_reference", "infinite_reference"])
+def test_core_current_check_refuses_a_missing_or_garbled_input(currents, reference):
+    with pytest.raises(rf.MeasureError):
+        amplifier.check_core_current(currents, reference)

@@ -3,6 +3,7 @@
 .param rshunt='50*(k+1)/(k-1)'
 .param rseries='50*(k*k-1)/(2*k)'
 .param body_dtemp=0
+.param trimmed_code=37
 
 * matched pad in place of the amplifier, with its ports
 .subckt goolna_analog rf_in rf_out vdd vdd_logic vss iref cmp code0 code1 code2 code3 code4 code5 done
@@ -10,9 +11,15 @@ r1 rf_in vss {rshunt} dtemp={body_dtemp}
 r2 rf_in rf_out {rseries} dtemp={body_dtemp}
 r3 rf_out vss {rshunt} dtemp={body_dtemp}
 
-* 4 mA through the supply coil at 1.5 V
+* iref sunk into 1 ohm, read whole, and two copies of the stand-in may share it
+viref iref iref_sense 0
+rreference iref_sense vss 1
+
+* core current of a bias trimmed at trimmed_code, 200 iref there with done high and one DAC
+* step of 1 / (48 + trimmed_code + 0.5) of that a code
 xlp tank vdd supply_coil
-rtank tank vss 375
+bcore tank vss i = {200 / (48 + trimmed_code + 0.5)} * i(viref) * (48 + 0.5 * v(done) / v(vdd_logic) +
++ (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4) + 32 * v(code5)) / v(vdd_logic))
 
 * Vce of 0.3 V for Q1, 0.7 V for Q2 and 1.0 V for Q2r at 1.5 V
 rcollector vdd collector 3k
