@@ -15,6 +15,7 @@ from measure import amplifier, envelope, rf  # noqa: E402
 from measure.printed import PrintedError, figures  # noqa: E402
 
 CARRIER = "60g"
+TONE_DBM = -40.0
 SPARAM_SWEEP = "lin 5 58g 62g"
 UNTRIMMED_CODE = 32
 
@@ -29,6 +30,14 @@ SWEEP_STOP_DBM = -4.0
 BURST_NS = 1.3
 WINDOW_NS = (0.8, 1.3)
 MAX_STEP_PS = 0.5
+
+# The burst's carrier is projected over the window of the top bench's gain, from ngspice's own
+# time points, for its phase against the source.
+BURST_WINDOW = "from={rf_start+rf_length/2} to={rf_start+rf_length}"
+BURST_NAMES = ["burst_out_cos", "burst_out_sin", "burst_source_cos", "burst_source_sin"]
+BURST_MEASURES = [".save v(rf_source)", *(
+    f".meas tran burst_{name}_{part} integ par('v({net})*{part}(2*{np.pi:.15f}*{envelope.CARRIER_HZ:g}*time)') {BURST_WINDOW}"
+    for name, net in (("out", "rf_out"), ("source", "rf_source")) for part in ("cos", "sin"))]
 
 MODEL_SOURCES = [ROOT / "model" / name for name in ("goolna_model_tone.sv", "goolna_model.sv", "goolna_bias.sv")]
 SEARCH_SOURCE = ROOT / "rtl" / "sar_ctrl.sv"
@@ -131,15 +140,21 @@ def write_sweep(path, rows):
 def write_parameters(path, values):
     lines = []
     for name, value in values.items():
+        if not np.isfinite(value):
+            fail(f"the model's parameter {name} is {value}")
         kind = "int" if isinstance(value, int) else "real"
         lines.append(f"localparam {kind} {name} = {value if kind == 'int' else format(value, '.9g')};")
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder):
+def run_model(folder, tone_dbm=TONE_DBM, parameters=None):
+    """The model's tone bench run in folder at one input level, with the parameter file from
+    parameters (folder itself by default): latch times and codes, and the gain, phase and noise
+    figure of each window."""
+    folder.mkdir(exist_ok=True)
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", "tone.vvp",
-         *map(str, MODEL_SOURCES), str(SEARCH_SOURCE)],
+        ["iverilog", "-g2012", "-Wall", "-I", str(parameters or folder), "-P", f"goolna_model_tone.TONE_DBM={tone_dbm:g}",
+         "-o", "tone.vvp", *map(str, MODEL_SOURCES), str(SEARCH_SOURCE)],
         cwd=folder, capture_output=True, text=True, timeout=120)
     (folder / "model_build.log").write_text(build.stdout + build.stderr)
     if build.returncode or build.stdout.strip() or build.stderr.strip():
@@ -150,7 +165,8 @@ def run_model(folder):
     if done.returncode or "$finish called" not in done.stdout:
         fail(f"the model run failed; see {log}")
     try:
-        found = figures(log, ["model_latch_cycles", "model_latch_code", "model_relatch_cycles", "model_relatch_code"])
+        found = figures(log, ["model_latch_cycles", "model_latch_code", "model_relatch_cycles", "model_relatch_code",
+                              "model_step_ns"])
     except PrintedError as error:
         fail(error)
 
@@ -169,8 +185,10 @@ def run_model(folder):
         chosen = values[windows == window]
         if len(chosen) == 0:
             fail(f"{path}: no samples in the {window} window")
+        inputs, outputs = chosen[:, 0] + 1j * chosen[:, 1], chosen[:, 2] + 1j * chosen[:, 3]
         try:
-            gain = envelope.coherent_gain(chosen[:, 0] + 1j * chosen[:, 1], chosen[:, 2] + 1j * chosen[:, 3])
+            gain = envelope.coherent_gain(inputs, outputs)
+            found[f"model_{window}_nf_db"] = envelope.added_noise_figure_db(inputs, outputs, found["model_step_ns"] * 1e-9)
         except rf.MeasureError as error:
             fail(error)
         found[f"model_{window}_gain_db"] = 20 * np.log10(abs(gain))
@@ -194,8 +212,13 @@ def main():
 
     # whole circuit, self-calibrated, with its burst
     circuit = rf_bench.calibration(folder, header, netlist, [
-        "gain_db", "latch_cycles", "lp_untrimmed", "iref_untrimmed", "lp_trimmed", "iref_trimmed"])
+        "gain_db", "latch_cycles", "lp_untrimmed", "iref_untrimmed", "lp_trimmed", "iref_trimmed", *BURST_NAMES],
+        BURST_MEASURES)
     code = circuit["code"]
+    try:
+        burst = envelope.burst_gain(*(circuit[name] for name in BURST_NAMES))
+    except rf.MeasureError as error:
+        fail(error)
     untrimmed_current = -circuit["lp_untrimmed"] / (200 * circuit["iref_untrimmed"])
     trimmed_current = -circuit["lp_trimmed"] / (200 * circuit["iref_trimmed"])
 
@@ -233,12 +256,26 @@ def main():
     write_parameters(folder / PARAMETERS, parameters)
     model = run_model(folder)
 
+    # the model at the swept level nearest the fitted 1 dB point
+    smallest = min(rows)
+    nearest = min(rows, key=lambda row: abs(row[0] - fit["p1db_dbm"]))
+    compressed = run_model(folder / "compression", nearest[0], folder)
+    model_compression = model["model_trimmed_gain_db"] - compressed["model_trimmed_gain_db"]
+    circuit_compression = smallest[2] - nearest[2]
+
     try:
         error = envelope.gain_error_db(model["model_trimmed_gain_db"], circuit["gain_db"])
+        burst_phase = float(np.degrees(np.angle(burst)))
+        phase_error = envelope.phase_error_deg(model["model_trimmed_phase_deg"], burst_phase)
+        nf_error = envelope.gain_error_db(model["model_trimmed_nf_db"], latched["nf_db"])
+        compression_error = envelope.gain_error_db(model_compression, circuit_compression)
     except rf.MeasureError as problem:
         fail(problem)
     results = {
         "gain_error_db": error,
+        "phase_error_deg": phase_error,
+        "nf_error_db": nf_error,
+        "compression_error_db": compression_error,
         "model_gain_db": model["model_trimmed_gain_db"],
         "reference_gain_db": circuit["gain_db"],
         "gain_db": latched["gain_db"],
@@ -253,6 +290,12 @@ def main():
         "model_untrimmed_gain_db": model["model_untrimmed_gain_db"],
         "model_dropped_gain_db": model["model_dropped_gain_db"],
         "model_phase_deg": model["model_trimmed_phase_deg"],
+        "burst_phase_deg": burst_phase,
+        "burst_gain_db": 20 * np.log10(abs(burst)),
+        "model_nf_db": model["model_trimmed_nf_db"],
+        "compression_level_dbm": nearest[0],
+        "model_compression_db": model_compression,
+        "circuit_compression_db": circuit_compression,
         "model_latch_cycles": model["model_latch_cycles"],
         "model_relatch_cycles": model["model_relatch_cycles"],
         "model_code": model["model_latch_code"],

@@ -74,12 +74,17 @@ def printed(log, names):
         sys.exit(f"rf: {error}")
 
 
-def calibration(folder, header, netlist, names=()):
-    """The top bench's figures, the latched code among them, from a run in folder."""
+def calibration(folder, header, netlist, names=(), extra=()):
+    """The top bench's figures, the latched code among them, from a run in folder, with extra
+    lines ahead of its .end."""
     link = folder / LOGIC.name
     if not link.exists():
         link.symlink_to(LOGIC)
     body = flatten(ROOT / "benches" / "top.sp")[1:]
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    if len(ends) != 1:
+        sys.exit(f"rf: benches/top.sp holds {len(ends)} .end lines, not one")
+    body[ends[0]:ends[0]] = extra
     text = "\n".join(["rf calibration, as in top", f".include {header}", f".include {netlist}", *body])
     found = printed(simulate(folder, "calibration", text), ["code", *names])
     if found["code"] != int(found["code"]) or not 0 <= found["code"] <= 63:

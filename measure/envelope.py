@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.rf import MeasureError, at
+from measure.rf import BOLTZMANN, T0, MeasureError, at
 
 CARRIER_HZ = 60e9
 PORT_OHMS = 50.0
@@ -152,3 +152,37 @@ def comparator_offset(untrimmed_current, step_error, code, fixed_units=48.0, res
 
     above = current(code + 1) if code < 63 else current(code) + (current(code) - current(code - 1))
     return (current(code) + above) / 2 - 1
+
+
+def burst_gain(out_cos, out_sin, source_cos, source_sin):
+    """Complex S21 of a burst from the integrals of the output and source voltages against
+    cos and sin of the carrier over the same whole periods. The source is the open-circuit
+    voltage behind 50 ohm, so S21 is twice the output over it."""
+    values = np.array([out_cos, out_sin, source_cos, source_sin], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a burst integral is not finite")
+    source = complex(source_cos, -source_sin)
+    if source == 0:
+        raise MeasureError("the burst's source is silent")
+    return 2 * complex(out_cos, -out_sin) / source
+
+
+def phase_error_deg(model_deg, reference_deg):
+    """Magnitude of the difference of two phases, wrapped into 0 to 180 degrees."""
+    if not (np.isfinite(model_deg) and np.isfinite(reference_deg)):
+        raise MeasureError("a phase is not finite")
+    return float(abs((model_deg - reference_deg + 180) % 360 - 180))
+
+
+def added_noise_figure_db(inputs, outputs, step_s, ohms=PORT_OHMS):
+    """Noise figure of envelope samples taken every step_s, from what the output holds beyond
+    the coherent gain times a noiseless input, referred to the input against k T0 / step_s."""
+    if not step_s > 0:
+        raise MeasureError("the sample step must be positive")
+    inputs, outputs = np.asarray(inputs, dtype=complex), np.asarray(outputs, dtype=complex)
+    gain = coherent_gain(inputs, outputs)
+    if gain == 0:
+        raise MeasureError("the output holds none of the input")
+    residual = outputs - gain * inputs
+    added_watts = np.mean(np.abs(residual) ** 2) / (2 * ohms) / abs(gain) ** 2
+    return float(10 * np.log10(1 + added_watts * step_s / (BOLTZMANN * T0)))

@@ -69,6 +69,7 @@ module goolna_model_tone #(
         if (samples == 0)
             $fatal(1, "cannot write envelope.txt");
         $fdisplay(samples, "window in_i in_q out_i out_q");
+        $display("model_step_ns = %.6f", SAMPLE_NS);
         in_i = $sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** (TONE_DBM / 10.0));
         in_q = 0.0;
 

@@ -143,3 +143,75 @@ def test_comparator_offset_refuses_a_bad_code():
         envelope.comparator_offset(0.94, -0.02, 64)
     with pytest.raises(MeasureError):
         envelope.comparator_offset(0.94, -1.5, 37)
+
+
+def burst_integrals(gain, source_phase, periods=60, points_per_period=200):
+    """Integrals of the output and source against cos and sin of the carrier, on an even grid."""
+    time = np.linspace(0, periods / 60e9, periods * points_per_period + 1)
+    carrier = 2 * np.pi * 60e9 * time
+    source = 0.02 * np.sin(carrier + source_phase)
+    output = 0.01 * abs(gain) * np.sin(carrier + source_phase + np.angle(gain))
+    return [np.trapezoid(wave * part(carrier), time) for wave in (output, source) for part in (np.cos, np.sin)]
+
+
+@pytest.mark.parametrize("gain, source_phase", [(4.2 * np.exp(-1.2j), 0.0), (0.5 * np.exp(2.5j), 1.1)])
+def test_burst_gain_from_the_carrier_integrals(gain, source_phase):
+    found = envelope.burst_gain(*burst_integrals(gain, source_phase))
+    assert abs(found) == pytest.approx(abs(gain), rel=1e-6)
+    assert np.angle(found) == pytest.approx(np.angle(gain), abs=1e-6)
+
+
+def test_burst_gain_refuses_a_silent_source_or_a_garbled_integral():
+    with pytest.raises(MeasureError):
+        envelope.burst_gain(1e-12, 2e-12, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        envelope.burst_gain(1e-12, float("nan"), 1e-11, 0.0)
+
+
+@pytest.mark.parametrize("model, reference, error", [
+    (179.0, -179.0, 2.0), (-179.0, 179.0, 2.0), (10.0, 350.0, 20.0), (350.0, 10.0, 20.0),
+    (-100.0, -97.0, 3.0), (-97.0, -100.0, 3.0), (0.0, 180.0, 180.0),
+])
+def test_phase_error_wraps_in_both_orders(model, reference, error):
+    assert envelope.phase_error_deg(model, reference) == pytest.approx(error, abs=1e-9)
+
+
+def test_phase_error_refuses_a_phase_that_is_not_finite():
+    with pytest.raises(MeasureError):
+        envelope.phase_error_deg(float("nan"), 10.0)
+    with pytest.raises(MeasureError):
+        envelope.phase_error_deg(10.0, float("inf"))
+
+
+def noisy_envelope(figure_db, step_s, count=40000, seed=11):
+    """A -40 dBm tone through a gain of 3 at -60 degrees with the noise of that figure added at the input."""
+    rng = np.random.default_rng(seed)
+    inputs = np.full(count, envelope.peak_volts(-40.0), dtype=complex)
+    # k T0 (F - 1) / step watts in 50 ohm is a complex peak of this deviation in each of i and q
+    deviation = np.sqrt(50.0 * 1.380649e-23 * 290.0 * (10 ** (figure_db / 10) - 1) / step_s)
+    noise = deviation * (rng.standard_normal(count) + 1j * rng.standard_normal(count))
+    return inputs, 3.0 * np.exp(-1j * np.pi / 3) * (inputs + noise)
+
+
+@pytest.mark.parametrize("figure_db, step_s", [(4.1, 0.25e-9), (1.0, 1e-9), (10.0, 0.1e-9)])
+def test_added_noise_figure_of_a_known_envelope(figure_db, step_s):
+    inputs, outputs = noisy_envelope(figure_db, step_s)
+    assert envelope.added_noise_figure_db(inputs, outputs, step_s) == pytest.approx(figure_db, abs=0.05)
+
+
+def test_added_noise_figure_of_a_noiseless_envelope_is_zero():
+    inputs = np.full(100, 1e-3 + 2e-3j)
+    assert envelope.added_noise_figure_db(inputs, -2.0 * inputs, 0.25e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_added_noise_figure_refuses_a_bad_step_or_input():
+    inputs, outputs = noisy_envelope(4.0, 0.25e-9, count=100)
+    for step in (0.0, -0.25e-9, float("nan")):
+        with pytest.raises(MeasureError):
+            envelope.added_noise_figure_db(inputs, outputs, step)
+    with pytest.raises(MeasureError):
+        envelope.added_noise_figure_db(inputs, outputs[:-1], 0.25e-9)
+    with pytest.raises(MeasureError):
+        envelope.added_noise_figure_db(np.zeros(100), outputs, 0.25e-9)
+    with pytest.raises(MeasureError):
+        envelope.added_noise_figure_db(inputs, np.zeros(100), 0.25e-9)

@@ -199,6 +199,48 @@ def test_two_port_picks_in_both_orders(order):
     assert min(stability) < 0.9 * max(stability)
 
 
+EDGE_GRID_GHZ = [0.5, 1, 2, 30, 56, 57, 58, 59, 60, 61, 62, 63, 64, 65, 80, 100, 110, 115]
+
+
+def edge_table(order, vector, edge_ghz, edge_value, outside_ghz, outside_value):
+    """An amplifier with S11 0.5, S12 0.1, S21 2 and S22 0.2 everywhere but at a band edge and
+    at its neighbour outside the band."""
+    frequency = np.array(EDGE_GRID_GHZ) * 1e9
+    table = {"frequency": frequency, "S_1_1": np.full(frequency.size, 0.5 + 0j), "S_1_2": np.full(frequency.size, 0.1 + 0j),
+             "S_2_1": np.full(frequency.size, 2.0 + 0j), "S_2_2": np.full(frequency.size, 0.2 + 0j)}
+    table[vector][EDGE_GRID_GHZ.index(edge_ghz)] = edge_value
+    table[vector][EDGE_GRID_GHZ.index(outside_ghz)] = outside_value
+    return {name: values[::order] for name, values in table.items()}
+
+
+# Each band's extreme sits on one edge, with a worse point just outside, so a band moved in or out
+# at that edge changes the pick. mu is 5/3 away from the edges. At the edge, S12 of 0.15 gives
+# delta = 0.5 * 0.2 - 0.15 * 2 = -0.2 and mu = (1 - 0.25) / (abs(0.2 + 0.5 * 0.2) + 0.3) = 1.25,
+# where the output-side mu would be (1 - 0.04) / (abs(0.5 + 0.2 * 0.2) + 0.3) = 8/7. Outside, S12
+# of 0.2 gives 1.0.
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("figure, vector, edge_ghz, edge_value, outside_ghz, outside_value, expected", [
+    ("s21_min_db", "S_2_1", 57, 1.5, 56, 1.0, 20 * math.log10(1.5)),
+    ("s21_min_db", "S_2_1", 64, 1.5, 65, 1.0, 20 * math.log10(1.5)),
+    ("s11_max_db", "S_1_1", 59, 0.7, 58, 0.9, 20 * math.log10(0.7)),
+    ("s11_max_db", "S_1_1", 63, 0.7, 64, 0.9, 20 * math.log10(0.7)),
+    ("mu_min", "S_1_2", 1, 0.15, 0.5, 0.2, 1.25),
+    ("mu_min", "S_1_2", 110, 0.15, 115, 0.2, 1.25),
+], ids=["s21_low_edge", "s21_high_edge", "s11_low_edge", "s11_high_edge", "mu_low_edge", "mu_high_edge"])
+def test_band_picks_reach_each_edge(order, figure, vector, edge_ghz, edge_value, outside_ghz, outside_value, expected):
+    table = edge_table(order, vector, edge_ghz, edge_value, outside_ghz, outside_value)
+    assert amplifier.two_port_figures(table)[figure] == pytest.approx(expected, abs=1e-9)
+
+
+def test_mu_of_an_amplifier_unlike_at_its_two_ports():
+    # delta = 0.5 * 0.2 - 0.1 * 2 = -0.1, so mu = (1 - 0.25) / (abs(0.2 + 0.5 * 0.1) + 0.2) = 0.75 / 0.45
+    # against the output side's (1 - 0.04) / (abs(0.5 + 0.2 * 0.1) + 0.2) = 0.96 / 0.72
+    assert rf.mu(np.array(0.5), np.array(0.1), np.array(2.0), np.array(0.2)) == pytest.approx(5 / 3, rel=1e-12)
+    # S11 = 0.6j: delta = 0.18j - 0.2, conj(S11) delta = -0.6j (-0.2 + 0.18j) = 0.108 + 0.12j,
+    # abs(0.3 - 0.108 - 0.12j) = sqrt(0.192^2 + 0.12^2) = 0.226416, so mu = 0.64 / 0.426416
+    assert rf.mu(np.array(0.6j), np.array(0.1), np.array(2.0), np.array(0.3)) == pytest.approx(1.500883, rel=1e-6)
+
+
 def noise_table(order, kelvin=290.0):
     frequency = np.array([59e9, 60e9, 61e9])
     gain = np.array([4.0, 3.0, 2.0])

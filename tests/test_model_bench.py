@@ -1,0 +1,88 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# the bias model's own current at code 37, so that the latched gain and noise are exactly the given ones
+PARAMETERS = {
+    "GAIN_DB": 12.7,
+    "PHASE_DEG": -75.0,
+    "UNTRIMMED_GAIN_DB": 11.5,
+    "UNTRIMMED_PHASE_DEG": -60.0,
+    "NF_DB": 4.2,
+    "UNTRIMMED_NF_DB": 5.0,
+    "P1DB_DBM": -11.0,
+    "SMOOTHNESS": 2.0,
+    "TRIMMED_CURRENT": 0.938 * (48 + 37.5 * 0.98) / (48 + 32 * 0.98),
+    "UNTRIMMED_CURRENT": 0.938,
+    "STEP_ERROR": -0.02,
+    "OFFSET": 0.0,
+    "SEED": 1,
+}
+
+
+def model_bench():
+    if not shutil.which("iverilog"):
+        pytest.fail("Icarus Verilog is not installed")
+    specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def test_parameters_are_written_as_localparams(tmp_path):
+    bench = model_bench()
+    bench.write_parameters(tmp_path / "parameters.svh", {"GAIN_DB": 12.7, "SEED": 3, "OFFSET": -1.25e-3})
+    assert (tmp_path / "parameters.svh").read_text().splitlines() == [
+        "localparam real GAIN_DB = 12.7;",
+        "localparam int SEED = 3;",
+        "localparam real OFFSET = -0.00125;",
+    ]
+
+
+def test_model_run_gives_back_its_parameters(tmp_path):
+    bench = model_bench()
+    bench.write_parameters(tmp_path / bench.PARAMETERS, PARAMETERS)
+    found = bench.run_model(tmp_path)
+    assert found["model_latch_code"] == found["model_relatch_code"] == 37
+    assert found["model_latch_cycles"] == pytest.approx(58.3, abs=1)
+    assert found["model_step_ns"] == 0.25
+    for window in ("trimmed", "relatched"):
+        assert found[f"model_{window}_gain_db"] == pytest.approx(12.7, abs=0.02)
+        assert found[f"model_{window}_phase_deg"] == pytest.approx(-75.0, abs=0.2)
+        assert found[f"model_{window}_nf_db"] == pytest.approx(4.2, abs=0.1)
+    for window in ("untrimmed", "dropped"):
+        assert found[f"model_{window}_gain_db"] == pytest.approx(11.5, abs=0.02)
+        assert found[f"model_{window}_phase_deg"] == pytest.approx(-60.0, abs=0.2)
+        assert found[f"model_{window}_nf_db"] == pytest.approx(5.0, abs=0.1)
+
+
+def test_model_run_at_its_compression_point(tmp_path):
+    bench = model_bench()
+    bench.write_parameters(tmp_path / bench.PARAMETERS, PARAMETERS)
+    found = bench.run_model(tmp_path / "compression", -11.0, tmp_path)
+    assert found["model_trimmed_gain_db"] == pytest.approx(11.7, abs=0.01)
+    assert found["model_trimmed_phase_deg"] == pytest.approx(-75.0, abs=0.2)
+
+
+@pytest.mark.parametrize("damage", ["missing", "not_finite"])
+def test_model_run_fails_on_bad_parameters(tmp_path, damage):
+    bench = model_bench()
+    values = dict(PARAMETERS)
+    if damage == "missing":
+        del values["NF_DB"]
+        bench.write_parameters(tmp_path / bench.PARAMETERS, values)
+        with pytest.raises(SystemExit, match="does not compile"):
+            bench.run_model(tmp_path)
+    else:
+        values["NF_DB"] = float("nan")
+        with pytest.raises(SystemExit, match="NF_DB"):
+            bench.write_parameters(tmp_path / bench.PARAMETERS, values)
+
+
+def test_model_run_fails_without_its_parameter_file(tmp_path):
+    with pytest.raises(SystemExit, match="does not compile"):
+        model_bench().run_model(tmp_path)
