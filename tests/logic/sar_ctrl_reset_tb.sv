@@ -36,22 +36,27 @@ module sar_ctrl_reset_tb;
         end
     endtask
 
+    // The reset is asynchronous, so each fall is checked 3 ns later, well before the next clock
+    // edge, and again just after that edge.
     initial begin
         repeat (3) @(posedge clk);
         #7 pgood_direct = 1'b0;
         pgood_running = 1'b1;
+        #3 count_unknown("direct, before a clock edge", code_direct, done_direct);
         @(posedge clk);
         #1 count_unknown("direct", code_direct, done_direct);
 
         // a search on an unknown cmp, then a second fall
         repeat (70) @(posedge clk);
         #7 pgood_running = 1'b0;
+        #3 count_unknown("running, before a clock edge", code_running, done_running);
         @(posedge clk);
         #1 count_unknown("running", code_running, done_running);
 
         pgood_running = 1'b1;
         repeat (70) @(posedge clk);
         #7 pgood_running = 1'b0;
+        #3 count_unknown("running again, before a clock edge", code_running, done_running);
         @(posedge clk);
         #1 count_unknown("running again", code_running, done_running);
 
