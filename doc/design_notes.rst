@@ -209,8 +209,12 @@ Burst too short
 Two copies sharing one reference
    The first rf bench gave both its S-parameter copy and its noise copy of goolna_analog the same
    iref node, so each comparator took 10 uA and each core ran at 2.09 mA. S21 read 1.8 dB low at
-   typ. Each copy now has its own reference source, and the bench fails when the two copies' core
-   currents differ by more than 1 %.
+   typ. Each copy now has its own reference source. The bench's first guard only compared the two
+   copies' core currents, which a shared reference starves alike, so it could not catch this
+   slip. The bench now also holds each copy's core current to 200 times the 20 uA reference
+   within the specification's 5 % trim limit (measure/amplifier.py). ``signoff sim
+   signoff/goolna.toml rf --corner typ`` gives 3.998 mA (-0.04 %), and the same run on a copy of
+   the bench with both copies on one reference stops at 2.076 mA (-48.11 %).
 
 Run time
    One top run at slow_cold took 56 s of CPU on the schematic (``signoff sim
@@ -450,7 +454,59 @@ on the extracted core: S21 and the noise figure at 60 GHz at the latched code an
 before the latch, the core current at both, and a Rapp curve fitted to short bursts at twelve
 input levels from -40 to -4 dBm. ``signoff run signoff/goolna.toml`` gave at typ a model gain of
 12.739 dB against 12.697 dB for the 60 GHz burst through the whole self-calibrated circuit, so
-model.gain_error_db is 0.042 dB. The model latched code 37 after 58.3 cycles, as the circuit did.
+model.gain_error_db is 0.042 dB. The bench fits the bias model's comparator offset so that the
+model's search latches the circuit's code (37 at typ), so the two codes agree by construction and
+that agreement checks nothing.
+
+Rows beyond the gain
+   The model bench first judged the gain alone, so a model whose noise voltage was 100 times too
+   large, whose phase was held at 0 or whose 1 dB point sat 20 dB low still passed it. Three rows
+   of the project's own now hold the model at typ beside the specification's gain row, each
+   within a bound chosen here.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Model
+        - Reference
+        - Bound
+        - Typ
+      * - model.phase_error_deg
+        - phase of the trimmed window at -40 dBm
+        - phase of the 60 GHz burst through the self-calibrated circuit, projected on the carrier
+          over the window of the top bench's gain
+        - 5 degrees
+        - 2.65 (-21.60 against -24.25)
+      * - model.nf_error_db
+        - noise figure from the model's own output samples beyond its coherent gain
+        - the circuit's noise figure at the latched code, from .noise
+        - 0.3 dB
+        - 0.022 (4.164 against 4.141 dB)
+      * - model.compression_error_db
+        - gain drop from -40 dBm at the swept level nearest the fitted 1 dB point (-12 dBm)
+        - the drop of the circuit's bursts at the same levels
+        - 0.3 dB
+        - 0.087 (0.746 against 0.659 dB)
+
+   The figures come from ``signoff sim signoff/goolna.toml model --corner typ``, model against the
+   extracted core, which took 2.6 minutes. Each change below, made in a copy of the project and
+   run through the same command, failed its row and left the other rows met.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change in the copy
+        - Row that failed
+      * - noise voltage times 100 in model/goolna_model.sv
+        - model.nf_error_db 37.8 dB
+      * - phase held at 0 in model/goolna_model.sv
+        - model.phase_error_deg 24.3 degrees
+      * - 1 dB point 20 dB lower in model/goolna_model.sv
+        - model.compression_error_db 17.3 dB
+
+   The burst reads 2.6 degrees behind the S21 of the same code, which sets the model's phase.
+   The cause was not traced.
 
 Gain between the two codes
    The model first took the bias model's nominal DAC step. Its current at the latched code was
@@ -511,6 +567,14 @@ Half step at the top code
    code 63 that looks up code 64, which the 6-bit bias model reads as code 0. The half step is now
    the current that done adds at the latched code, read from a second copy of the bias model
    without its settling delay.
+
+Reset test after the clock edge
+   The reset test first read the outputs one clock after pgood fell, so a search with a
+   synchronous reset passed it, although pgood is an asynchronous input. It now reads every
+   output 3 ns after each fall of pgood, before the next clock edge, and again just after that
+   edge. A copy of sar_ctrl with both of its always_ff blocks reset on the clock alone gave
+   logic.unknown_outputs 20 and logic.failures 1 (``signoff sim signoff/goolna.toml logic`` on the
+   copy), where the earlier reset test counted no unknown output.
 
 Hold at the fast corner
    The worst hold path is the cmp synchroniser's second stage at the fast corner, 0.115 ns, with a
@@ -615,6 +679,15 @@ Resistor temperature in ngspice
    from its share of the output noise and refuses one that is not 290 K, which
    the same test shows by setting the source's ``dtemp`` to zero at 85 C.
 
+Attenuator stand-in without a bias
+   The stand-in first drew a fixed 4 mA through its supply coil, whatever the code bits, done and
+   iref, so the deck's wiring of the latched code was never tested. It now sinks iref and draws
+   200 iref (48 + code + done / 2) / (48 + 37.5), the bias DAC's law trimmed at code 37. The tests
+   hold that current to 4 mA within 1e-6, run the stand-in trimmed at other codes for the
+   printed error and for the 5 % guard, share one reference between the two copies, and pass
+   codes 101 and -27, whose low six bits are 37, which only the code's range check refuses.
+   Reversed code bits or done tied low each failed five tests, and a dropped range check two.
+
 Untested picks
    Which S-parameter is the gain, which band pick is a worst case, the Vce
    worst and the source temperature were first chosen inside benches/rf.py,
@@ -623,4 +696,19 @@ Untested picks
    both call, and each has a test with unequal values in both orders. Twenty
    such swaps (S12 for S21, least for greatest, the sign of ``dtemp`` and
    others) were each planted in a copy of the code, and each made at least one
-   test of ``make test`` fail.
+   test of ``make test`` fail. Band edges and the side that mu is taken from
+   were not among them. Moving the pass band's low edge from 57 to 58 GHz, the
+   match band's from 59 to 60 GHz or the stability band's high edge from 110
+   to 80 GHz, or taking mu from the output side, passed every test, because
+   each fixture put its extreme at one edge only and every direct mu case had
+   S11 equal to S22.
+
+Band edges and the output-side mu
+   The band tests now put each band's extreme on each of its edges in turn,
+   with a worse point just outside, and one case holds mu of an amplifier with
+   S11 unlike S22 to a value worked by hand. Planted one at a time in a copy of
+   the code, each of the four changes above now fails at least two tests of
+   tests/test_rf.py, and so do the pass band's edges moved to 56 and to 63 GHz,
+   the match band's high edge moved to 62 GHz, the stability band's low edge
+   moved to 2 GHz and mu taken from the output side at its call in
+   measure/amplifier.py. A dropped conjugate in mu fails one test.

@@ -3,9 +3,10 @@ Design review
 
 The first twelve rows below come from the review of the plan that was held before any design
 work, with only the specification and the plan as its input. The pgood and model-bench rows
-were found after the design work had begun, and the last five rows come from a review of the
+were found after the design work had begun, and the next five rows come from a review of the
 first schematic, which read its netlists, operating points, node sensitivities, wider mismatch
-populations and measurement code. Each finding was shown with a failing case. The table gives
+populations and measurement code. The last four rows come from a review of the drawn core, which
+also changed the model, logic and measurement code to show which checks could not fail. Each finding was shown with a failing case. The table gives
 its severity, the fix now in the design, and the run that covers it with what that run showed.
 Unless a row says otherwise, the figures come from ``signoff run signoff/goolna.toml`` on the
 extracted netlist of lna_core, as run by ``.ci/run``.
@@ -163,5 +164,48 @@ The dac bench is a design run that no row of CI runs, and its figures come from
      - The picks live in measure/amplifier.py with tests in both orders, and a
        test builds the rf bench's deck around a matched attenuator at -10 C
        and 85 C.
-     - ``make test``: each of 20 swaps planted in a copy of the code failed at
-       least one test
+     - ``make test``: each of 20 swaps planted in a copy of the code (S12 for
+       S21, least for greatest, the sign of dtemp and others) failed at least
+       one test. Moved band edges and the output-side mu were not among them,
+       and they passed every test (below)
+   * - The rf bench's guard compared its two copies with each other, so a
+       reference shared by both starved them alike (2.08 mA each at typ) and
+       every row of the bench was met
+     - serious
+     - The rf bench holds each copy's core current to 200 times its 20 uA
+       reference within the 5 % trim limit, through measure/amplifier.py. The
+       attenuator stand-in of the tests draws a current set by its code bits,
+       done and iref.
+     - ``signoff sim signoff/goolna.toml rf --corner typ``: core current
+       3.998 mA (-0.04 %). The same run with both copies on one reference
+       stops at -48.11 %. Reversed code bits, done tied low and a dropped
+       range check of the code each fail a test of tests/test_rf.py
+   * - The model bench judged the gain alone, so the model's noise voltage
+       times 100, its phase held at 0 or its 1 dB point 20 dB low passed it
+     - serious
+     - Rows of the project's own at typ: the model's phase against the burst
+       through the self-calibrated circuit within 5 degrees, its noise figure
+       from its own output noise against the circuit's within 0.3 dB, and
+       its compression near the 1 dB point against the circuit's bursts
+       within 0.3 dB. A test runs the bench's parameter code on known values.
+     - ``signoff sim signoff/goolna.toml model --corner typ``, model against
+       the extracted core: 2.65 degrees, 0.022 dB and 0.087 dB. Each of the
+       three changes made in a copy of the model failed its row (design
+       notes, Model)
+   * - Moving the pass band's low edge from 57 to 58 GHz, the match band's
+       from 59 to 60 GHz or the stability band's high edge from 110 to 80 GHz,
+       or taking mu from the output side, passed every test, because each
+       fixture put its extreme at one edge and every direct mu case had S11
+       equal to S22
+     - serious
+     - The band tests put the extreme on each edge in turn with a worse point
+       just outside, and an amplifier with S11 unlike S22 holds mu to a value
+       worked by hand.
+     - tests/test_rf.py: each of the four changes fails at least two tests
+   * - The reset test read the outputs one clock after pgood fell, so a
+       synchronous reset passed it, although pgood is asynchronous
+     - serious
+     - The test reads every output 3 ns after each fall, before the next clock
+       edge, and again just after it.
+     - ``signoff sim signoff/goolna.toml logic``: unknown_outputs 0. A copy of
+       sar_ctrl reset on the clock alone gives 20
