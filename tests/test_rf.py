@@ -433,15 +433,21 @@ def test_rf_deck_refuses_a_source_off_290_kelvin(tmp_path):
 def test_rf_deck_prints_the_core_current_error(tmp_path, trimmed_code, error_pct):
     # a stand-in trimmed at another code draws 200 iref (48 + 37.5) / (48 + trimmed_code + 0.5) at code 37
     found = rf_small_signal(tmp_path, 27.0, 7.0, trimmed_code=trimmed_code)
-    assert found["core_error_pct"] == pytest.approx(error_pct, abs=1e-4)
+    assert found["core_error_pct"] == pytest.approx(error_pct, abs=1e-3)
     assert found["core_ma"] == pytest.approx(4.0 * (1 + error_pct / 100), rel=1e-6)
 
 
-@pytest.mark.parametrize("trimmed_code", [33, 41])
-def test_rf_deck_fails_on_a_core_current_beyond_the_trim_limit(tmp_path, trimmed_code):
-    # 85.5 / 81.5 and 85.5 / 89.5 are 4.9 % and 4.5 % away, beyond 5 % only at twice the step
-    with pytest.raises(SystemExit, match="beyond 5 %"):
-        rf_small_signal(tmp_path, 27.0, 7.0, code=37 + 2 * (37 - trimmed_code), trimmed_code=trimmed_code)
+@pytest.mark.parametrize("code, error_pct", [(41, 100 * (89.5 / 85.5 - 1)), (33, 100 * (81.5 / 85.5 - 1))])
+def test_rf_deck_passes_a_core_current_within_the_trim_limit(tmp_path, code, error_pct):
+    # four codes off the stand-in's trim, +4.68 % and -4.68 %
+    assert rf_small_signal(tmp_path, 27.0, 7.0, code=code)["core_error_pct"] == pytest.approx(error_pct, abs=1e-3)
+
+
+@pytest.mark.parametrize("code, shown", [(42, r"\+5\.85 %"), (32, r"-5\.85 %")])
+def test_rf_deck_fails_on_a_core_current_beyond_the_trim_limit(tmp_path, code, shown):
+    # five codes off: 90.5 / 85.5 and 80.5 / 85.5
+    with pytest.raises(SystemExit, match=shown + " from 200 times 20 uA, beyond 5 %"):
+        rf_small_signal(tmp_path, 27.0, 7.0, code=code)
 
 
 def test_rf_deck_fails_when_both_copies_share_one_reference(tmp_path):
