@@ -683,10 +683,10 @@ Attenuator stand-in without a bias
    The stand-in first drew a fixed 4 mA through its supply coil, whatever the code bits, done and
    iref, so the deck's wiring of the latched code was never tested. It now sinks iref and draws
    200 iref (48 + code + done / 2) / (48 + 37.5), the bias DAC's law trimmed at code 37. The tests
-   hold that current to 4 mA within 1e-6, run the stand-in trimmed at other codes for the
-   printed error and for the 5 % guard, share one reference between the two copies, and pass
+   hold that current to 4 mA within 1e-6, run the stand-in at other codes for the printed error
+   and for the 5 % guard in both signs, share one reference between the two copies, and pass
    codes 101 and -27, whose low six bits are 37, which only the code's range check refuses.
-   Reversed code bits or done tied low each failed five tests, and a dropped range check two.
+   Reversed code bits failed eight tests, done tied low nine and a dropped range check two.
 
 Untested picks
    Which S-parameter is the gain, which band pick is a worst case, the Vce
