@@ -455,8 +455,8 @@ before the latch, the core current at both, and a Rapp curve fitted to short bur
 input levels from -40 to -4 dBm. ``signoff run signoff/goolna.toml`` gave at typ a model gain of
 12.739 dB against 12.697 dB for the 60 GHz burst through the whole self-calibrated circuit, so
 model.gain_error_db is 0.042 dB. The bench fits the bias model's comparator offset so that the
-model's search latches the circuit's code (37 at typ), so the two codes agree by construction and
-that agreement checks nothing.
+model's search latches the circuit's code (37 at typ). The two codes therefore agree by
+construction, and that agreement checks nothing.
 
 Rows beyond the gain
    The model bench first judged the gain alone, so a model whose noise voltage was 100 times too
@@ -471,7 +471,7 @@ Rows beyond the gain
         - Model
         - Reference
         - Bound
-        - Typ
+        - At typ
       * - model.phase_error_deg
         - phase of the trimmed window at -40 dBm
         - phase of the 60 GHz burst through the self-calibrated circuit, projected on the carrier
@@ -503,6 +503,12 @@ Rows beyond the gain
       * - phase held at 0 in model/goolna_model.sv
         - model.phase_error_deg 24.3 degrees
       * - 1 dB point 20 dB lower in model/goolna_model.sv
+        - model.compression_error_db 17.3 dB
+      * - phase given to the model as 0 by benches/model.py
+        - model.phase_error_deg 24.3 degrees
+      * - noise figure given to the model 20 dB high by benches/model.py
+        - model.nf_error_db 20.0 dB
+      * - 1 dB point given to the model 20 dB low by benches/model.py
         - model.compression_error_db 17.3 dB
 
    The burst reads 2.6 degrees behind the S21 of the same code, which sets the model's phase.
