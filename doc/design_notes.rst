@@ -214,7 +214,9 @@ Two copies sharing one reference
    slip. The bench now also holds each copy's core current to 200 times the 20 uA reference
    within the specification's 5 % trim limit (measure/amplifier.py). ``signoff sim
    signoff/goolna.toml rf --corner typ`` gives 3.998 mA (-0.04 %), and the same run on a copy of
-   the bench with both copies on one reference stops at 2.076 mA (-48.11 %).
+   the bench with both copies on one reference stops at 2.076 mA (-48.11 %). At the other
+   corners the error is -0.62 % (slow_cold), -0.80 % (slow_hot) and -1.65 % (fast_cold), on the
+   extracted core.
 
 Run time
    One top run at slow_cold took 56 s of CPU on the schematic (``signoff sim
