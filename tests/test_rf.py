@@ -199,6 +199,48 @@ def test_two_port_picks_in_both_orders(order):
     assert min(stability) < 0.9 * max(stability)
 
 
+EDGE_GRID_GHZ = [0.5, 1, 2, 30, 56, 57, 58, 59, 60, 61, 62, 63, 64, 65, 80, 100, 110, 115]
+
+
+def edge_table(order, vector, edge_ghz, edge_value, outside_ghz, outside_value):
+    """An amplifier with S11 0.5, S12 0.1, S21 2 and S22 0.2 everywhere but at a band edge and
+    at its neighbour outside the band."""
+    frequency = np.array(EDGE_GRID_GHZ) * 1e9
+    table = {"frequency": frequency, "S_1_1": np.full(frequency.size, 0.5 + 0j), "S_1_2": np.full(frequency.size, 0.1 + 0j),
+             "S_2_1": np.full(frequency.size, 2.0 + 0j), "S_2_2": np.full(frequency.size, 0.2 + 0j)}
+    table[vector][EDGE_GRID_GHZ.index(edge_ghz)] = edge_value
+    table[vector][EDGE_GRID_GHZ.index(outside_ghz)] = outside_value
+    return {name: values[::order] for name, values in table.items()}
+
+
+# Each band's extreme sits on one edge, with a worse point just outside, so a band moved in or out
+# at that edge changes the pick. mu is 5/3 away from the edges. At the edge, S12 of 0.15 gives
+# delta = 0.5 * 0.2 - 0.15 * 2 = -0.2 and mu = (1 - 0.25) / (abs(0.2 + 0.5 * 0.2) + 0.3) = 1.25,
+# where the output-side mu would be (1 - 0.04) / (abs(0.5 + 0.2 * 0.2) + 0.3) = 8/7. Outside, S12
+# of 0.2 gives 1.0.
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("figure, vector, edge_ghz, edge_value, outside_ghz, outside_value, expected", [
+    ("s21_min_db", "S_2_1", 57, 1.5, 56, 1.0, 20 * math.log10(1.5)),
+    ("s21_min_db", "S_2_1", 64, 1.5, 65, 1.0, 20 * math.log10(1.5)),
+    ("s11_max_db", "S_1_1", 59, 0.7, 58, 0.9, 20 * math.log10(0.7)),
+    ("s11_max_db", "S_1_1", 63, 0.7, 64, 0.9, 20 * math.log10(0.7)),
+    ("mu_min", "S_1_2", 1, 0.15, 0.5, 0.2, 1.25),
+    ("mu_min", "S_1_2", 110, 0.15, 115, 0.2, 1.25),
+], ids=["s21_low_edge", "s21_high_edge", "s11_low_edge", "s11_high_edge", "mu_low_edge", "mu_high_edge"])
+def test_band_picks_reach_each_edge(order, figure, vector, edge_ghz, edge_value, outside_ghz, outside_value, expected):
+    table = edge_table(order, vector, edge_ghz, edge_value, outside_ghz, outside_value)
+    assert amplifier.two_port_figures(table)[figure] == pytest.approx(expected, abs=1e-9)
+
+
+def test_mu_of_an_amplifier_unlike_at_its_two_ports():
+    # delta = 0.5 * 0.2 - 0.1 * 2 = -0.1, so mu = (1 - 0.25) / (abs(0.2 + 0.5 * 0.1) + 0.2) = 0.75 / 0.45
+    # against the output side's (1 - 0.04) / (abs(0.5 + 0.2 * 0.1) + 0.2) = 0.96 / 0.72
+    assert rf.mu(np.array(0.5), np.array(0.1), np.array(2.0), np.array(0.2)) == pytest.approx(5 / 3, rel=1e-12)
+    # S11 = 0.6j: delta = 0.18j - 0.2, conj(S11) delta = -0.6j (-0.2 + 0.18j) = 0.108 + 0.12j,
+    # abs(0.3 - 0.108 - 0.12j) = sqrt(0.192^2 + 0.12^2) = 0.226416, so mu = 0.64 / 0.426416
+    assert rf.mu(np.array(0.6j), np.array(0.1), np.array(2.0), np.array(0.3)) == pytest.approx(1.500883, rel=1e-6)
+
+
 def noise_table(order, kelvin=290.0):
     frequency = np.array([59e9, 60e9, 61e9])
     gain = np.array([4.0, 3.0, 2.0])
@@ -338,7 +380,7 @@ def rf_bench():
     return module
 
 
-def rf_small_signal(tmp_path, celsius, loss_db, edit=None):
+def rf_small_signal(tmp_path, celsius, loss_db, edit=None, code=37, trimmed_code=37):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
     bench = rf_bench()
@@ -351,8 +393,9 @@ def rf_small_signal(tmp_path, celsius, loss_db, edit=None):
     text = (CASES / "attenuator_two_port.sp").read_text()
     text = text.replace(".param loss_db=6", f".param loss_db={loss_db}")
     text = text.replace(".param body_dtemp=0", f".param body_dtemp={body_dtemp}")
+    text = text.replace(".param trimmed_code=37", f".param trimmed_code={trimmed_code}")
     circuit.write_text(text)
-    deck = bench.small_signal_deck(header, netlist, 37, celsius, circuit=circuit)
+    deck = bench.small_signal_deck(header, netlist, code, celsius, circuit=circuit)
     if edit:
         deck = edit(deck)
     log = bench.simulate(tmp_path, "small_signal", deck)
@@ -372,6 +415,7 @@ def test_rf_deck_around_a_matched_attenuator(tmp_path, celsius):
     assert found["vce_q2r_v"] == pytest.approx(1.0, abs=1e-6)
     assert found["vce_max_v"] == pytest.approx(0.7, abs=1e-6)
     assert found["core_ma"] == pytest.approx(4.0, rel=1e-6)
+    assert found["core_error_pct"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_rf_deck_refuses_a_source_off_290_kelvin(tmp_path):
@@ -383,3 +427,89 @@ def test_rf_deck_refuses_a_source_off_290_kelvin(tmp_path):
 
     with pytest.raises(SystemExit, match="not 290 K"):
         rf_small_signal(tmp_path, 85.0, 7.0, warm_source)
+
+
+@pytest.mark.parametrize("trimmed_code, error_pct", [(35, 100 * (85.5 / 83.5 - 1)), (39, 100 * (85.5 / 87.5 - 1))])
+def test_rf_deck_prints_the_core_current_error(tmp_path, trimmed_code, error_pct):
+    # a stand-in trimmed at another code draws 200 iref (48 + 37.5) / (48 + trimmed_code + 0.5) at code 37
+    found = rf_small_signal(tmp_path, 27.0, 7.0, trimmed_code=trimmed_code)
+    assert found["core_error_pct"] == pytest.approx(error_pct, abs=1e-3)
+    assert found["core_ma"] == pytest.approx(4.0 * (1 + error_pct / 100), rel=1e-6)
+
+
+@pytest.mark.parametrize("code, error_pct", [(41, 100 * (89.5 / 85.5 - 1)), (33, 100 * (81.5 / 85.5 - 1))])
+def test_rf_deck_passes_a_core_current_within_the_trim_limit(tmp_path, code, error_pct):
+    # four codes off the stand-in's trim, +4.68 % and -4.68 %
+    assert rf_small_signal(tmp_path, 27.0, 7.0, code=code)["core_error_pct"] == pytest.approx(error_pct, abs=1e-3)
+
+
+@pytest.mark.parametrize("code, shown", [(42, r"\+5\.85 %"), (32, r"-5\.85 %")])
+def test_rf_deck_fails_on_a_core_current_beyond_the_trim_limit(tmp_path, code, shown):
+    # five codes off: 90.5 / 85.5 and 80.5 / 85.5
+    with pytest.raises(SystemExit, match=shown + " from 200 times 20 uA, beyond 5 %"):
+        rf_small_signal(tmp_path, 27.0, 7.0, code=code)
+
+
+def test_rf_deck_fails_when_both_copies_share_one_reference(tmp_path):
+    def shared_reference(deck):
+        assert deck.count(" iref_noise cmp_noise ") == 1
+        return deck.replace(" iref_noise cmp_noise ", " iref_sp cmp_noise ")
+
+    with pytest.raises(SystemExit, match="-50.00 % from 200 times 20 uA"):
+        rf_small_signal(tmp_path, 27.0, 7.0, shared_reference)
+
+
+def test_rf_deck_fails_when_the_copies_draw_unlike_currents(tmp_path):
+    def weaker_reference(deck):
+        assert deck.count("ireference_noise 0 iref_noise dc 2e-05") == 1
+        return deck.replace("ireference_noise 0 iref_noise dc 2e-05", "ireference_noise 0 iref_noise dc 19.5u")
+
+    with pytest.raises(SystemExit, match="two copies"):
+        rf_small_signal(tmp_path, 27.0, 7.0, weaker_reference)
+
+
+@pytest.mark.parametrize("code", [64 + 37, -64 + 37])
+def test_rf_deck_refuses_a_code_out_of_range(tmp_path, code):
+    # the low six bits are 37, the stand-in's own trim, so only the range check stops the run
+    with pytest.raises(SystemExit, match="not one of 0 to 63"):
+        rf_small_signal(tmp_path, 27.0, 7.0, code=code)
+
+
+def test_core_current_error_against_its_target():
+    assert amplifier.core_current_error_pct({"core": 4e-3}, 20e-6) == pytest.approx(0.0, abs=1e-12)
+    assert amplifier.core_current_error_pct({"core": 2.08e-3}, 20e-6) == pytest.approx(-48.0, abs=1e-9)
+    assert amplifier.core_current_error_pct({"core": 4.2e-3}, 20e-6) == pytest.approx(5.0, abs=1e-9)
+    assert amplifier.core_current_error_pct({"core": 4e-3}, 10e-6) == pytest.approx(100.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("currents", [
+    {"sparameter": 3.9e-3, "noise": 4.3e-3},
+    {"noise": 4.3e-3, "sparameter": 3.9e-3},
+    {"sparameter": 4.3e-3, "noise": 3.9e-3},
+], ids=["high_last", "high_first", "high_in_the_first_copy"])
+def test_core_current_error_picks_the_farthest_copy_in_both_orders(currents):
+    assert amplifier.core_current_error_pct(currents, 20e-6) == pytest.approx(7.5, abs=1e-9)
+    low = {name: 8e-3 - value for name, value in currents.items()}
+    assert amplifier.core_current_error_pct(low, 20e-6) == pytest.approx(-7.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("core_ma, passes", [(4.19, True), (3.81, True), (4.21, False), (3.79, False)])
+def test_core_current_check_holds_the_trim_limit(core_ma, passes):
+    currents = {"sparameter": 4e-3, "noise": core_ma / 1000}
+    if passes:
+        assert amplifier.check_core_current(currents, 20e-6) == pytest.approx(100 * (core_ma / 4 - 1), abs=1e-9)
+    else:
+        with pytest.raises(rf.MeasureError, match="beyond 5 %"):
+            amplifier.check_core_current(currents, 20e-6)
+
+
+@pytest.mark.parametrize("currents, reference", [
+    ({}, 20e-6),
+    ({"core": float("nan")}, 20e-6),
+    ({"core": 4e-3}, 0.0),
+    ({"core": 4e-3}, -20e-6),
+    ({"core": 4e-3}, float("inf")),
+], ids=["no_current", "nan_current", "zero_reference", "negative_reference", "infinite_reference"])
+def test_core_current_check_refuses_a_missing_or_garbled_input(currents, reference):
+    with pytest.raises(rf.MeasureError):
+        amplifier.check_core_current(currents, reference)
