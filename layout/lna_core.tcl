@@ -15,11 +15,13 @@ set rd1_w 2
 set rd1_l 1.21
 set rd2_w 0.5
 set rd2_l 18.19
-set rdamp_w 40
+set rdamp_w 20
 set rdamp_l 0.5
-set rle_w 69.85
+set rle_w 8.73125
 set rle_l 0.5
-set cbypass_side 30
+set rle_pieces 8
+set rle_gap 0.8
+set cbypass_side 21.21
 set cout_side 30.5
 set csupply_side 40
 
@@ -32,22 +34,25 @@ set unit_top -3.45
 set cu_gap 0.6
 set cu_clear 0.8
 set cap_gap 8.0
-set emitter_y -11.2
-set emitter_half 0.5
-set replica_common_y -12.4
 set middle_y 1.8
-set middle_join_y 2.7
 set replica_middle_y 4.3
 set collector_y 8.3
 set collector_half 0.5
 set replica_y 10.2
-set cascode_y 5.08
+set bar_low 2.3
+set bar_high 5.19
+set emitter_bus {-12.7 -10.7}
+set replica_bus {-15.7 -13.1}
+set tab_left -2.4
+set trunk_width 3.0
+set trunk_gap 2.6
 set feed_pitch 0.6
 set tap_x_gap 1.0
 set tap_pitch 5.0
 set array_gap 2.5
 set stack_side 0.4
 set top_width 1.64
+set grid_width 3.2
 
 set left_x [expr {-($unit_pitch + 3.15 + $tap_x_gap)}]
 
@@ -74,6 +79,20 @@ proc via {layers x y width {height ""}} {
             set dy [expr {min($dy, 0.7)}]
         }
         rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+}
+
+# cut arrays over a rectangle; Magic fills each via area with as many cuts as fit
+proc vias {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# the same rectangle on several metals
+proc plates {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
     }
 }
 
@@ -110,7 +129,7 @@ proc resistor {name x y w l} {
     return $pads
 }
 
-# rppd centred on (x, y), current along x; returns the left and right pad centres
+# rppd centred on (x, y), current along x, contacts only; returns the left and right pad centres
 proc resistor_across {name x y w l} {
     box 0 0 0 0
     magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0 vias 0
@@ -119,7 +138,15 @@ proc resistor_across {name x y w l} {
     box values {*}[select bbox]
     move to [um [expr {$x - ($l + 0.86) / 2.0}]] [um [expr {$y - $w / 2.0}]]
     select clear
-    return [list [expr {$x - $l / 2.0 - 0.24}] [expr {$x + $l / 2.0 + 0.24}]]
+    return [list [expr {$x - $l / 2.0 - 0.28}] [expr {$x + $l / 2.0 + 0.28}]]
+}
+
+# one pad of a resistor_across, widened on metal1 and carried up through cut arrays
+proc pad_stack {layers x y w} {
+    set low [expr {$y - $w / 2.0}]
+    set high [expr {$y + $w / 2.0}]
+    rect metal1 [expr {$x - 0.2}] [expr {$low + 0.02}] [expr {$x + 0.2}] [expr {$high - 0.02}]
+    vias $layers [expr {$x - 0.2}] [expr {$low + 0.07}] [expr {$x + 0.2}] [expr {$high - 0.07}]
 }
 
 # cap_cmim centred on (x, y): top plate on metal6, bottom plate on metal5
@@ -153,17 +180,24 @@ box 0 0 0 0
 
 set slot_count [llength $slots]
 set last_slot [expr {($slot_count - 1) * $unit_pitch}]
+set centre_x [expr {$last_slot / 2.0}]
 set rua_y [expr {$unit_top - ($rua_l + 1.22) / 2.0}]
 set rua_top [expr {$rua_y + $rua_l / 2.0 + 0.24}]
 set rua_bottom [expr {$rua_y - $rua_l / 2.0 - 0.24}]
 set re_y [expr {$unit_top - $re_w / 2.0 - 0.2}]
-set re_top [expr {$re_y + $re_w / 2.0 - 0.2}]
+set re_top [expr {$re_y + $re_w / 2.0 - 0.02}]
+set re_bottom [expr {$re_y - $re_w / 2.0 + 0.02}]
+lassign $emitter_bus emitter_low emitter_high
+lassign $replica_bus replica_low replica_high
 set cu_half [expr {($cu_side + 1.2) / 2.0}]
 set cu_pitch [expr {2.0 * $cu_half + $cu_gap}]
-set cu_y [expr {$replica_common_y - 0.2 - $cu_clear - $cu_half}]
+set cu_top [expr {$replica_low - $cu_clear}]
+set cu_y [expr {$cu_top - $cu_half}]
 set feed_top [expr {min($cu_y - $cu_half, $rua_bottom - 0.23) - 0.8}]
 set rle_y [expr {$feed_top - ($slot_count - 1) * $feed_pitch - 2.0}]
 set vss_y [expr {$rle_y - 3.0}]
+set grid_low [expr {$vss_y - $grid_width / 2.0}]
+set grid_high [expr {$vss_y + $grid_width / 2.0}]
 
 # core pairs share one cascode unit and one column of the Cu block
 set pairs {}
@@ -178,13 +212,16 @@ for {set k 0} {$k < $slot_count} {incr k} {
     }
 }
 set core_count [expr {2 * [llength $pairs]}]
-set cu_centre [expr {($last_slot / 2.0) + $ru_offset}]
+set cu_centre [expr {$centre_x + $ru_offset}]
 set cu_columns {}
 for {set c 0} {$c < $core_count} {incr c} {
-    lappend cu_columns [expr {$cu_centre + ($c - ($core_count - 1) / 2.0) * $cu_pitch}]
+    set offset [expr {($c - ($core_count - 1) / 2.0) * $cu_pitch}]
+    set offset [expr {$offset + ($offset < 0 ? -1 : 1) * $trunk_gap / 2.0}]
+    lappend cu_columns [expr {$cu_centre + $offset}]
 }
 
 # input row: every unit alike, Re and the short Ru straight under it
+# Core and replica units share every cut from the device to their emitter and base straps.
 set core_unit 0
 set replica_unit 0
 set unit_of {}
@@ -202,26 +239,34 @@ for {set k 0} {$k < $slot_count} {incr k} {
     lappend unit_of [list $prefix $unit $net]
     npn $cx 0
 
-    # base to the top of the short Ru piece
+    # base plate down to the top of the short Ru piece, and a stack for the Cu neck
     set rx [expr {$cx + $ru_offset}]
     resistor x${prefix}rua$unit $rx $rua_y $ru_w $rua_l
-    rect metal1 [expr {$cx + 0.8}] -1.25 [expr {$rx + 0.23}] -1.01
-    rect metal1 [expr {$rx - 0.23}] -1.25 [expr {$rx + 0.23}] $rua_top
-    name ${net}_base$unit metal1 $rx -2.0
+    # The stack keeps clear of the emitter strap, whose coupling adds to the unit's Cbe.
+    rect metal1 [expr {$cx + 0.6}] [expr {$rua_top - 0.145}] [expr {$rx + 0.23}] -1.02
+    vias via1 [expr {$cx + 0.9}] -3.3 [expr {$cx + 1.7}] -1.35
+    vias {via2 via3 via4} [expr {$cx + 0.9}] -3.95 [expr {$cx + 1.7}] -1.35
+    plates {metal2 metal3 metal4 metal5} [expr {$cx + 0.84}] -4.05 [expr {$cx + 1.76}] -1.29
+    name ${net}_base$unit metal1 [expr {$cx + 0.5}] -1.14
     name ${net}_feed$unit metal1 $rx $rua_bottom
 
-    # emitter straight down onto its ballast
+    # emitter strap onto the inner Re pad
     set re_pads [resistor_across x${prefix}re$unit [expr {$cx + $re_offset}] $re_y $re_w $re_l]
-    set inner [lindex $re_pads 1]
     set outer [lindex $re_pads 0]
-    rect metal2 [expr {$inner - 0.2}] -0.77 [expr {$inner + 0.2}] $re_top
-    via via1 $inner $re_top $stack_side
-    name ${net}_emitter$unit metal2 $inner -2.0
+    set inner [lindex $re_pads 1]
+    pad_stack via1 $inner $re_y $re_w
+    rect metal2 [expr {$inner - 0.2}] $re_bottom [expr {$inner + 0.2}] $re_top
+    rect metal2 [expr {$cx - 0.9}] [expr {$re_top - 0.05}] [expr {$cx - 0.1}] -0.6
+    name ${net}_emitter$unit metal2 [expr {$cx - 0.5}] -0.7
+
+    # outer Re pad: a tab down to the core's emitter bus or the replica's bus
     if {$net eq "unit"} {
-        rect metal1 [expr {$outer - 0.145}] $emitter_y [expr {$outer + 0.145}] $re_top
-        via {via1 via2} $outer $emitter_y $stack_side
+        pad_stack {via1 via2} $outer $re_y $re_w
+        rect metal2 [expr {$outer - 0.2}] $re_bottom [expr {$outer + 0.2}] $re_top
+        rect metal3 [expr {$cx + $tab_left}] $emitter_low [expr {$outer + 0.2}] $re_top
     } else {
-        rect metal1 [expr {$outer - 0.145}] $replica_common_y [expr {$outer + 0.145}] $re_top
+        pad_stack via1 $outer $re_y $re_w
+        rect metal2 [expr {$cx + $tab_left}] $replica_low [expr {$outer + 0.2}] $re_top
     }
 
     # collector pad
@@ -239,7 +284,7 @@ foreach pair $pairs {
     npn $mx $row_pitch
     rect metal2 [expr {$left - 0.25}] [expr {$middle_y - 0.2}] [expr {$right + 0.25}] [expr {$middle_y + 0.2}]
     rect metal2 [expr {$mx - 0.25}] [expr {$middle_y - 0.2}] [expr {$mx + 0.25}] $row_pitch
-    via via2 $mx $middle_join_y $stack_side
+    via via2 $mx $middle_y $stack_side
     rect metal1 [expr {$mx - 0.3}] [expr {$row_pitch + 1.01}] [expr {$mx + 0.3}] [expr {$collector_y + 0.22}]
     via {via1 via2} $mx $collector_y $stack_side
 }
@@ -265,20 +310,24 @@ foreach k [list -1 $slot_count] {
     }
 }
 
-# Cu block, one plate below each core unit and clear of the emitter strip
-# Each unit_base rises on metal5 to its via stack, jogging only where the plate sits off its unit.
-set cu_reach [expr {$cu_half - 0.6}]
+# Cu block, one plate below each core unit, clear of both emitter buses
+# Each unit_base drops on a wide metal5 neck from its stack, jogging only where the plate sits
+# off its unit.
+set neck_half 0.3
+set cu_reach [expr {$cu_half - $neck_half}]
 set column 0
 foreach pair $pairs {
     foreach k $pair {
         set unit [lindex $unit_of $k 1]
-        set rx [expr {$k * $unit_pitch + $ru_offset}]
+        set sx [expr {$k * $unit_pitch + 1.0}]
         set cx [lindex $cu_columns $column]
         mim xcu$unit $cx $cu_y $cu_side
-        via {via2 via3 via4} $rx $rua_top $stack_side
-        set neck_x [expr {max($cx - $cu_reach, min($cx + $cu_reach, $rx))}]
-        rect metal5 [expr {min($rx, $neck_x) - 0.3}] [expr {$rua_top - 0.3}] [expr {max($rx, $neck_x) + 0.3}] [expr {$rua_top + 0.3}]
-        rect metal5 [expr {$neck_x - 0.3}] [expr {$cu_y + $cu_half - 0.1}] [expr {$neck_x + 0.3}] $rua_top
+        set neck_x [expr {max($cx - $cu_reach, min($cx + $cu_reach, $sx))}]
+        set jog_y [expr {$cu_top + 0.3}]
+        rect metal5 [expr {$sx - $neck_half}] $jog_y [expr {$sx + $neck_half}] -1.29
+        rect metal5 [expr {min($sx, $neck_x) - $neck_half}] $jog_y \
+            [expr {max($sx, $neck_x) + $neck_half}] [expr {$jog_y + 2.0 * $neck_half}]
+        rect metal5 [expr {$neck_x - $neck_half}] [expr {$cu_top - 0.3}] [expr {$neck_x + $neck_half}] $jog_y
         incr column
     }
 }
@@ -296,28 +345,56 @@ set first_cascode [lindex $cascode_xs 0]
 set last_cascode [lindex $cascode_xs end]
 set first_core [expr {[lindex $pairs 0 0] * $unit_pitch}]
 set last_core [expr {[lindex $pairs end 1] * $unit_pitch}]
-set first_outer [expr {$first_core + $re_offset - $re_l / 2.0 - 0.24}]
-set last_outer [expr {$last_core + $re_offset - $re_l / 2.0 - 0.24}]
-rect metal3 [expr {$first_outer - 0.5}] [expr {$emitter_y - $emitter_half}] [expr {$last_outer + 0.5}] [expr {$emitter_y + $emitter_half}]
-rect metal3 [expr {$first_cascode - 0.2}] [expr {$middle_join_y - 0.15}] [expr {$last_cascode + 0.2}] [expr {$middle_join_y + 0.15}]
+set outer_offset [expr {$re_offset - $re_l / 2.0 - 0.28}]
+rect metal3 [expr {$first_core + $tab_left}] $emitter_low [expr {$last_core + $outer_offset + 0.2}] $emitter_high
+rect metal3 [expr {$first_cascode - 0.2}] [expr {$middle_y - 0.2}] [expr {$last_cascode + 0.2}] [expr {$middle_y + 0.2}]
 rect metal4 [expr {$first_replica - 0.2}] [expr {$replica_middle_y - 0.2}] [expr {$last_replica + 0.2}] [expr {$replica_middle_y + 0.2}]
 rect metal3 [expr {$first_cascode - 0.3}] [expr {$collector_y - $collector_half}] [expr {$last_cascode + 0.3}] [expr {$collector_y + $collector_half}]
 rect metal1 [expr {$first_replica - 0.3}] [expr {$replica_y - 0.2}] [expr {$last_replica + 0.3}] [expr {$replica_y + 0.2}]
-rect metal1 [expr {$first_replica - 0.925}] [expr {$cascode_y - 0.12}] [expr {$last_replica + 0.925}] [expr {$cascode_y + 0.12}]
-set first_common [expr {$first_replica + $re_offset - $re_l / 2.0 - 0.24}]
-set last_common [expr {$last_replica + $re_offset - $re_l / 2.0 - 0.24}]
-rect metal1 [expr {$first_common - 0.23}] [expr {$replica_common_y - 0.2}] [expr {$last_common + 0.23}] [expr {$replica_common_y + 0.2}]
-name middle metal3 $first_cascode $middle_join_y
+name middle metal3 $first_cascode $middle_y
 name replica_middle metal4 $first_replica $replica_middle_y
-name cascode metal1 $first_replica $cascode_y
-name replica_common metal1 $first_common $replica_common_y
 
-# replica emitter coil stand-in below the feeds, its far side on the vss row
-set rle_pads [resistor xrle [expr {$last_slot / 2.0}] $rle_y $rle_w $rle_l]
-set rle_left [expr {$last_slot / 2.0 - $rle_w / 2.0 + 0.3}]
-rect metal1 [expr {$first_common - 0.23}] [expr {[lindex $rle_pads 0] - 0.145}] $rle_left [expr {[lindex $rle_pads 0] + 0.145}]
-rect metal1 [expr {$first_common - 0.23}] $replica_common_y [expr {$first_common + 0.23}] [lindex $rle_pads 0]
-rect metal1 $rle_left [expr {$vss_y + 0.3}] [expr {$last_slot / 2.0 + $rle_w / 2.0 - 0.3}] [lindex $rle_pads 1]
+# cascode bar under every Q2 base, left open at the dummies, fed from both ends
+set bar_left [expr {-$unit_pitch + 1.2}]
+set bar_right [expr {$slot_count * $unit_pitch - 1.2}]
+set bar_y [expr {($bar_low + $bar_high) / 2.0}]
+rect metal1 $bar_left $bar_low $bar_right $bar_high
+vias via1 [expr {$bar_left + 0.2}] [expr {$bar_low + 0.15}] [expr {$first_replica - 0.7}] [expr {$bar_high - 0.15}]
+vias via1 [expr {$last_replica + 0.7}] [expr {$bar_low + 0.15}] [expr {$bar_right - 0.2}] [expr {$bar_high - 0.15}]
+name cascode metal1 $centre_x $bar_y
+
+# replica bus, fed from both ends and through the gap in the Cu block by trunks down to the
+# replica's emitter resistor
+set trunk_left [expr {$first_replica + $tab_left - 0.6 - $trunk_width}]
+set trunk_right [expr {$last_replica + 3.2}]
+set trunk_end [expr {$trunk_right + $trunk_width}]
+set trunks [list $trunk_left [expr {$cu_centre - ($trunk_gap + $cu_gap) / 2.0 + 0.6}] $trunk_right]
+set trunk_widths [list $trunk_width [expr {$trunk_gap + $cu_gap - 1.2}] $trunk_width]
+rect metal2 $trunk_left $replica_low $trunk_end $replica_high
+name replica_common metal2 $centre_x [expr {($replica_low + $replica_high) / 2.0}]
+
+# replica emitter coil stand-in below the feeds, its far side on the vss grid
+# Eight pieces side by side, because the extraction joins each resistor's pad at one point.
+set rle_pitch [expr {$rle_w + $rle_gap}]
+for {set j 0} {$j < $rle_pieces} {incr j} {
+    set x [expr {$centre_x + ($j - ($rle_pieces - 1) / 2.0) * $rle_pitch}]
+    set rle_pads [resistor xrle[expr {$j + 1}] $x $rle_y $rle_w $rle_l]
+    set rle_top [lindex $rle_pads 0]
+    vias via2 [expr {$x - $rle_w / 2.0 + 0.12}] [expr {$rle_top - 0.18}] \
+        [expr {$x + $rle_w / 2.0 - 0.12}] [expr {$rle_top + 0.18}]
+}
+set rle_span [expr {$rle_pieces * $rle_pitch - $rle_gap}]
+set rle_left [expr {$centre_x - $rle_span / 2.0 + 0.3}]
+set rle_right [expr {$centre_x + $rle_span / 2.0 - 0.3}]
+set rle_plate_top [expr {$feed_top - 1.5}]
+plates {metal3 metal4} $trunk_left [expr {$rle_top - 0.23}] $trunk_end $rle_plate_top
+vias via3 [expr {$trunk_left + 0.2}] [expr {$rle_top + 0.2}] [expr {$trunk_end - 0.2}] [expr {$rle_plate_top - 0.2}]
+foreach x $trunks width $trunk_widths {
+    rect metal4 $x [expr {$rle_top + 1.0}] [expr {$x + $width}] $replica_high
+    plates {metal3} $x $replica_low [expr {$x + $width}] $replica_high
+    vias {via2 via3} [expr {$x + 0.2}] [expr {$replica_low + 0.2}] [expr {$x + $width - 0.2}] [expr {$replica_high - 0.2}]
+}
+rect metal1 $rle_left [expr {$vss_y + 0.3}] $rle_right [lindex $rle_pads 1]
 
 # long Ru pieces: an array of their own beside the row, in the units' order
 set piece_l [expr {$rub_l / $rub_pieces}]
@@ -333,8 +410,51 @@ if {$rub_pieces % 2} {
     set vbias_y [expr {$strip_bottom - 0.8}]
     set vbias_layer metal3
 }
+
+# cascode bypass: one damped half at each end of the bar, its capacitor on the vss grid
 set right_x [expr {$slot_count * $unit_pitch + 3.15 + $tap_x_gap}]
-set array_x [expr {$right_x + $array_gap}]
+set damp_offset 4.5
+set cbypass_half [expr {($cbypass_side + 1.2) / 2.0}]
+set half 0
+set grid_ends {}
+foreach side {-1 1} {
+    incr half
+    set edge_x [expr {$side < 0 ? $left_x : $right_x}]
+    set rdamp_x [expr {$edge_x + $side * $damp_offset}]
+    set pads [resistor_across xrdamp$half $rdamp_x $bar_y $rdamp_w $rdamp_l]
+    set inward [expr {$side < 0 ? [lindex $pads 1] : [lindex $pads 0]}]
+    set outward [expr {$side < 0 ? [lindex $pads 0] : [lindex $pads 1]}]
+    set reach [expr {$rdamp_w / 2.0 - 0.02}]
+    set low [expr {$bar_y - $reach}]
+    set high [expr {$bar_y + $reach}]
+
+    # bar end to the inner pad on metal2
+    pad_stack via1 $inward $bar_y $rdamp_w
+    rect metal2 [expr {$inward - 0.2}] $low [expr {$inward + 0.2}] $high
+    set bar_end [expr {$side < 0 ? $first_replica - 0.5 : $last_replica + 0.5}]
+    rect metal2 [expr {$inward + $side * 0.2}] $bar_low $bar_end $bar_high
+
+    # outer pad up to TopMetal1 and across onto the capacitor's top plate
+    pad_stack {via1 via2 via3 via4} $outward $bar_y $rdamp_w
+    set plate_end [expr {$outward + $side * 2.22}]
+    plates {metal2 metal3 metal4 metal5} [expr {$outward - $side * 0.2}] $low $plate_end $high
+    vias via5 [expr {$outward + $side * 0.62}] [expr {$low + 0.45}] [expr {$plate_end - $side * 0.1}] [expr {$high - 0.45}]
+    set cap_x [expr {$plate_end + $side * (0.6 + $cbypass_half)}]
+    mim xcbypass$half $cap_x $bar_y $cbypass_side
+    rect metal6 [expr {$outward + $side * 0.27}] $low [expr {$cap_x - $side * ($cbypass_half - 3.0)}] $high
+    name damp$half metal2 [expr {$outward - $side * 0.1}] $bar_y
+
+    # vss column beside the capacitor, down to the grid
+    set column_in [expr {$cap_x + $side * ($cbypass_half - 0.1)}]
+    set column_out [expr {$cap_x + $side * ($cbypass_half + $grid_width)}]
+    set column_top [expr {$bar_y + $cbypass_half + 4.5}]
+    plates {metal3 metal4 metal5} $column_in $grid_low $column_out $column_top
+    vias {via3 via4} [expr {$column_in + $side * 0.2}] [expr {$grid_low + 0.2}] \
+        [expr {$column_out - $side * 0.2}] [expr {$column_top - 0.2}]
+    lappend grid_ends $column_out
+}
+set array_x [expr {[lindex $grid_ends 1] + $array_gap}]
+
 set strip 0
 set vbias_xs {}
 foreach side {left body right} {
@@ -381,44 +501,13 @@ foreach side {left body right} {
 set array_right [expr {$array_x + ($strip - 1) * $strip_pitch}]
 rect $vbias_layer [expr {[lindex $vbias_xs 0] - 0.2}] [expr {$vbias_y - 0.3}] [expr {[lindex $vbias_xs end] + 0.2}] [expr {$vbias_y + 0.3}]
 
-# cascode base: divider and damped bypass to the left of the row
-set exit_x [expr {-$unit_pitch + 2.2}]
-rect metal1 $exit_x [expr {$cascode_y - 0.12}] [expr {$first_replica - 0.9}] [expr {$cascode_y + 0.12}]
-via {via1 via2} $exit_x $cascode_y $stack_side
+# cascode divider beside the left damping resistor
 set rd_x [expr {$left_x - 1.3}]
 set rd1_x [expr {$left_x - 1.9}]
-set rdamp_x [expr {$left_x - 4.5}]
-set rd2_pads [resistor xrd2 $rd_x [expr {$cascode_y - $rd2_l / 2.0 - 0.24}] $rd2_w $rd2_l]
-via via2 $rd_x $cascode_y $stack_side
+set rd2_pads [resistor xrd2 $rd_x [expr {$bar_y - $rd2_l / 2.0 - 0.24}] $rd2_w $rd2_l]
 rect metal1 [expr {$rd_x - 0.23}] [expr {[lindex $rd2_pads 1] - 0.145}] $left_x [expr {[lindex $rd2_pads 1] + 0.145}]
-set rd1_bottom [expr {$cascode_y + 1.1}]
+set rd1_bottom [expr {$bar_y + 1.1}]
 set rd1_pads [resistor xrd1 $rd1_x [expr {$rd1_bottom + $rd1_l / 2.0 + 0.24}] $rd1_w $rd1_l]
-via via2 $rd1_x $rd1_bottom $stack_side
-rect metal3 [expr {$rd1_x - 0.18}] $cascode_y [expr {$rd1_x + 0.18}] $rd1_bottom
-set rdamp_y [expr {$cascode_y + 0.6 - $rdamp_w / 2.0 - 0.18}]
-set rdamp_pads [resistor_across xrdamp $rdamp_x $rdamp_y $rdamp_w $rdamp_l]
-set damp_x [lindex $rdamp_pads 0]
-set strap_x [lindex $rdamp_pads 1]
-set pad_low [expr {$rdamp_y - $rdamp_w / 2.0 + 0.2}]
-set pad_high [expr {$rdamp_y + $rdamp_w / 2.0 - 0.2}]
-rect metal3 [expr {$strap_x - 0.18}] [expr {$cascode_y - 0.3}] $exit_x [expr {$cascode_y + 0.3}]
-via {via1 via2} $strap_x $rdamp_y 0.29 [expr {$pad_high - $pad_low}]
-via {via1 via2 via3 via4} $damp_x $rdamp_y 0.29 [expr {$pad_high - $pad_low}]
-name cascode metal3 $exit_x $cascode_y
-name damp metal2 $damp_x $rdamp_y
-
-set cbypass_half [expr {($cbypass_side + 1.2) / 2.0}]
-set cbypass_x [expr {$damp_x - 1.35 - $cbypass_half}]
-mim xcbypass $cbypass_x $rdamp_y $cbypass_side
-set damp_reach [expr {$cbypass_x + $cbypass_side / 2.0 - 1.0}]
-foreach y [list [expr {$rdamp_y - 10.0}] $rdamp_y [expr {$rdamp_y + 10.0}]] {
-    rect metal5 [expr {$damp_x - 0.6}] [expr {$y - 0.6}] [expr {$damp_x + 0.6}] [expr {$y + 0.6}]
-    via via5 $damp_x $y 1.0
-    rect metal6 $damp_reach [expr {$y - $top_width / 2.0}] [expr {$damp_x + 0.9}] [expr {$y + $top_width / 2.0}]
-}
-set cbypass_bottom [expr {$rdamp_y - $cbypass_half}]
-rect metal5 [expr {$cbypass_x - 1.0}] $vss_y [expr {$cbypass_x + 1.0}] [expr {$cbypass_bottom + 0.1}]
-via {via1 via2 via3 via4} $cbypass_x $vss_y 0.6
 
 # supply cap over the left half of the row, output cap over the right half
 set csupply_half [expr {($csupply_side + 1.2) / 2.0}]
@@ -435,29 +524,38 @@ via {via2 via3} $rd1_x $rd1_top $stack_side
 via {via4 via5} $rd1_x $rd1_top 1.0
 rect metal6 [expr {$rd1_x - $top_width / 2.0}] [expr {$rd1_top - $top_width / 2.0}] \
     [expr {$rd1_x + $top_width / 2.0}] [expr {$cap_floor + 3.0}]
-rect metal5 [expr {$left_x - 0.5}] [expr {$cap_floor - 0.5}] [expr {$left_x + 0.5}] [expr {$cap_floor + 0.5}]
-via {via1 via2 via3 via4} $left_x $cap_floor 0.6
 set out_x [expr {$cout_x + $cout_half}]
 rect metal5 [expr {$out_x - 0.1}] [expr {$cap_floor + 1.0}] [expr {$out_x + 3.0}] [expr {$cap_floor + 3.0}]
+
+# vss grid: a bottom bus on every metal, the two columns, and a strap to the supply cap
+set grid_left [lindex $grid_ends 0]
+set grid_right [expr {$array_right + 1.5}]
+plates {metal1 metal2 metal3 metal4 metal5} $grid_left $grid_low $grid_right $grid_high
+for {set x [expr {$grid_left + 0.5}]} {$x < $grid_right - 3.0} {set x [expr {$x + 8.0}]} {
+    vias {via1 via2 via3 via4} $x [expr {$grid_low + 0.2}] [expr {$x + 3.0}] [expr {$grid_high - 0.2}]
+}
+set strap_low [expr {$bar_y + $cbypass_half + 1.5}]
+rect metal5 $grid_left $strap_low [expr {$csupply_x - $csupply_half + 0.8}] [expr {$strap_low + $grid_width}]
 
 # substrate ties beside the dummy units and along the bottom
 taps $left_x [expr {$vss_y + $tap_pitch}] $left_x $cap_floor
 taps $right_x [expr {$vss_y + $tap_pitch}] $right_x $row_pitch
 rect metal1 [expr {$left_x - 0.3}] $vss_y [expr {$left_x + 0.3}] [expr {$vss_y + $tap_pitch}]
 rect metal1 [expr {$right_x - 0.3}] $vss_y [expr {$right_x + 0.3}] [expr {$vss_y + $tap_pitch}]
-taps [expr {$cbypass_x - 1.0}] $vss_y [expr {$array_right + 1.0}] $vss_y
+taps [expr {$grid_left + 1.0}] $vss_y [expr {$array_right + 1.0}] $vss_y
 
 # ports
-set emitter_left [expr {$first_outer - 0.5}]
-pin base metal6 [expr {$column_first - 1.0}] $base_y [expr {$column_first + 1.0}] [expr {$base_y + $top_width}]
-pin emitter metal3 $emitter_left [expr {$emitter_y - $emitter_half}] [expr {$emitter_left + 1.0}] [expr {$emitter_y + $emitter_half}]
+set emitter_x [expr {($first_core + $last_core) / 2.0}]
+set base_x [expr {($column_first + $column_last) / 2.0}]
+pin base metal6 [expr {$base_x - 1.0}] $base_y [expr {$base_x + 1.0}] [expr {$base_y + $top_width}]
+pin emitter metal3 [expr {$emitter_x - 0.5}] $emitter_low [expr {$emitter_x + 0.5}] $emitter_high
 pin collector metal3 [expr {$last_cascode - 0.7}] [expr {$collector_y - $collector_half}] [expr {$last_cascode + 0.3}] [expr {$collector_y + $collector_half}]
 pin tank metal6 [expr {$cout_x - 1.0}] [expr {$cap_floor + 1.0}] [expr {$cout_x + 1.0}] [expr {$cap_floor + 3.0}]
 pin rf_out metal5 [expr {$out_x + 1.0}] [expr {$cap_floor + 1.0}] [expr {$out_x + 3.0}] [expr {$cap_floor + 3.0}]
 pin vbias $vbias_layer [expr {[lindex $vbias_xs end] - 1.0}] [expr {$vbias_y - 0.3}] [expr {[lindex $vbias_xs end] + 0.2}] [expr {$vbias_y + 0.3}]
 pin replica metal1 [expr {$last_replica - 0.8}] [expr {$replica_y - 0.2}] [expr {$last_replica + 0.3}] [expr {$replica_y + 0.2}]
 pin vdd metal6 [expr {$rd1_x - $top_width / 2.0}] [expr {$rd1_top}] [expr {$rd1_x + $top_width / 2.0}] [expr {$rd1_top + 1.0}]
-pin vss metal1 [expr {$cbypass_x - 1.3}] [expr {$vss_y - 0.3}] [expr {$cbypass_x - 0.3}] [expr {$vss_y + 0.3}]
+pin vss metal1 [expr {$centre_x - 1.0}] [expr {$grid_low + 0.2}] [expr {$centre_x + 1.0}] [expr {$grid_high - 0.2}]
 
 select top cell
 puts "lna_core: [box values]"

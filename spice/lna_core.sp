@@ -53,8 +53,11 @@ xq2_4 collector cascode middle vss npn13G2 Nx=1
 * cascode base
 xrd1 vdd cascode vss rppd w=2u l=1.21u b=0 $ 191 ohm, k = 0.98
 xrd2 cascode vss vss rppd w=0.5u l=18.19u b=0 $ 9.4 kohm, about 6 times the base current at slow_hot
-xrdamp cascode damp vss rppd w=40u l=0.5u b=0 $ 5 ohm, damps the bypass without costing gain
-xcbypass damp vss cap_cmim w=30u l=30u $ 1.35 pF
+* The bypass is split between the two ends of the cascode bar, so neither end sees the bar's length.
+xrdamp1 cascode damp1 vss rppd w=20u l=0.5u b=0 $ 10 ohm, two halves make the 5 ohm that damps the bypass
+xcbypass1 damp1 vss cap_cmim w=21.21u l=21.21u $ 0.675 pF, two halves make 1.35 pF
+xrdamp2 cascode damp2 vss rppd w=20u l=0.5u b=0
+xcbypass2 damp2 vss cap_cmim w=21.21u l=21.21u
 
 * output and supply
 xcout tank rf_out cap_cmim w=30.5u l=30.5u $ 1.4 pF, series element of the output match
@@ -84,6 +87,14 @@ xrre4 replica_emitter4 replica_common vss rppd w=6.66u l=0.5u b=0
 xq2r_4 replica cascode replica_middle vss npn13G2 Nx=1
 
 * series resistance of the 38 pH emitter coil times 8 / 4, so it must follow xle
-xrle replica_common vss vss rppd w=69.85u l=0.5u b=0 $ 2.86 ohm
+* Eight pieces in parallel keep each pad short.
+xrle1 replica_common vss vss rppd w=8.73125u l=0.5u b=0 $ 22.9 ohm, eight make 2.86 ohm
+xrle2 replica_common vss vss rppd w=8.73125u l=0.5u b=0
+xrle3 replica_common vss vss rppd w=8.73125u l=0.5u b=0
+xrle4 replica_common vss vss rppd w=8.73125u l=0.5u b=0
+xrle5 replica_common vss vss rppd w=8.73125u l=0.5u b=0
+xrle6 replica_common vss vss rppd w=8.73125u l=0.5u b=0
+xrle7 replica_common vss vss rppd w=8.73125u l=0.5u b=0
+xrle8 replica_common vss vss rppd w=8.73125u l=0.5u b=0
 
 .ends lna_core
