@@ -97,14 +97,10 @@ params = {vdd_logic = 1.2}
 endef
 export CROSSING_CORNER_LIST
 
-crossings: rtl layout
-	mkdir -p $(CROSSINGS)
-	{ cat signoff/goolna.limits.toml; printf '%s\n' "$$CROSSING_CORNER_LIST"; } > $(CROSSINGS)/goolna.limits.toml
-	sed 's#^include = .*#include = "$(CROSSINGS)/goolna.limits.toml"#' signoff/goolna.toml > $(CROSSINGS)/goolna.toml
-	set -o pipefail; signoff sim $(CROSSINGS)/goolna.toml $(CROSSING_BENCHES) --samples 0 -j 2 \
-	  --corner $(subst $(crossing_space),$(crossing_comma),$(CROSSING_CORNERS)) --out $(CROSSINGS)/run | tee $(CROSSINGS)/sim.log
-	@awk -F': ' -v corners="$(CROSSING_CORNERS)" \
-	  '$$1 ~ /^($(subst $(crossing_space),|,$(CROSSING_BENCHES))) cross_/ { \
+# one table of figures, a row each and a column for each corner, from the lines that signoff sim prints
+# $(1): log, $(2): benches, $(3): corners
+figure_table = awk -F': ' -v corners="$(3)" \
+	  '$$1 ~ /^($(subst $(crossing_space),|,$(2))) / { \
 	    split($$1, where, " "); count = split($$2, pairs, ", "); \
 	    for (i = 1; i <= count; i++) { split(pairs[i], pair, "="); key = where[1] "." pair[1]; \
 	      if (!(key in seen)) { seen[key] = 1; keys[++rows] = key }; value[key, where[2]] = pair[2] } } \
@@ -112,7 +108,15 @@ crossings: rtl layout
 	    for (j = 1; j <= columns; j++) line = line " " corner[j]; print line; \
 	    for (i = 1; i <= rows; i++) { line = keys[i]; \
 	      for (j = 1; j <= columns; j++) line = line " " ((keys[i], corner[j]) in value ? value[keys[i], corner[j]] : "-"); \
-	      print line } }' $(CROSSINGS)/sim.log | column -t | tee $(CROSSINGS)/table.txt
+	      print line } }' $(1) | column -t
+
+crossings: rtl layout
+	mkdir -p $(CROSSINGS)
+	{ cat signoff/goolna.limits.toml; printf '%s\n' "$$CROSSING_CORNER_LIST"; } > $(CROSSINGS)/goolna.limits.toml
+	sed 's#^include = .*#include = "$(CROSSINGS)/goolna.limits.toml"#' signoff/goolna.toml > $(CROSSINGS)/goolna.toml
+	set -o pipefail; signoff sim $(CROSSINGS)/goolna.toml $(CROSSING_BENCHES) --samples 0 -j 2 \
+	  --corner $(subst $(crossing_space),$(crossing_comma),$(CROSSING_CORNERS)) --out $(CROSSINGS)/run | tee $(CROSSINGS)/sim.log
+	@set -o pipefail; $(call figure_table,$(CROSSINGS)/sim.log,$(CROSSING_BENCHES),$(CROSSING_CORNERS)) | tee $(CROSSINGS)/table.txt
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  folder=$(CROSSINGS)/run/spec/$$bench/$$corner; \
@@ -210,3 +214,27 @@ logic:
 
 flow:
 	signoff sim signoff/goolna.toml flow --out $(BUILD)/flow/signoff
+
+# core, rf and top on the RC extraction of the drawn core at every corner, outside CI
+# Each configuration is copied with parasitics = "rc" after every layout key, so every drawn cell
+# is extracted with its wire resistance.
+RC := $(BUILD)/rc
+RC_BENCHES := core rf top
+RC_SAMPLES ?= 20
+.PHONY: rc rc-spread rc-configs
+rc-configs:
+	mkdir -p $(RC)
+	for config in $(CONFIGS); do \
+	  sed '/^layout = /a parasitics = "rc"' $$config > $(RC)/$$(basename $$config) || exit 1; \
+	  grep -q '^parasitics = "rc"' $(RC)/$$(basename $$config) || { echo "no drawn cell in $$config"; exit 1; }; \
+	done
+
+rc: rtl layout rc-configs
+	set -o pipefail; signoff sim $(RC)/goolna.toml $(RC_BENCHES) --samples 0 -j 3 --out $(RC)/run | tee $(RC)/sim.log
+	@set -o pipefail; $(call figure_table,$(RC)/sim.log,$(RC_BENCHES),$(CORNERS)) | tee $(RC)/table.txt
+	@test $$(grep -cE '^($(subst $(crossing_space),|,$(RC_BENCHES))) ' $(RC)/sim.log) -eq $$(( $(words $(RC_BENCHES)) * $(words $(CORNERS)) ))
+
+# signed trimmed error of the whole circuit on the RC extraction over RC_SAMPLES samples at typ
+rc-spread: rtl layout rc-configs
+	signoff sim $(RC)/goolna.toml top --corner typ --samples $(RC_SAMPLES) -j 3 --out $(RC)/spread
+	set -o pipefail; $(PYTHON) benches/trim_spread.py $(RC)/spread $(RC_SAMPLES) | tee $(RC)/spread.txt

@@ -3,7 +3,7 @@ goolna core: RF path with a stand-in bias, S-parameters and noise
 .include ../spice/lna_core.sp
 
 * input capacitor and coils as in goolna_analog
-.param lb=155p le=38p ls=215p lp=177p
+.param lb=155p le=38p ls=215p lp=177p cin_side=5.1u
 
 * capacitance added at the collector by make sensitivity
 .param cextra=0
@@ -23,7 +23,7 @@ xrde diode_emitter 0 0 rppd w=6.66u l=0.5u b=0
 
 * copy for S-parameters
 vport1 s_in 0 dc 0 ac 1 portnum=1 z0=50
-xcin_s s_in 0 cap_cmim w=5.1u l=5.1u
+xcin_s s_in 0 cap_cmim w={cin_side} l={cin_side}
 xlb_s s_in s_base coil l={lb}
 xle_s s_emitter 0 coil l={le}
 xls_s s_collector s_tank coil l={ls}
@@ -39,7 +39,7 @@ vport2 s_out 0 dc 0 ac 0 portnum=2 z0=50
 * The load is noiseless so that the figure is the amplifier's own.
 vsignal n_signal 0 dc 0 ac 1
 rsignal n_signal n_in 50 temp=-10.15
-xcin_n n_in 0 cap_cmim w=5.1u l=5.1u
+xcin_n n_in 0 cap_cmim w={cin_side} l={cin_side}
 xlb_n n_in n_base coil l={lb}
 xle_n n_emitter 0 coil l={le}
 xls_n n_collector n_tank coil l={ls}

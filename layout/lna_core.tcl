@@ -15,13 +15,15 @@ set rd1_w 2
 set rd1_l 1.21
 set rd2_w 0.5
 set rd2_l 18.19
-set rdamp_w 20
+set rdamp_w 13.333
 set rdamp_l 0.5
 set rle_w 8.73125
 set rle_l 0.5
 set rle_pieces 8
 set rle_gap 0.8
-set cbypass_side 21.21
+set rle_plate 4.0
+set cbypass_side 17.32
+set centre_cap {9.4 32}
 set cout_side 30.5
 set csupply_side 40
 
@@ -32,20 +34,21 @@ set ru_offset 1.6
 set re_offset -0.9
 set unit_top -3.45
 set cu_gap 0.6
-set cu_clear 0.8
-set cap_gap 8.0
+set cu_clear 1.8
+set cap_gap 14.0
 set middle_y 1.8
 set replica_middle_y 4.3
 set collector_y 8.3
 set collector_half 0.5
 set replica_y 10.2
-set bar_low 2.3
-set bar_high 5.19
-set emitter_bus {-12.7 -10.7}
-set replica_bus {-15.7 -13.1}
+set bar_low 2.9
+set bar_high 4.6
+set plate_low 2.3
+set plate_high 5.19
+set emitter_bus {-12.2 -10.6}
+set replica_bus {-15.8 -13.6}
 set tab_left -2.4
 set trunk_width 3.0
-set trunk_gap 2.6
 set feed_pitch 0.6
 set tap_x_gap 1.0
 set tap_pitch 5.0
@@ -149,13 +152,15 @@ proc pad_stack {layers x y w} {
     vias $layers [expr {$x - 0.2}] [expr {$low + 0.07}] [expr {$x + 0.2}] [expr {$high - 0.07}]
 }
 
-# cap_cmim centred on (x, y): top plate on metal6, bottom plate on metal5
-proc mim {name x y side} {
-    set half [expr {($side + 1.2) / 2.0}]
-    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x - $half}]] [um [expr {$y - $half}]]
+# cap_cmim centred on (x, y), w across and l along y: top plate on metal6, bottom plate on metal5
+proc mim {name x y side {length ""}} {
+    if {$length eq ""} { set length $side }
+    set half_w [expr {($side + 1.2) / 2.0}]
+    set half_l [expr {($length + 1.2) / 2.0}]
+    box [um [expr {$x - $half_w}]] [um [expr {$y - $half_l}]] \
+        [um [expr {$x - $half_w}]] [um [expr {$y - $half_l}]]
     # the generator clamps sides to 30 um unless told otherwise
-    magic::gencell sg13g2::cap_cmim $name w $side l $side wmax $side lmax $side
+    magic::gencell sg13g2::cap_cmim $name w $side l $length wmax $side lmax $length
 }
 
 # substrate ties in a column or a row
@@ -194,7 +199,7 @@ set cu_pitch [expr {2.0 * $cu_half + $cu_gap}]
 set cu_top [expr {$replica_low - $cu_clear}]
 set cu_y [expr {$cu_top - $cu_half}]
 set feed_top [expr {min($cu_y - $cu_half, $rua_bottom - 0.23) - 0.8}]
-set rle_y [expr {$feed_top - ($slot_count - 1) * $feed_pitch - 2.0}]
+set rle_y [expr {$feed_top - ($slot_count - 1) * $feed_pitch - 2.0 - $rle_plate}]
 set vss_y [expr {$rle_y - 3.0}]
 set grid_low [expr {$vss_y - $grid_width / 2.0}]
 set grid_high [expr {$vss_y + $grid_width / 2.0}]
@@ -215,9 +220,7 @@ set core_count [expr {2 * [llength $pairs]}]
 set cu_centre [expr {$centre_x + $ru_offset}]
 set cu_columns {}
 for {set c 0} {$c < $core_count} {incr c} {
-    set offset [expr {($c - ($core_count - 1) / 2.0) * $cu_pitch}]
-    set offset [expr {$offset + ($offset < 0 ? -1 : 1) * $trunk_gap / 2.0}]
-    lappend cu_columns [expr {$cu_centre + $offset}]
+    lappend cu_columns [expr {$cu_centre + ($c - ($core_count - 1) / 2.0) * $cu_pitch}]
 }
 
 # input row: every unit alike, Re and the short Ru straight under it
@@ -243,10 +246,11 @@ for {set k 0} {$k < $slot_count} {incr k} {
     set rx [expr {$cx + $ru_offset}]
     resistor x${prefix}rua$unit $rx $rua_y $ru_w $rua_l
     # The stack keeps clear of the emitter strap, whose coupling adds to the unit's Cbe.
-    rect metal1 [expr {$cx + 0.6}] [expr {$rua_top - 0.145}] [expr {$rx + 0.23}] -1.02
-    vias via1 [expr {$cx + 0.9}] -3.3 [expr {$cx + 1.7}] -1.35
-    vias {via2 via3 via4} [expr {$cx + 0.9}] -3.95 [expr {$cx + 1.7}] -1.35
-    plates {metal2 metal3 metal4 metal5} [expr {$cx + 0.84}] -4.05 [expr {$cx + 1.76}] -1.29
+    rect metal1 [expr {$cx + 0.6}] -1.26 [expr {$rx + 0.23}] -1.02
+    rect metal1 [expr {$cx + 0.98}] [expr {$rua_top - 0.145}] [expr {$rx + 0.23}] -1.02
+    vias via1 [expr {$cx + 1.04}] -3.3 [expr {$cx + 1.78}] -1.65
+    vias {via2 via3 via4} [expr {$cx + 1.04}] -3.95 [expr {$cx + 1.78}] -1.65
+    plates {metal2 metal3 metal4 metal5} [expr {$cx + 0.98}] -4.05 [expr {$cx + 1.84}] -1.59
     name ${net}_base$unit metal1 [expr {$cx + 0.5}] -1.14
     name ${net}_feed$unit metal1 $rx $rua_bottom
 
@@ -319,12 +323,12 @@ set column 0
 foreach pair $pairs {
     foreach k $pair {
         set unit [lindex $unit_of $k 1]
-        set sx [expr {$k * $unit_pitch + 1.0}]
+        set sx [expr {$k * $unit_pitch + 1.41}]
         set cx [lindex $cu_columns $column]
         mim xcu$unit $cx $cu_y $cu_side
         set neck_x [expr {max($cx - $cu_reach, min($cx + $cu_reach, $sx))}]
         set jog_y [expr {$cu_top + 0.3}]
-        rect metal5 [expr {$sx - $neck_half}] $jog_y [expr {$sx + $neck_half}] -1.29
+        rect metal5 [expr {$sx - $neck_half}] $jog_y [expr {$sx + $neck_half}] -1.59
         rect metal5 [expr {min($sx, $neck_x) - $neck_half}] $jog_y \
             [expr {max($sx, $neck_x) + $neck_half}] [expr {$jog_y + 2.0 * $neck_half}]
         rect metal5 [expr {$neck_x - $neck_half}] [expr {$cu_top - 0.3}] [expr {$neck_x + $neck_half}] $jog_y
@@ -359,17 +363,20 @@ set bar_left [expr {-$unit_pitch + 1.2}]
 set bar_right [expr {$slot_count * $unit_pitch - 1.2}]
 set bar_y [expr {($bar_low + $bar_high) / 2.0}]
 rect metal1 $bar_left $bar_low $bar_right $bar_high
+
+# The bar stays clear of the middle node's straps and reaches each Q2 base on a short tab.
+foreach x [concat $cascode_xs $replica_xs] {
+    rect metal1 [expr {$x - 0.975}] [expr {$bar_high - 0.01}] [expr {$x + 0.975}] [expr {$row_pitch - 1.02}]
+}
 vias via1 [expr {$bar_left + 0.2}] [expr {$bar_low + 0.15}] [expr {$first_replica - 0.7}] [expr {$bar_high - 0.15}]
 vias via1 [expr {$last_replica + 0.7}] [expr {$bar_low + 0.15}] [expr {$bar_right - 0.2}] [expr {$bar_high - 0.15}]
 name cascode metal1 $centre_x $bar_y
 
-# replica bus, fed from both ends and through the gap in the Cu block by trunks down to the
-# replica's emitter resistor
+# replica bus, fed from both ends by trunks down to the replica's emitter resistor
 set trunk_left [expr {$first_replica + $tab_left - 0.6 - $trunk_width}]
-set trunk_right [expr {$last_replica + 3.2}]
+set trunk_right [expr {$last_replica + 4.7}]
 set trunk_end [expr {$trunk_right + $trunk_width}]
-set trunks [list $trunk_left [expr {$cu_centre - ($trunk_gap + $cu_gap) / 2.0 + 0.6}] $trunk_right]
-set trunk_widths [list $trunk_width [expr {$trunk_gap + $cu_gap - 1.2}] $trunk_width]
+set trunks [list $trunk_left $trunk_right]
 rect metal2 $trunk_left $replica_low $trunk_end $replica_high
 name replica_common metal2 $centre_x [expr {($replica_low + $replica_high) / 2.0}]
 
@@ -386,13 +393,13 @@ for {set j 0} {$j < $rle_pieces} {incr j} {
 set rle_span [expr {$rle_pieces * $rle_pitch - $rle_gap}]
 set rle_left [expr {$centre_x - $rle_span / 2.0 + 0.3}]
 set rle_right [expr {$centre_x + $rle_span / 2.0 - 0.3}]
-set rle_plate_top [expr {$feed_top - 1.5}]
+set rle_plate_top [expr {$rle_top + 1.6 + $rle_plate}]
 plates {metal3 metal4} $trunk_left [expr {$rle_top - 0.23}] $trunk_end $rle_plate_top
 vias via3 [expr {$trunk_left + 0.2}] [expr {$rle_top + 0.2}] [expr {$trunk_end - 0.2}] [expr {$rle_plate_top - 0.2}]
-foreach x $trunks width $trunk_widths {
-    rect metal4 $x [expr {$rle_top + 1.0}] [expr {$x + $width}] $replica_high
-    plates {metal3} $x $replica_low [expr {$x + $width}] $replica_high
-    vias {via2 via3} [expr {$x + 0.2}] [expr {$replica_low + 0.2}] [expr {$x + $width - 0.2}] [expr {$replica_high - 0.2}]
+foreach x $trunks {
+    rect metal4 $x [expr {$rle_top + 1.0}] [expr {$x + $trunk_width}] $replica_high
+    plates {metal3} $x $replica_low [expr {$x + $trunk_width}] $replica_high
+    vias {via2 via3} [expr {$x + 0.2}] [expr {$replica_low + 0.2}] [expr {$x + $trunk_width - 0.2}] [expr {$replica_high - 0.2}]
 }
 rect metal1 $rle_left [expr {$vss_y + 0.3}] $rle_right [lindex $rle_pads 1]
 
@@ -411,7 +418,7 @@ if {$rub_pieces % 2} {
     set vbias_layer metal3
 }
 
-# cascode bypass: one damped half at each end of the bar, its capacitor on the vss grid
+# cascode bypass: one damped third at each end of the bar, its capacitor on the vss grid
 set right_x [expr {$slot_count * $unit_pitch + 3.15 + $tap_x_gap}]
 set damp_offset 4.5
 set cbypass_half [expr {($cbypass_side + 1.2) / 2.0}]
@@ -432,7 +439,7 @@ foreach side {-1 1} {
     pad_stack via1 $inward $bar_y $rdamp_w
     rect metal2 [expr {$inward - 0.2}] $low [expr {$inward + 0.2}] $high
     set bar_end [expr {$side < 0 ? $first_replica - 0.5 : $last_replica + 0.5}]
-    rect metal2 [expr {$inward + $side * 0.2}] $bar_low $bar_end $bar_high
+    rect metal2 [expr {$inward + $side * 0.2}] $plate_low $bar_end $plate_high
 
     # outer pad up to TopMetal1 and across onto the capacitor's top plate
     pad_stack {via1 via2 via3 via4} $outward $bar_y $rdamp_w
@@ -525,6 +532,29 @@ via {via4 via5} $rd1_x $rd1_top 1.0
 rect metal6 [expr {$rd1_x - $top_width / 2.0}] [expr {$rd1_top - $top_width / 2.0}] \
     [expr {$rd1_x + $top_width / 2.0}] [expr {$cap_floor + 3.0}]
 set out_x [expr {$cout_x + $cout_half}]
+
+# middle third of the bypass in the gap between the two large capacitors, fed by a riser from the
+# middle of the bar, its capacitor's bottom plate joined to the supply capacitor's
+set gap_x [expr {$csupply_x + $csupply_half + $cap_gap / 2.0}]
+set riser_half 1.5
+vias via1 [expr {$centre_x - $riser_half + 0.05}] [expr {$bar_low + 0.15}] [expr {$centre_x + $riser_half - 0.05}] [expr {$bar_high - 0.15}]
+set damp_y [expr {$cap_floor + 1.5}]
+set pads [resistor xrdamp3 $gap_x $damp_y $rdamp_w $rdamp_l]
+lassign $pads damp_pad cascode_pad
+rect metal2 [expr {$centre_x - $riser_half}] $bar_low [expr {$centre_x + $riser_half}] [expr {$cascode_pad + 0.23}]
+set pad_left [expr {$gap_x - $rdamp_w / 2.0 + 0.12}]
+set pad_right [expr {$gap_x + $rdamp_w / 2.0 - 0.12}]
+vias {via2 via3 via4} $pad_left [expr {$damp_pad - 0.18}] $pad_right [expr {$damp_pad + 0.18}]
+set stack_top [expr {$damp_pad + 2.2}]
+plates {metal3 metal4 metal5} $pad_left [expr {$damp_pad - 0.23}] $pad_right $stack_top
+vias via5 [expr {$gap_x - 3.5}] [expr {$damp_pad + 0.6}] [expr {$gap_x + 3.5}] [expr {$stack_top - 0.1}]
+lassign $centre_cap centre_w centre_l
+set centre_y [expr {$stack_top + 0.6 + ($centre_l + 1.2) / 2.0}]
+mim xcbypass3 $gap_x $centre_y $centre_w $centre_l
+rect metal6 [expr {$gap_x - 3.9}] [expr {$damp_pad + 0.2}] [expr {$gap_x + 3.9}] [expr {$stack_top + 3.0}]
+rect metal5 [expr {$csupply_x + $csupply_half - 0.2}] [expr {$centre_y - $centre_l / 2.0}] \
+    [expr {$gap_x - ($centre_w + 1.2) / 2.0 + 0.2}] [expr {$centre_y + $centre_l / 2.0}]
+name damp3 metal2 $gap_x $damp_pad
 rect metal5 [expr {$out_x - 0.1}] [expr {$cap_floor + 1.0}] [expr {$out_x + 3.0}] [expr {$cap_floor + 3.0}]
 
 # vss grid: a bottom bus on every metal, the two columns, and a strap to the supply cap

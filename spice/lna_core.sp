@@ -53,11 +53,13 @@ xq2_4 collector cascode middle vss npn13G2 Nx=1
 * cascode base
 xrd1 vdd cascode vss rppd w=2u l=1.21u b=0 $ 191 ohm, k = 0.98
 xrd2 cascode vss vss rppd w=0.5u l=18.19u b=0 $ 9.4 kohm, about 6 times the base current at slow_hot
-* The bypass is split between the two ends of the cascode bar, so neither end sees the bar's length.
-xrdamp1 cascode damp1 vss rppd w=20u l=0.5u b=0 $ 10 ohm, two halves make the 5 ohm that damps the bypass
-xcbypass1 damp1 vss cap_cmim w=21.21u l=21.21u $ 0.675 pF, two halves make 1.35 pF
-xrdamp2 cascode damp2 vss rppd w=20u l=0.5u b=0
-xcbypass2 damp2 vss cap_cmim w=21.21u l=21.21u
+* The bypass is split in three along the cascode bar, so no cascode unit sees much of the bar.
+xrdamp1 cascode damp1 vss rppd w=13.333u l=0.5u b=0 $ 15 ohm, three make the 5 ohm that damps the bypass
+xcbypass1 damp1 vss cap_cmim w=17.32u l=17.32u $ 0.45 pF, three make 1.35 pF
+xrdamp2 cascode damp2 vss rppd w=13.333u l=0.5u b=0
+xcbypass2 damp2 vss cap_cmim w=17.32u l=17.32u
+xrdamp3 cascode damp3 vss rppd w=13.333u l=0.5u b=0
+xcbypass3 damp3 vss cap_cmim w=9.4u l=32u $ 0.45 pF, narrow to fit between xcsupply and xcout
 
 * output and supply
 xcout tank rf_out cap_cmim w=30.5u l=30.5u $ 1.4 pF, series element of the output match
