@@ -217,7 +217,8 @@ flow:
 
 # core, rf and top on the RC extraction of the drawn core at every corner, outside CI
 # Each configuration is copied with parasitics = "rc" after every layout key, so every drawn cell
-# is extracted with its wire resistance.
+# is extracted with its wire resistance. The RC netlist has three times the nodes, and top at
+# slow_cold outlasts its 2 minutes, so the copies triple every time-out.
 RC := $(BUILD)/rc
 RC_BENCHES := core rf top
 RC_SAMPLES ?= 20
@@ -225,7 +226,7 @@ RC_SAMPLES ?= 20
 rc-configs:
 	mkdir -p $(RC)
 	for config in $(CONFIGS); do \
-	  sed '/^layout = /a parasitics = "rc"' $$config > $(RC)/$$(basename $$config) || exit 1; \
+	  { echo 'patience = 3'; sed '/^layout = /a parasitics = "rc"' $$config; } > $(RC)/$$(basename $$config) || exit 1; \
 	  grep -q '^parasitics = "rc"' $(RC)/$$(basename $$config) || { echo "no drawn cell in $$config"; exit 1; }; \
 	done
 

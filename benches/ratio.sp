@@ -12,9 +12,9 @@ xrde diode_emitter 0 0 rppd w=6.66u l=0.5u b=0
 
 * core with its coils, as in goolna_analog
 rsource rf_in 0 50
-xlb rf_in base coil l=100p
-xle emitter 0 coil l=51p
-xls collector tank coil l=259.5p
+xlb rf_in base coil l=155p
+xle emitter 0 coil l=38p
+xls collector tank coil l=215p
 xlp tank supply coil l=177p
 vcore supply vdd 0
 xcore base emitter collector tank rf_out vbias replica vdd 0 lna_core

@@ -579,7 +579,7 @@ set emitter_x [expr {($first_core + $last_core) / 2.0}]
 set base_x [expr {($column_first + $column_last) / 2.0}]
 pin base metal6 [expr {$base_x - 1.0}] $base_y [expr {$base_x + 1.0}] [expr {$base_y + $top_width}]
 pin emitter metal3 [expr {$emitter_x - 0.5}] $emitter_low [expr {$emitter_x + 0.5}] $emitter_high
-pin collector metal3 [expr {$last_cascode - 0.7}] [expr {$collector_y - $collector_half}] [expr {$last_cascode + 0.3}] [expr {$collector_y + $collector_half}]
+pin collector metal3 [expr {$centre_x - 0.5}] [expr {$collector_y - $collector_half}] [expr {$centre_x + 0.5}] [expr {$collector_y + $collector_half}]
 pin tank metal6 [expr {$cout_x - 1.0}] [expr {$cap_floor + 1.0}] [expr {$cout_x + 1.0}] [expr {$cap_floor + 3.0}]
 pin rf_out metal5 [expr {$out_x + 1.0}] [expr {$cap_floor + 1.0}] [expr {$out_x + 3.0}] [expr {$cap_floor + 3.0}]
 pin vbias $vbias_layer [expr {[lindex $vbias_xs end] - 1.0}] [expr {$vbias_y - 0.3}] [expr {[lindex $vbias_xs end] + 0.2}] [expr {$vbias_y + 0.3}]
