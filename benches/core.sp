@@ -3,7 +3,7 @@ goolna core: RF path with a stand-in bias, S-parameters and noise
 .include ../spice/lna_core.sp
 
 * input capacitor and coils as in goolna_analog
-.param lb=155p le=38p ls=215p lp=177p cin_side=5.1u
+.param lb=155p le=38p ls=210p lp=155p cin_side=5.1u
 
 * capacitance added at the collector by make sensitivity
 .param cextra=0

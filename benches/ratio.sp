@@ -14,8 +14,8 @@ xrde diode_emitter 0 0 rppd w=6.66u l=0.5u b=0
 rsource rf_in 0 50
 xlb rf_in base coil l=155p
 xle emitter 0 coil l=38p
-xls collector tank coil l=215p
-xlp tank supply coil l=177p
+xls collector tank coil l=210p
+xlp tank supply coil l=155p
 vcore supply vdd 0
 xcore base emitter collector tank rf_out vbias replica vdd 0 lna_core
 rload rf_out 0 50

@@ -10,8 +10,8 @@ xlb rf_in base coil l=155p
 xle emitter vss coil l=38p
 
 * output match, centred on the extracted collector at slow_hot
-xls collector tank coil l=215p
-xlp tank vdd coil l=177p
+xls collector tank coil l=210p
+xlp tank vdd coil l=155p
 
 xcore base emitter collector tank rf_out vbias replica vdd vss lna_core
 xdac code0 code1 code2 code3 code4 code5 done nref vbias vdd vdd_logic vss bias_dac
