@@ -94,7 +94,9 @@ Output network and the planted fault
    every corner in the ``core`` bench, so spec:s21 would not catch such a slip. Doubling Ls gives
    3.5 dB at slow_hot and 7.6 dB at typical in the same bench, so the planted output-match fault
    doubles Ls. It gave 7.58 dB in the rf bench at typ. On the extracted core with Ls at 215 pH,
-   doubling it gives 6.59 dB at slow_hot and 10.61 dB at typ in the core bench.
+   doubling it gives 6.59 dB at slow_hot and 10.61 dB at typ in the core bench. On the redrawn
+   core with Ls at 210 pH, doubling it gives 6.08 dB at slow_hot and 9.98 dB at typ in the rf
+   bench (``signoff sim signoff/goolna.toml rf --corner slow_hot,typ`` on a patched copy).
 
 Noise contributions
    At typical (F = 2.20 in the ``core`` bench) the source makes 46 % of the output noise, Q1 24 %,
@@ -290,13 +292,15 @@ Drawn core
 ----------
 
 lna_core is drawn by layout/lna_core.tcl in Magic and extracted by signoff for capacitance only.
-Its figures below come from the extracted netlist unless they say otherwise.
+Its figures below come from that extraction unless they say otherwise. The wiring is drawn so
+that its resistance costs little, which an RC extraction outside CI shows (RC extraction, below).
 
 Each Q1 collector abuts its Q2 emitter (two Q1 units under each core Q2 unit, one Q1r under each
 Q2r), the replica units are interleaved with the core units in the order R CC R CC CC R CC R at a
-5.8 um pitch in one orientation, and both rows end in dummy units. The core's area is 15,412 um2.
-The extracted capacitance of the RF nodes, from the netlist of ``signoff run
-signoff/lna_core.toml``, stands against the schematic's first estimates as follows.
+5.8 um pitch in one orientation, and both rows end in dummy units. The core's area is 18,442 um2
+(``signoff run signoff/lna_core.toml``). The extracted capacitance of the RF nodes, from the core
+bench's netlist at typ in ``signoff sim signoff/goolna.toml core rf top -j 3 --samples 0 --out
+build/c/run``, stands against the schematic's first estimates as follows.
 
 .. list-table::
    :header-rows: 1
@@ -307,41 +311,42 @@ signoff/lna_core.toml``, stands against the schematic's first estimates as follo
      - Extracted, in all
    * - base
      - 5 fF
-     - 4.6 fF
-     - 10.6 fF
+     - 4.4 fF
+     - 10.7 fF
    * - unit_base, each
      - none
-     - 1.4 to 1.8 fF
-     - 4.0 to 4.5 fF
+     - 1.7 to 2.1 fF
+     - 5.0 to 5.6 fF
    * - emitter
      - 5 fF
-     - 10.2 fF
-     - 17.5 fF
+     - 12.9 fF
+     - 27.6 fF
    * - middle
      - 3 fF
-     - 6.9 fF
-     - 12.1 fF
+     - 5.4 fF
+     - 12.8 fF
    * - collector
      - 5 fF
-     - 3.8 fF
-     - 6.1 fF
+     - 3.3 fF
+     - 6.4 fF
    * - tank
      - 3 fF
-     - 4.2 fF
-     - 6.6 fF
+     - 3.4 fF
+     - 7.1 fF
    * - cascode
      - 5 fF
-     - 13.6 fF
-     - 25.2 fF
+     - 20.4 fF
+     - 37.5 fF
    * - vbias
      - 10 fF
      - 3.5 fF
      - 6.4 fF
 
-Most of the emitter's capacitance comes from the eight Re pads, and most of the middle node's
-from the bar that joins the four Q2 emitters. At about 0.022 dB of noise figure a femtofarad,
-the middle node's 9 fF over its estimate costs about 0.2 dB. The cascode node sits behind a
-1.35 pF bypass, so its capacitance does no harm.
+Most of the emitter's capacitance comes from the eight Re pads and the emitter bus, and 1.6 fF of
+it couples to the replica's bus. The middle node's comes from the bar that joins the four Q2
+emitters and from its straps across the cascode bar, which take 3.2 fF. At about 0.022 dB of
+noise figure a femtofarad, the middle node's 10 fF over its estimate costs about 0.2 dB. The
+cascode node sits behind a 1.35 pF bypass, so its capacitance does no harm.
 
 First floorplan too wide
    The first floorplan gave each pair of units its own strips of the 120 kohm Ru beside it, so
@@ -409,8 +414,309 @@ Output network on the extracted core
    10.0 dB nominal but 7.8 dB with 5 fF more at the collector. Ls is now 215 pH, which centres the
    band at slow_hot, and the larger Cout that a lower loaded Q would need was tried with an ideal
    capacitor beside it in a copy of the bench and gained less than 0.1 dB. ``make sensitivity``
-   gives 9.61, 10.50 and 9.45 dB at slow_hot with 5 fF less, none and 5 fF more at the
+   gave 9.61, 10.50 and 9.45 dB at slow_hot with 5 fF less, none and 5 fF more at the
    collector (extracted).
+
+Output network on the redrawn core
+   The redrawn core gives about 0.5 dB less S21 at slow_hot than the first drawing, mostly
+   through the unit bases' capacitance, and with Ls at 215 pH and Lp at 177 pH ``make
+   sensitivity`` gave 9.37, 10.01 and 8.94 dB. A search over Ls from 205 to 220 pH and Lp from
+   150 to 177 pH at slow_hot, taking the least of the three collector loads, put Ls at 210 pH and
+   Lp at 155 pH, where the three give 9.12, 10.14 and 9.09 dB (``signoff sim
+   signoff/goolna.toml core --corner slow_hot --at ls=205p,210p,215p,220p --at
+   lp=150p,155p,160p,165p,170p,177p --at cextra=-5f,0,5f -j 3``). No pair gave more than 9.1 dB
+   with 5 fF more or less, so this margin is thin.
+
+Single cuts in the RF paths
+   The first drawing joined its layers with single 0.4 um cuts of about 9 ohm each. Each Re pad
+   reached the emitter strip through one via1 and one via2, and each Cu plate reached its base
+   through one via2-via3-via4 stack, 38.9 ohm on unit_base1. On an RC extraction the core bench
+   gave S21 of 9.46 dB at typ and 5.85 dB at slow_hot against 12.54 and 10.48 dB on the
+   capacitance-only one, and a noise figure of 5.65 and 7.62 dB against 4.14 and 5.77 dB. Every
+   pad, neck and strip end now carries a cut array as wide as its metal. Each Re pad is widened on
+   Metal1 and carries a via1 array along its whole length (and a via2 array on the outer pad), the
+   emitter bus is a 1.6 um Metal3 bar with the port in its middle, and each unit_base climbs to
+   Metal5 through arrays of eight to twelve cuts a level and drops on a 0.6 um Metal5 neck to its
+   plate. On the RC extraction each Cu plate now sees 5.8 ohm to its base and each Re pad 2.4 to
+   3.9 ohm to the emitter port, and S21 and the noise figure lie within 0.14 dB of the
+   capacitance-only figures at every corner (RC extraction, below).
+
+Resistive cascode base
+   The first drawing held the Q2 bases on a 0.24 um Metal1 line 66 um long, left the row through
+   one via1-via2 and returned the bypass to vss through one four-level stack, so about 69 ohm sat
+   between the Q2 bases and ground. On the RC extraction mu fell to 0.878 at fast_cold and stayed
+   below 1 from 42 to 63.5 GHz. The bases now sit on a Metal1 bar 1.7 um wide under the whole
+   row, and the bypass is split into three branches of 15 ohm and 0.45 pF. Two stand beside the
+   row at its ends, fed from the bar's ends over Metal2 plates, and the third stands between the
+   supply and output capacitors, fed by a 3 um riser from the middle of the bar. Every bypass
+   capacitor's bottom plate sits on the vss grid, which is a bottom bus on every metal with a
+   column at each end, and the supply capacitor reaches the left column on a Metal5 strap.
+
+Cascode bar inductance
+   With the bypass split only between the bar's ends, the middle Q2 units sat about 40 um of bar
+   from either branch, about 30 pH by the estimate below. In a copy of the RC netlist at
+   fast_cold, 25 pH in series with each Q2 base left a least mu of 1.010 from 5 to 110 GHz and
+   30 pH took it to 0.990 at 74 GHz. The third branch in the middle brings every Q2 base within
+   about 33 um of bar of one branch and 16 um of the other, and with it 10, 20 and 30 pH added to
+   each Q2 base give a least mu of 1.105, 1.066 and 1.025 at fast_cold.
+
+Replica wired unlike the core
+   The first drawing ran the replica's outer Re pads on Metal1 to a 0.4 um Metal1 line 64 um long
+   with xrle at one end, while the core's units reached a Metal3 strip through via stacks. At a
+   fixed 4 mA of core current the replica drew 1.81 mA on the RC extraction, 9.4 % short of its
+   2 mA, so the trim landed 9.9 % off at typ and ran the code to 63 at fast_cold. Every replica
+   unit now has a core unit's base plate and stack, emitter strap and Re pad arrays, and its outer
+   pad's tab runs on Metal2 to a replica bus under the emitter bus, which trunks at both ends of
+   the row take down to xrle. At a fixed 4 mA the replica draws 1.985 to 1.993 mA on the RC
+   extraction and 1.996 to 2.009 mA on the capacitance-only one (core bench, four corners), so
+   xrle keeps the 2.86 ohm that the emitter coil's resistance asks for.
+
+Resistor pads joined at one point
+   Magic's resistance extraction joins each resistor to its net at one point of its pad. xrle,
+   first drawn as one resistor 69.85 um wide with a 1.8 um strip over its pad, was joined at one
+   end through 0.87 ohm of pad, and the strip carried the trunks' current along the row to that
+   point. The replica then drew 1.971 mA at typ on the RC extraction, and shorting that one
+   resistor of the netlist alone gave 1.991 mA. xrle is now eight pieces of 8.73 um in parallel
+   (1.977 mA), and the strip over their pads is 5.8 um tall on Metal3 and Metal4 (1.993 mA). A
+   first strip that tall reached up to the Cu block and added 0.5 fF between each unit_base and
+   the replica's bus, so xrle and its strip now sit below the Ru feeds.
+
+Base stack beside the emitter strap
+   The first base stack was 1.5 um wide and stood 0.34 um from the emitter strap on Metal2. It put
+   0.85 fF between each unit_base and its unit_emitter, in parallel with the unit's Cbe, and
+   deleting those capacitors from a copy of the netlist lowered the noise figure at typ by
+   0.15 dB. The stack is now 0.86 um wide on the Ru side of its unit, the base's Metal1 narrows
+   below the device's base strip, and the coupling is 0.38 fF (0.23 fF in the first drawing).
+
+Replica bus under the Cu necks
+   The replica bus was first drawn on Metal4, right under the Metal5 necks, and a third trunk to
+   xrle passed through a gap in the Cu block under the base's TopMetal1 bar. Each unit_base then
+   carried up to 0.6 fF to the replica's bus and the base 1.1 fF. The bus is now on Metal2, the
+   trunks stand only at the row's ends, the Cu block sits 1.8 um below the bus, and the coupling
+   is 0.43 fF at most. Together with the narrower base stacks, this raised S21 at slow_hot from
+   9.95 to 10.09 dB and lowered the noise figure at typ from 4.39 to 4.31 dB (core bench).
+
+Cascode bar under the middle node's straps
+   A first bar 2.9 um tall ran under the Metal3 join of the Q2 emitters and carried 4.8 fF of the
+   middle node's capacitance. The join now lies over the pair straps at the Q1 collectors, the bar
+   is 1.7 um tall and reaches each Q2 base on a short tab, and the coupling is 3.2 fF.
+
+Line inductance
+   Magic extracts no inductance, so the longer lines were estimated by hand with the partial
+   self-inductance of a flat bar, L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l in mm, which comes
+   to 0.6 to 1 pH a um at these widths. A line that feeds units spread evenly along it counts with
+   a third of its inductance.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Line
+        - Length
+        - Estimate
+        - In series with
+      * - emitter bus, Metal3 1.6 um, port in the middle
+        - 2 x 26 um
+        - 3.2 pH
+        - Le
+      * - Re tabs and emitter straps, eight in parallel
+        - 4.5 and 3 um
+        - 0.4 pH
+        - Le
+      * - collector bar, Metal3 1 um, port in the middle
+        - 2 x 23.5 um
+        - 3.1 pH (14.6 pH from one end)
+        - Ls
+      * - Cu neck, Metal5 0.6 um, each unit
+        - 15 um
+        - 11.5 pH (1.4 pH for the eight)
+        - Lb
+      * - cascode bar, Metal1 1.7 um, to the nearest branches
+        - 16 to 33 um
+        - 8 to 11 pH at each Q2 base
+        - the bypass
+
+   The le of 38 pH in spice/goolna.sp and the benches stands for the whole emitter inductance, so
+   the coil itself is 34 pH. In the same way Ls of 210 pH includes about 3 pH of collector bar, and
+   Lb of 155 pH about 1.4 pH of necks. The collector port was moved from the end of its bar to
+   the middle for this reason.
+
+Noise figure after the redraw
+   With today's coils the schematic gives 3.84 dB at typ (``signoff sim signoff/goolna.toml core
+   --corner typ --schematic``), and deleting every extracted capacitor from a copy of the
+   capacitance-only netlist gives 3.83 dB, so the drawing costs noise figure only through its
+   capacitance. The aim of 3.8 dB at typ on both extractions was not reached. The attempts below
+   ran the core bench on the capacitance-only extraction, and each row adds its change to the
+   kept rows above it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Noise figure at typ
+        - S21 at typ and slow_hot
+        - Kept
+      * - redrawn core with cut arrays, 1.5 um base stacks and the replica's bus on Metal4
+        - 4.55 dB
+        - 11.66 dB, slow_hot not run
+        - no, see Base stack beside the emitter strap
+      * - base stacks moved off the emitter strap, 0.6 um necks, replica's bus on Metal2
+        - 4.34 dB
+        - 12.06 and 10.04 dB
+        - yes
+      * - a third trunk to xrle through a gap in the Cu block
+        - 4.39 dB
+        - 11.96 and 9.95 dB
+        - no, see Replica bus under the Cu necks
+      * - Cu plates turned over, so the bottom plates form the base node
+        - 4.49 dB
+        - 11.75 and 9.74 dB
+        - no
+      * - third trunk removed, base stacks 0.86 um wide, Cu block 1 um lower
+        - 4.31 dB
+        - 12.11 and 10.09 dB
+        - yes
+      * - emitter bus and replica's bus 1 um further apart
+        - 4.31 dB
+        - 12.15 and 10.12 dB
+        - yes
+      * - cascode bar narrowed under the middle node's straps
+        - 4.28 dB
+        - 12.15 and 10.14 dB
+        - yes
+      * - bypass split in three
+        - 4.28 dB
+        - 12.19 and 10.01 dB
+        - yes, for stability
+      * - Lb from 135 to 165 pH, Le from 32 to 38 pH and xcin from 29 to 52 fF
+        - 4.28 to 4.46 dB
+        - 11.8 to 12.8 dB at typ
+        - no, the coils stay
+
+   Turning the Cu plates over moved about 1.7 fF of plate capacitance to the base node and 4.2 fF
+   of coupling to the replica's bus, while each unit_base kept 2.1 fF to vss, so most of that
+   capacitance is not the plate's. The input network search (``signoff sim signoff/goolna.toml
+   core --corner typ,fast_cold,slow_hot --at lb=135p,145p,155p,165p --at le=32p,35p,38p --at
+   cin_side=4.3u,5.1u,5.8u -j 3``) moved the noise figure by less than 0.03 dB wherever S11 stayed
+   below -10 dB at every corner. Deleting one group of extracted capacitors at a time from the
+   final capacitance-only netlist gives the following gains at typ, which bound what a further
+   redraw could win.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Capacitors deleted
+        - Noise figure at typ
+      * - none
+        - 4.28 dB
+      * - middle
+        - 4.05 dB
+      * - every unit_base
+        - 4.09 dB
+      * - every unit_emitter
+        - 4.16 dB
+      * - base
+        - 4.19 dB
+      * - emitter
+        - 4.23 dB
+      * - replica_common
+        - 4.23 dB
+      * - every one
+        - 3.84 dB
+
+   The middle node and the unit bases carry most of what is left. With the Cu plates turned
+   either way each unit_base keeps about 2 fF to vss, so little of it is the plate's, and the
+   middle node's 12.8 fF sit on the bar that joins the four Q2 emitters and on its straps.
+
+RC extraction
+   ``make rc`` writes copies of the configurations under build/rc with ``parasitics = "rc"`` on
+   every drawn cell and triple patience, then runs core, rf and top at the four corners
+   (``signoff sim build/rc/goolna.toml core rf top --samples 0 -j 3 --out build/rc/run``). The
+   capacitance-only figures come from ``signoff sim signoff/goolna.toml core rf top -j 3 --samples
+   0 --out build/c/run``. Both runs are extracted, with bias_dac, the comparator and the coils
+   from their schematics, and every row of the specification is met in both. The trim error is
+   signed here, positive where the trimmed core current lies above 200 iref.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow_cold
+        - slow_hot
+        - fast_cold
+      * - core S21, least from 57 to 64 GHz, RC
+        - 12.14 dB
+        - 11.46 dB
+        - 10.03 dB
+        - 13.08 dB
+      * - the same, capacitance only
+        - 12.06 dB
+        - 11.49 dB
+        - 10.14 dB
+        - 12.94 dB
+      * - core noise figure at 60 GHz, RC
+        - 4.38 dB
+        - 4.64 dB
+        - 6.05 dB
+        - 3.30 dB
+      * - the same, capacitance only
+        - 4.28 dB
+        - 4.54 dB
+        - 5.91 dB
+        - 3.22 dB
+      * - core mu, least from 1 to 110 GHz, RC
+        - 1.041
+        - 1.048
+        - 1.048
+        - 1.034
+      * - the same, capacitance only
+        - 1.040
+        - 1.046
+        - 1.046
+        - 1.033
+      * - trim error, RC
+        - +0.79 %
+        - +0.51 %
+        - -0.25 %
+        - +0.10 %
+      * - the same, capacitance only
+        - +0.22 %
+        - -0.36 %
+        - -0.52 %
+        - -1.42 %
+      * - code, RC and capacitance only
+        - 39, 37
+        - 41, 39
+        - 41, 40
+        - 39, 35
+      * - top gain at 60 GHz, RC
+        - 12.34 dB
+        - 11.71 dB
+        - 10.42 dB
+        - 13.39 dB
+      * - the same, capacitance only
+        - 12.24 dB
+        - 11.68 dB
+        - 10.47 dB
+        - 13.19 dB
+
+   On the RC extraction the untrimmed error at code 32 is -7.8 to -10.5 %, about 1.6 % lower than
+   on the capacitance-only one, because the wiring adds to each unit's degeneration, and the
+   search answers with codes two to four steps higher. S11 stays at -9.97 dB or below (fast_cold),
+   so the stretch row of -10 dB is missed by 0.03 dB on the RC extraction only. The least mu from
+   5 to 110 GHz on the RC extraction is 1.142 at 71 GHz at fast_cold and above 1.18 at the other
+   corners
+   (``signoff sim build/rc/goolna.toml core -j 3 --at sweep_points=600 --at sweep_start=0.1e9
+   --at sweep_stop=300e9``, read with benches/mu_wide.py).
+
+   ``make rc-spread`` runs top at typ over 20 fixed-seed mismatch samples on the RC extraction
+   (``signoff sim build/rc/goolna.toml top --corner typ --samples 20 -j 3 --out build/rc/spread``,
+   read with benches/trim_spread.py, 14 minutes on three cores, before Ls and Lp were
+   re-centred, which leaves the trim as it was). The signed trimmed error has a
+   mean of +0.22 % and a standard deviation of 2.14 %, the least and greatest samples are -3.27 %
+   and +4.20 % (sample 13, code 44), no sample lies beyond 5 %, and the untrimmed sigma is
+   3.75 %. Mean plus three sigma is 6.7 %, so the mismatch tail of the trim error budget stays
+   as it was on the capacitance-only extraction.
 
 Stability from 0.1 to 300 GHz
    ``make mu-wide`` runs the core bench with its S-parameter sweep widened to 600 points from
@@ -427,20 +733,20 @@ Stability from 0.1 to 300 GHz
         - At 300 GHz
       * - typ
         - 1.0005 at 0.1 GHz
-        - 1.172 at 110 GHz
-        - 1.0064
+        - 1.176 at 110 GHz
+        - 1.0065
       * - slow_cold
         - 1.0006 at 0.1 GHz
-        - 1.193 at 110 GHz
-        - 1.0067
+        - 1.198 at 110 GHz
+        - 1.0069
       * - slow_hot
         - 1.0006 at 0.1 GHz
-        - 1.210 at 110 GHz
-        - 1.0068
+        - 1.215 at 110 GHz
+        - 1.0071
       * - fast_cold
         - 1.0004 at 0.1 GHz
-        - 1.124 at 69 GHz
-        - 1.0059
+        - 1.148 at 110 GHz
+        - 1.0060
 
 Model
 -----

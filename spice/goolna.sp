@@ -7,10 +7,10 @@
 * step the 50 ohm source down to it.
 xcin rf_in vss cap_cmim w=5.1u l=5.1u $ 40 fF
 xlb rf_in base coil l=155p
-xle emitter vss coil l=38p
+xle emitter vss coil l=38p $ about 4 pH of it is the core's emitter bus
 
 * output match, centred on the extracted collector at slow_hot
-xls collector tank coil l=210p
+xls collector tank coil l=210p $ about 3 pH of it is the core's collector bar
 xlp tank vdd coil l=155p
 
 xcore base emitter collector tank rf_out vbias replica vdd vss lna_core
