@@ -233,7 +233,8 @@ rc-configs:
 rc: rtl layout rc-configs
 	set -o pipefail; signoff sim $(RC)/goolna.toml $(RC_BENCHES) --samples 0 -j 3 --out $(RC)/run | tee $(RC)/sim.log
 	@set -o pipefail; $(call figure_table,$(RC)/sim.log,$(RC_BENCHES),$(CORNERS)) | tee $(RC)/table.txt
-	@test $$(grep -cE '^($(subst $(crossing_space),|,$(RC_BENCHES))) ' $(RC)/sim.log) -eq $$(( $(words $(RC_BENCHES)) * $(words $(CORNERS)) ))
+	@test $$(grep -cE '^($(subst $(crossing_space),|,$(RC_BENCHES))) [a-z_]+: [a-z0-9_]+=' $(RC)/sim.log) -eq $$(( $(words $(RC_BENCHES)) * $(words $(CORNERS)) )) \
+	  || { echo "fewer than $(words $(RC_BENCHES)) benches at $(words $(CORNERS)) corners printed figures"; exit 1; }
 
 # signed trimmed error of the whole circuit on the RC extraction over RC_SAMPLES samples at typ
 rc-spread: rtl layout rc-configs
