@@ -465,9 +465,9 @@ Replica wired unlike the core
    with xrle at one end, while the core's units reached a Metal3 strip through via stacks. At a
    fixed 4 mA of core current the replica drew 1.81 mA on the RC extraction, 9.4 % short of its
    2 mA, so the trim landed 9.9 % off at typ and ran the code to 63 at fast_cold. Every replica
-   unit now has a core unit's base plate and stack, emitter strap and Re pad arrays, and its outer
-   pad's tab runs on Metal2 to a replica bus under the emitter bus, which trunks at both ends of
-   the row take down to xrle. At a fixed 4 mA the replica draws 1.985 to 1.993 mA on the RC
+   unit now has a core unit's base plate and stack, emitter strap and inner pad array, and its
+   outer pad's via1 array and tab run on Metal2 to a replica bus under the emitter bus, which
+   trunks at both ends of the row take down to xrle. At a fixed 4 mA the replica draws 1.985 to 1.993 mA on the RC
    extraction and 1.996 to 2.009 mA on the capacitance-only one (core bench, four corners), so
    xrle keeps the 2.86 ohm that the emitter coil's resistance asks for.
 

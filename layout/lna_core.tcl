@@ -224,7 +224,8 @@ for {set c 0} {$c < $core_count} {incr c} {
 }
 
 # input row: every unit alike, Re and the short Ru straight under it
-# Core and replica units share every cut from the device to their emitter and base straps.
+# Core and replica units have the same base plate, stack, emitter strap and inner pad array, and
+# differ only in the outer pad's tab, which runs to the core's emitter bus or the replica's bus.
 set core_unit 0
 set replica_unit 0
 set unit_of {}
@@ -315,8 +316,8 @@ foreach k [list -1 $slot_count] {
 }
 
 # Cu block, one plate below each core unit, clear of both emitter buses
-# Each unit_base drops on a wide metal5 neck from its stack, jogging only where the plate sits
-# off its unit.
+# Each unit_base drops on a metal5 neck from its stack, jogging only where the plate sits off
+# its unit.
 set neck_half 0.3
 set cu_reach [expr {$cu_half - $neck_half}]
 set column 0
@@ -358,7 +359,7 @@ rect metal1 [expr {$first_replica - 0.3}] [expr {$replica_y - 0.2}] [expr {$last
 name middle metal3 $first_cascode $middle_y
 name replica_middle metal4 $first_replica $replica_middle_y
 
-# cascode bar under every Q2 base, left open at the dummies, fed from both ends
+# cascode bar under every Q2 base, left open at the dummies, fed from both ends and the middle
 set bar_left [expr {-$unit_pitch + 1.2}]
 set bar_right [expr {$slot_count * $unit_pitch - 1.2}]
 set bar_y [expr {($bar_low + $bar_high) / 2.0}]
