@@ -591,6 +591,14 @@ Noise figure after the redraw
         - 4.28 to 4.46 dB
         - 11.8 to 12.8 dB at typ
         - no, the coils stay
+      * - Ls 210 pH and Lp 155 pH (Output network on the redrawn core)
+        - 4.28 dB
+        - 12.06 and 10.14 dB
+        - yes
+      * - middle node split in four, one for each Q2 unit, without the Metal3 join
+        - 4.22 dB
+        - 12.12 and 10.02 dB
+        - no, no Ls and Lp then held 9 dB at slow_hot with 5 fF either way (8.98 dB at best)
 
    Turning the Cu plates over moved about 1.7 fF of plate capacitance to the base node and 4.2 fF
    of coupling to the replica's bus, while each unit_base kept 2.1 fF to vss, so most of that
