@@ -723,8 +723,11 @@ RC extraction
    re-centred, which leaves the trim as it was). The signed trimmed error has a
    mean of +0.22 % and a standard deviation of 2.14 %, the least and greatest samples are -3.27 %
    and +4.20 % (sample 13, code 44), no sample lies beyond 5 %, and the untrimmed sigma is
-   3.75 %. Mean plus three sigma is 6.7 %, so the mismatch tail of the trim error budget stays
-   as it was on the capacitance-only extraction.
+   3.75 %. The same 20 samples on the capacitance-only extraction (``signoff sim
+   signoff/goolna.toml top --corner typ --samples 20 -j 3 --out build/c/spread``) give a mean of
+   -0.29 %, a standard deviation of 2.16 %, a worst sample of -3.87 % (sample 15, code 36) and an
+   untrimmed sigma of 3.82 %. Mean plus three sigma is 6.7 % on the RC extraction and 6.8 % on
+   the capacitance-only one, so the mismatch tail of the trim error budget stays as it was.
 
 Stability from 0.1 to 300 GHz
    ``make mu-wide`` runs the core bench with its S-parameter sweep widened to 600 points from
