@@ -232,8 +232,9 @@ Attempt 1 of the mismatch plan: separate unit instances, each with its own Ru (1
 Over the 20 fixed-seed samples at typ of the ``signoff run`` in ``.ci/run``, on the schematic,
 the untrimmed error at code 32 had a sigma of 3.77 %, and the trimmed error had a mean magnitude
 of 1.34 %, a standard deviation of 1.09 % and a worst sample of 3.34 %, against 5 %. On the
-extracted core with the resized comparator, the same 20 samples give an untrimmed sigma of
-2.94 % and a worst trimmed sample of 2.68 %. The row trim_mismatch is met with this attempt, so
+first drawing's extracted core with the resized comparator, the same 20 samples gave an untrimmed
+sigma of 2.94 % and a worst trimmed sample of 2.68 % (Drawn core, RC extraction, for the redrawn
+core). The row trim_mismatch is met with this attempt, so
 attempts 2 and 3 were not made.
 
 Trim error budget
@@ -275,7 +276,7 @@ Trim error budget
    or more degeneration. Neither was tried here.
 
    ``make mismatch60`` runs the whole circuit on the extracted core over 60 fixed-seed samples at
-   typ (``signoff sim signoff/goolna.toml top --corner typ --samples 60``, 25.7 minutes on three
+   typ, and was run on the first drawing (``signoff sim signoff/goolna.toml top --corner typ --samples 60``, 25.7 minutes on three
    cores beside other runs). The signed trimmed error has a mean of -0.13 % and a standard
    deviation of 1.97 %, so mean plus three sigma is 6.0 %, as the budget foretold, and the 5 %
    aim is not met. The least and greatest samples are -4.43 % and +3.51 %, and none lies beyond
@@ -842,7 +843,7 @@ specification's ranges allow but CI does not run, from a copy of the limits in b
 with those corners added: slow transistors at -10 C with vdd at 1.575 V (cross_slow_cold), fast
 transistors at 85 C with vdd at 1.425 V (cross_fast_hot), both with vdd_logic at 1.08 V, and
 typical transistors with slow passives (res and cap wcs, hbt bcs) and with fast ones (the
-reverse). It ran on the extracted core and took 3.0 minutes. Every row was met at every
+reverse). On the redrawn core it took 2.5 minutes. Every row was met at every
 crossing, and no log holds an error.
 
 .. list-table::
@@ -854,35 +855,35 @@ crossing, and no log holds an error.
      - cross_slow_passives
      - cross_fast_passives
    * - core S21, least from 57 to 64 GHz
-     - 12.03 dB
-     - 12.60 dB
-     - 13.22 dB
-     - 11.38 dB
+     - 11.61 dB
+     - 12.08 dB
+     - 12.70 dB
+     - 10.98 dB
    * - core S11, greatest from 59 to 63 GHz
-     - -13.65 dB
-     - -12.16 dB
-     - -11.91 dB
-     - -12.90 dB
+     - -12.20 dB
+     - -11.23 dB
+     - -11.36 dB
+     - -11.50 dB
    * - core noise figure at 60 GHz
-     - 4.31 dB
-     - 4.21 dB
-     - 3.56 dB
-     - 4.84 dB
+     - 4.45 dB
+     - 4.36 dB
+     - 3.68 dB
+     - 5.00 dB
    * - core mu, least from 1 to 110 GHz
-     - 1.045
-     - 1.045
-     - 1.053
-     - 1.038
+     - 1.040
+     - 1.040
+     - 1.046
+     - 1.033
    * - Vce of Q2r (core bench)
      - 0.422 V
      - 0.316 V
      - 0.368 V
      - 0.392 V
    * - top gain at 60 GHz
-     - 12.19 dB
-     - 12.83 dB
-     - 13.52 dB
-     - 11.57 dB
+     - 11.77 dB
+     - 12.34 dB
+     - 13.02 dB
+     - 11.17 dB
    * - trimmed error, code
      - 0.14 %, 37
      - 0.75 %, 36
