@@ -233,9 +233,9 @@ Over the 20 fixed-seed samples at typ of the ``signoff run`` in ``.ci/run``, on 
 the untrimmed error at code 32 had a sigma of 3.77 %, and the trimmed error had a mean magnitude
 of 1.34 %, a standard deviation of 1.09 % and a worst sample of 3.34 %, against 5 %. On the
 first drawing's extracted core with the resized comparator, the same 20 samples gave an untrimmed
-sigma of 2.94 % and a worst trimmed sample of 2.68 % (Drawn core, RC extraction, for the redrawn
-core). The row trim_mismatch is met with this attempt, so
-attempts 2 and 3 were not made.
+sigma of 2.94 % and a worst trimmed sample of 2.68 %, and the redrawn core's are given under
+Drawn core, RC extraction. The row trim_mismatch is met with this attempt, so attempts 2 and 3
+were not made.
 
 Trim error budget
    The trimmed core current departs from 200 iref through the core-to-replica ratio, the
@@ -276,8 +276,8 @@ Trim error budget
    or more degeneration. Neither was tried here.
 
    ``make mismatch60`` runs the whole circuit on the extracted core over 60 fixed-seed samples at
-   typ, and was run on the first drawing (``signoff sim signoff/goolna.toml top --corner typ --samples 60``, 25.7 minutes on three
-   cores beside other runs). The signed trimmed error has a mean of -0.13 % and a standard
+   typ (``signoff sim signoff/goolna.toml top --corner typ --samples 60``). On the first drawing
+   it took 25.7 minutes on three cores beside other runs. The signed trimmed error has a mean of -0.13 % and a standard
    deviation of 1.97 %, so mean plus three sigma is 6.0 %, as the budget foretold, and the 5 %
    aim is not met. The least and greatest samples are -4.43 % and +3.51 %, and none lies beyond
    5 %. In the worst sample the core sat 2.6 % low at code 32 and the search moved the code to
