@@ -250,9 +250,9 @@ Trim error budget
         - Sigma
         - Sigma in the core current
       * - core-to-replica ratio
-        - -0.12 %
-        - 1.98 %
-        - 1.98 %
+        - +0.30 %
+        - 1.90 %
+        - 1.90 %
       * - comparator offset
         - -0.07 %
         - 0.29 %
@@ -267,13 +267,19 @@ Trim error budget
         - 0.01 %
 
    The search keeps the largest code not above target and then adds the half step, so the
-   rounding is uniform over one step. The terms add to a sigma of 2.03 % about a mean of -0.19 %,
-   so mean plus three sigma is 6.3 %. Before the comparator was resized its offset sigma was
-   0.58 % and the total 6.4 %. The comparator's share is now 0.14 of the ratio's, under the
+   rounding is uniform over one step. The terms add to a sigma of 1.96 % about a mean of +0.23 %,
+   so mean plus three sigma is 6.1 %. Before the comparator was resized its offset sigma was
+   0.58 % and the total 6.4 %. The comparator's share is now 0.15 of the ratio's, under the
    third that the design aims at, and the ratio alone sets the tail. It comes from the kit's 10 %
    area sigma on every npn13G2, reduced by the units' degeneration. To bring mean plus three
    sigma within 5 %, the ratio's sigma must fall to about 1.5 %, which needs more replica units
    or more degeneration. Neither was tried here.
+
+Coils of the ratio bench
+   The ratio bench kept the coils of the schematic's first match (Le of 51 pH), so the core's
+   emitter coil had 1.92 ohm of series resistance against the 1.43 ohm that xrle copies, and the
+   ratio read -0.12 % with a sigma of 1.98 %, and the total 6.3 %. The bench now carries the
+   circuit's coils, and the table above comes from that run (``make budget``, 25 s).
 
    ``make mismatch60`` runs the whole circuit on the extracted core over 60 fixed-seed samples at
    typ (``signoff sim signoff/goolna.toml top --corner typ --samples 60``). On the first drawing
