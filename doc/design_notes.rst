@@ -277,9 +277,10 @@ Trim error budget
 
 Coils of the ratio bench
    The ratio bench kept the coils of the schematic's first match (Le of 51 pH), so the core's
-   emitter coil had 1.92 ohm of series resistance against the 1.43 ohm that xrle copies, and the
-   ratio read -0.12 % with a sigma of 1.98 %, and the total 6.3 %. The bench now carries the
-   circuit's coils, and the table above comes from that run (``make budget``, 25 s).
+   emitter coil had 1.92 ohm of series resistance against the 1.43 ohm that xrle copies. The
+   ratio then read -0.12 % with a sigma of 1.98 %, and mean plus three sigma was 6.3 %. The bench
+   now carries the circuit's coils, and the table above comes from that run (``make budget``,
+   25 s).
 
    ``make mismatch60`` runs the whole circuit on the extracted core over 60 fixed-seed samples at
    typ (``signoff sim signoff/goolna.toml top --corner typ --samples 60``). On the first drawing
