@@ -18,7 +18,7 @@ vsupply vdd 0 {vdd}
 ibias vdd diode 0.5m
 xqd diode diode_base diode_emitter 0 npn13G2 Nx=1
 xrda diode_base diode_feed 0 rppd w=0.5u l=19.415u b=0
-xrdb diode_feed diode 0 rppd w=0.5u l=236.03u b=0
+xrdb diode_feed diode 0 rppd w=0.5u l=295.04u b=0
 xrde diode_emitter 0 0 rppd w=6.66u l=0.5u b=0
 
 * copy for S-parameters
@@ -29,7 +29,7 @@ xle_s s_emitter 0 coil l={le}
 xls_s s_collector s_tank coil l={ls}
 xlp_s s_tank s_supply coil l={lp}
 vsense s_supply vdd 0
-xcore_s s_base s_emitter s_collector s_tank s_out diode s_replica vdd 0 lna_core
+xcore_s s_base s_emitter s_collector s_tank s_out diode 0 s_replica vdd 0 lna_core
 vreplica_s s_replica 0 {vdd-0.5}
 cextra_s s_collector 0 {cextra}
 vport2 s_out 0 dc 0 ac 0 portnum=2 z0=50
@@ -44,7 +44,7 @@ xlb_n n_in n_base coil l={lb}
 xle_n n_emitter 0 coil l={le}
 xls_n n_collector n_tank coil l={ls}
 xlp_n n_tank vdd coil l={lp}
-xcore_n n_base n_emitter n_collector n_tank n_out diode n_replica vdd 0 lna_core
+xcore_n n_base n_emitter n_collector n_tank n_out diode 0 n_replica vdd 0 lna_core
 vreplica_n n_replica 0 {vdd-0.5}
 cextra_n n_collector 0 {cextra}
 rload n_out 0 50 noisy=0

@@ -22,16 +22,16 @@ rc4 d4 k4 1k
 rc5 d5 k5 1k
 rdn ddn kdn 1k
 
-xdac k0 k1 k2 k3 k4 k5 kdn nref vbias vdd vdd_logic 0 bias_dac
+xdac k0 k1 k2 k3 k4 k5 kdn nref vbias replica_bias vdd vdd_logic 0 bias_dac
 xcmp iref replica nref cmp vdd vdd_logic 0 comparator
 
 * q2r collector stand-in
-ireplica replica 0 2m
+ireplica replica 0 4m
 
-* eight core and four replica units, each through its own ru and re
+* eight core units on vbias and eight replica units on replica_bias, each through its own ru and re
 .subckt load_unit vbias collector vss
 xq collector base emitter vss npn13G2 Nx=1
-xr1 vbias mid vss rppd w=0.5u l=236u b=0
+xr1 vbias mid vss rppd w=0.5u l=295u b=0
 xr2 mid base vss rppd w=0.5u l=19.4u b=0
 xre emitter vss vss rppd w=6u l=0.42u b=0
 .ends load_unit
@@ -46,10 +46,15 @@ xl5 load collector 0 load_unit
 xl6 load collector 0 load_unit
 xl7 load collector 0 load_unit
 xl8 load collector 0 load_unit
-xl9 load collector 0 load_unit
-xl10 load collector 0 load_unit
-xl11 load collector 0 load_unit
-xl12 load collector 0 load_unit
+vload_replica replica_bias load_replica 0
+xlr1 load_replica collector 0 load_unit
+xlr2 load_replica collector 0 load_unit
+xlr3 load_replica collector 0 load_unit
+xlr4 load_replica collector 0 load_unit
+xlr5 load_replica collector 0 load_unit
+xlr6 load_replica collector 0 load_unit
+xlr7 load_replica collector 0 load_unit
+xlr8 load_replica collector 0 load_unit
 
 .control
 * Every code is an operating point of its own, so the hbt self-heating has settled.
@@ -82,7 +87,7 @@ while code < 65
   let level = logic_level * (floor(bits / 32) - 2 * floor(bits / 64))
   alter vc5 dc = $&level
   op
-  let idac_now = @q.xdac.xqd.qnpn13g2[ic] + @q.xdac.xqd.qnpn13g2[ib] + i(vload)
+  let idac_now = @q.xdac.xqd.qnpn13g2[ic] + @q.xdac.xqd.qnpn13g2[ib] + i(vload) + i(vload_replica)
   let off0 = v(xdac.c0) - (v(xdac.n0) + v(xdac.b0) + abs(v(xdac.n0) - v(xdac.b0))) / 2
   let off1 = v(xdac.c1) - (v(xdac.n1) + v(xdac.b1) + abs(v(xdac.n1) - v(xdac.b1))) / 2
   let off2 = v(xdac.c2) - (v(xdac.n2) + v(xdac.b2) + abs(v(xdac.n2) - v(xdac.b2))) / 2

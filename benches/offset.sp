@@ -8,18 +8,18 @@ viref iref_source iref 0
 xcmp iref replica nref cmp vdd vdd_logic 0 comparator
 
 * q2r collector stand-in
-ireplica replica 0 2m
+ireplica replica 0 4m
 
 .control
 set num_threads=1
 
-* The trip is where cmp crosses half the logic rail. The target is 100 iref,
-* the replica's half of the core's 200 iref.
-dc ireplica 1.8m 2.2m 0.1u
+* The trip is where cmp crosses half the logic rail. The target is 200 iref,
+* as the replica has the core's eight units.
+dc ireplica 3.6m 4.4m 0.2u
 let half = v(vdd_logic)[0] / 2
 meas dc i_trip when v(cmp)=$&half cross=1
 let iref_now = i(viref)[0]
-let offset_pct = 100 * (i_trip / (100 * iref_now) - 1)
+let offset_pct = 100 * (i_trip / (200 * iref_now) - 1)
 print offset_pct
 .endc
 

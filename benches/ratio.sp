@@ -1,4 +1,4 @@
-goolna core: core collector current against the replica's at one vbias
+goolna core: core collector current, once the replica is cut off, against the replica's at one dac current
 .include ../spice/coil.sp
 
 vsupply vdd 0 {vdd}
@@ -7,21 +7,25 @@ vsupply vdd 0 {vdd}
 ibias vdd vbias 0.5m
 xqd vbias diode_base diode_emitter 0 npn13G2 Nx=1
 xrda diode_base diode_feed 0 rppd w=0.5u l=19.415u b=0
-xrdb diode_feed vbias 0 rppd w=0.5u l=236.03u b=0
+xrdb diode_feed vbias 0 rppd w=0.5u l=295.04u b=0
 xrde diode_emitter 0 0 rppd w=6.66u l=0.5u b=0
 
 * core with its coils, as in goolna_analog
 rsource rf_in 0 50
-xlb rf_in base coil l=100p
-xle emitter 0 coil l=51p
-xls collector tank coil l=259.5p
+xlb rf_in base coil l=155p
+xle emitter 0 coil l=38p
+xls collector tank coil l=215p
 xlp tank supply coil l=177p
 vcore supply vdd 0
-xcore base emitter collector tank rf_out vbias replica vdd 0 lna_core
+xcore base emitter collector tank rf_out vbias replica_bias replica vdd 0 lna_core
+
+* replica feed, cut below as done cuts it in bias_dac
+rfeed vbias replica_bias 1m
+rcut replica_bias 0 1e12
 rload rf_out 0 50
 
 * The replica's collector is held where the comparator's pmos diode puts it at
-* 2 mA, so no comparator device enters the ratio.
+* 4 mA, so no comparator device enters the ratio.
 vreplica replica 0 {vdd-0.46}
 
 .control
@@ -41,11 +45,20 @@ end
 alter ibias dc = $&ibias_now
 
 op
-let ic_core_ma = -i(vcore)*1e3
-let ic_replica_ma = -i(vreplica)*1e3
-let ratio_pct = 100*(ic_core_ma/(2*ic_replica_ma) - 1)
-let vbias_v = v(vbias)
-print ic_core_ma ic_replica_ma ratio_pct vbias_v
+set on = $curplot
+
+* The replica's base currents then leave vbias, so qd and the core take them.
+alter rfeed = 1e12
+alter rcut = 1m
+op
+let ic_core_ma = -{$on}.i(vcore)*1e3
+let ic_replica_ma = -{$on}.i(vreplica)*1e3
+let vbias_v = {$on}.v(vbias)
+let ic_core_off_ma = -i(vcore)*1e3
+let ratio_on_pct = 100*(ic_core_ma/ic_replica_ma - 1)
+let ratio_pct = 100*(ic_core_off_ma/ic_replica_ma - 1)
+let cut_step_pct = 100*(ic_core_off_ma/ic_core_ma - 1)
+print ic_core_ma ic_replica_ma vbias_v ic_core_off_ma ratio_on_pct ratio_pct cut_step_pct
 .endc
 
 .end

@@ -12,9 +12,9 @@ vc4 k4 0 0
 vc5 k5 0 0
 vdn kdn 0 0
 
-xdac k0 k1 k2 k3 k4 k5 kdn nref vbias vdd vdd_logic 0 bias_dac
+xdac k0 k1 k2 k3 k4 k5 kdn nref vbias replica_bias vdd vdd_logic 0 bias_dac
 xcmp iref replica nref cmp vdd vdd_logic 0 comparator
-ireplica replica 0 2m
+ireplica replica 0 4m
 
 .control
 set num_threads=1

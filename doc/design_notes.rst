@@ -225,14 +225,71 @@ Run time
 Mismatch of the core-to-replica ratio
 -------------------------------------
 
-Attempt 1 of the mismatch plan: separate unit instances, each with its own Ru (130 kohm) and Re
-(30 ohm), so gm Re is 0.58 and gm Ru / beta is 2.9 at typ, a degeneration factor of about 4.5.
-Over the 20 fixed-seed samples at typ of the ``signoff run`` in ``.ci/run``, on the schematic,
-the untrimmed error at code 32 had a sigma of 3.77 %, and the trimmed error had a mean magnitude
-of 1.34 %, a standard deviation of 1.09 % and a worst sample of 3.34 %, against 5 %. On the
-extracted core with the resized comparator, the same 20 samples give an untrimmed sigma of
-2.94 % and a worst trimmed sample of 2.68 %. The row trim_mismatch is met with this attempt, so
-attempts 2 and 3 were not made.
+The replica has the core's eight units and is cut off once the code is latched, which is
+attempt 3 of the mismatch plan. bias_dac feeds the replica's Ru from vbias through a 200 um PMOS
+switch (xrs) while done is low and holds the replica's feed at ground once done is high, so the
+replica draws its 4 mA only during the search. Every unit's Ru is 160 kohm (10 and 150 kohm),
+and the comparator trips at 197.8 iref. The figures of this section come from the schematic
+unless they say otherwise.
+
+Attempt 1 was separate unit instances, each with its own Ru (130 kohm) and Re (30 ohm), and four
+replica units. Over the 20 fixed-seed samples at typ of the ``signoff run`` in ``.ci/run`` its
+worst trimmed sample was 3.34 % on the schematic and 2.68 % on the extracted core, but wider
+populations put samples past 5 % (Tail of the trimmed error, below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 1
+     - 2
+     - 3
+   * - Replica units
+     - 4
+     - 5
+     - 8, cut once done is high
+   * - Ru
+     - 130 kohm
+     - 160 kohm
+     - 160 kohm
+   * - Ratio sigma, 1000 samples
+     - 2.03 %
+     - 1.72 %
+     - 1.52 %
+   * - Signed trimmed error over 60 samples, mean and standard deviation
+     - -0.13 %, 1.97 % (extracted, CI seeds)
+     - -0.40 %, 1.92 %
+     - -0.48 %, 1.54 %
+   * - Mean plus three sigma
+     - 6.0 %
+     - 6.16 %
+     - 5.11 %
+   * - Least and greatest sample
+     - -4.43 % and +3.51 %
+     - -4.71 % and +3.63 %
+     - -3.96 % and +3.01 %
+   * - Power at typ
+     - 10.46 mW
+     - 11.23 mW
+     - 7.35 mW
+   * - Noise figure at 60 GHz, typ
+     - 3.837 dB
+     - 3.836 dB
+     - 3.834 dB
+
+The ratio sigmas come from the ratio bench (``signoff sim benches/budget.toml ratio --samples
+1000 --seed 101``), for attempts 1 and 2 on a copy of it with their own replica. The populations
+come from ``signoff sim signoff/goolna.toml top --corner typ --samples 60 --seed 3 --schematic``
+read by ``benches/trim_spread.py``, and power and noise figure from ``signoff sim
+signoff/goolna.toml rf top --samples 0 --schematic`` at typ. No sample of the three populations
+lies beyond 5 %. Attempt 3 misses the aim of 5 % for mean plus three sigma by 0.11 % over its 60
+samples, and the budget below puts it at 4.8 %, so the aim is met only at its edge.
+
+With attempt 3 the top and rf benches meet every row at the four corners (``signoff sim
+signoff/goolna.toml rf top --schematic``). The trimmed error is +0.07, +0.58, +1.39 and -1.71 %
+at typ, slow_cold, slow_hot and fast_cold, with codes 36, 39, 41 and 34. The worst of CI's 20
+samples is 3.98 %, against 3.34 % for attempt 1 on the same seeds, and the untrimmed sigma over
+them is 2.76 %.
 
 Trim error budget
    The trimmed core current departs from 200 iref through the core-to-replica ratio, the
@@ -246,44 +303,154 @@ Trim error budget
         - Mean
         - Sigma
         - Sigma in the core current
-      * - core-to-replica ratio
-        - -0.12 %
-        - 1.98 %
-        - 1.98 %
+      * - core-to-replica ratio, replica cut
+        - +1.01 %
+        - 1.69 %
+        - 1.69 %
       * - comparator offset
-        - -0.07 %
-        - 0.29 %
-        - 0.29 %
+        - -1.05 %
+        - 0.28 %
+        - 0.28 %
       * - DAC step at code 32
-        - 1.227 % of the current
+        - 1.223 % of the current
         - 0.002 %
         - 0.35 % (one step, uniform)
       * - half step
-        - 0.499 of a step
+        - 0.500 of a step
         - 0.010 of a step
         - 0.01 %
 
-   The search keeps the largest code not above target and then adds the half step, so the
-   rounding is uniform over one step. The terms add to a sigma of 2.03 % about a mean of -0.19 %,
-   so mean plus three sigma is 6.3 %. Before the comparator was resized its offset sigma was
-   0.58 % and the total 6.4 %. The comparator's share is now 0.14 of the ratio's, under the
-   third that the design aims at, and the ratio alone sets the tail. It comes from the kit's 10 %
-   area sigma on every npn13G2, reduced by the units' degeneration. To bring mean plus three
-   sigma within 5 %, the ratio's sigma must fall to about 1.5 %, which needs more replica units
-   or more degeneration. Neither was tried here.
+   The ratio is read once the replica's feed is cut, so it holds the step of about 1.05 % that
+   the core takes then (Attempt 3, below), and the comparator's trip at 197.8 iref shows as its
+   mean offset. The search keeps the largest code not above target and then adds the half step,
+   so the rounding is uniform over one step. The terms add to a sigma of 1.75 % about a mean of
+   -0.05 %, so mean plus three sigma is 5.3 %. Over 1000 samples (seed 101) the ratio's sigma is
+   1.52 %, which gives 4.8 %. With attempt 1 the same 40 samples gave a ratio sigma of 1.98 % and
+   a total of 6.3 %. The comparator's share is 0.17 of the ratio's, under the third that the
+   design aims at, and the ratio alone sets the tail. It comes from the kit's 10 % area sigma on
+   every npn13G2, reduced by the units' degeneration.
 
    ``make mismatch60`` runs the whole circuit on the extracted core over 60 fixed-seed samples at
    typ (``signoff sim signoff/goolna.toml top --corner typ --samples 60``, 25.7 minutes on three
-   cores beside other runs). The signed trimmed error has a mean of -0.13 % and a standard
+   cores beside other runs). With attempt 1 the signed trimmed error has a mean of -0.13 % and a standard
    deviation of 1.97 %, so mean plus three sigma is 6.0 %, as the budget foretold, and the 5 %
    aim is not met. The least and greatest samples are -4.43 % and +3.51 %, and none lies beyond
    5 %. In the worst sample the core sat 2.6 % low at code 32 and the search moved the code to
-   30, so the replica read about 7 % off the core. The untrimmed sigma is 3.17 %.
+   30, so the replica read about 7 % off the core. The untrimmed sigma is 3.17 %. The extracted
+   core has not been drawn with attempt 3 yet, so the populations above are on the schematic.
+
+Tail of the trimmed error
+   A held-out population of 60 samples at typ on the extracted core with attempt 1 had one
+   sample at 7.31 %, 3.6 sigma out against the budget's 2.03 %. The ratio bench was run over
+   1000 samples on the schematic (seed 101) and 1000 on the extracted core (seed 102), from a
+   copy that also printed each HBT's drawn area and each resistor's value, and the ratio was
+   fitted by least squares on every draw. The fit explains 99.4 % of the ratio's variance, and
+   the eight Q1 and four Q1r area draws make nearly all of it. A Q1 unit drawn 10 % large moves
+   the ratio by +0.42 %, a Q1r unit by -0.84 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Draws
+        - Share of the ratio's sigma
+      * - Q1 area, eight units
+        - 1.20 %
+      * - Q1r area, four units
+        - 1.65 % (schematic), 1.72 % (extracted)
+      * - Ru of all units
+        - 0.05 %
+      * - Re of all units
+        - 0.04 %
+      * - replica's emitter resistor
+        - 0.01 %
+      * - Q2 and Q2r area
+        - 0.01 %
+
+   The rppd draws are small because each piece's local sigma falls with its area, about 0.2 %
+   for the 120 kohm pieces and 0.8 % for the Re. The ratio had a sigma of 2.03 % on the
+   schematic, with no sample beyond three sigma, and 2.19 % on the extracted core, with a skew
+   of +0.27 and two samples beyond 3.5 sigma (8.70 % and 8.23 %). In each of the five largest
+   samples all four Q1r draws lie low together, so the tail follows the replica's four draws
+   taken together and not one device. A unit's current is convex in its area (a fit with squared
+   terms gives +5.0 % per unit for each Q1r), which adds a skew of about +0.08. A sample at
+   7.3 % among 60 is then 3.3 sigma of the extracted population and not outside it. The budget's
+   40 samples had set the sigma about 10 % low.
+
+   Each unit moves by only 0.33 of its area draw, a degeneration factor of 3.0 against the 4.5
+   expected from gm (Re + Ru / beta). Raising every Ru by 1.5, 2 and 3 times took the ratio's
+   sigma from 1.98 % to 1.71, 1.53 and 1.32 % (500 samples each), and Re at 1.5 times only to
+   1.90 %. Ru is the stronger lever, but its base-current drop sets vbias.
+
+DAC headroom bounds Ru
+   The base-current drop Ib Ru is largest at slow_hot, where beta is lowest, so slow_hot and not
+   slow_cold bounds Ru. With every Ru scaled, the least Vds margin of the DAC's sources at code 63
+   was as follows (``dac`` bench, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Long Ru piece
+        - slow_cold
+        - slow_hot
+        - typ
+      * - 120 kohm
+        - 0.204 V
+        - 0.090 V
+        - 0.349 V
+      * - 150 kohm
+        - 0.168 V
+        - 0.026 V
+        - 0.321 V
+      * - 180 kohm
+        - 0.132 V
+        - -0.025 V
+        - 0.293 V
+      * - 240 kohm
+        - 0.065 V
+        - -0.073 V
+        - 0.238 V
+
+   At slow_cold alone Ru could be doubled. Attempts 2 and 3 take 150 kohm, which keeps the
+   sources in saturation at every code and corner. The off switches' Vsg at slow_hot rises from
+   +0.11 to +0.17 V, and their leakage was not measured again.
+
+Attempt 2
+   Five replica units (5 times 0.5 mA, 3.75 mW) are as many as the 11.5 mW aim allows. The
+   comparator's replica diode is 600 fingers against the copy's 30, and the replica's emitter
+   resistor is 2.29 ohm (38 pH coil, 8 / 5). Power rose by 0.77 mW and the noise figure did not
+   move. Mean plus three sigma was 6.16 % over 60 samples, short of the aim, so attempt 2 was
+   not kept.
+
+Attempt 3
+   With the replica cut after the search its power no longer counts, so it has the core's eight
+   units, and its emitter resistor equals the coil's 1.43 ohm. The comparator's diode is 950
+   fingers against the copy's 30. Power fell by 3.1 mW to 7.35 mW at typ.
+
+   When the replica is cut its eight base currents leave vbias, and Qd and the core take them, so
+   the core rises by about 8 / beta (1.1 % at typ, 0.45 % at fast_cold, about 3 % at slow_hot).
+   The ratio bench now cuts the replica's feed after reading it and prints this step as
+   cut_step_pct, 1.05 % with a sigma of 0.03 % over 1000 samples. The comparator trips at
+   197.8 iref, which centres the step at typ.
+
+   The switch is 200 um wide so that the replica's base currents drop well under a millivolt
+   across it. Off, its gate is at vdd_logic and its source at vbias, up to 0.02 V above at
+   slow_hot, and it leaks about 0.8 uA into the pull-down, which lowers the half step that the
+   dac bench reads from 0.51 to 0.37 of a step at slow_hot (0.16 % of the core current).
+
+Cooling of the core when the replica is cut
+   The simulator couples no heat between devices, so the cooling was estimated from a point
+   source on a silicon half-space (148 W/m/K), which gives 0.185 K/mW at the units' 5.8 um pitch
+   against the unit's own 11 K/mW. Each replica unit dissipates about 0.29 mW in Q1r and 0.21 mW
+   in Q2r (6.21 um above). In a row of 16 slots ordered R CC RR CC RR CC RR CC R, each core Q1
+   unit cools by 0.21 to 0.26 K when the replica is cut, 0.23 K on average. At 3.4 % a kelvin at
+   fixed Vbe and a degeneration factor of 3.3, the core falls by about 0.24 %, which offsets part
+   of the base-current step and is not in the simulated figures. Deep trench isolation only
+   lowers the coupling, so this bounds it from above.
 
 Diode unit drawn apart from the core unit
    The first bias_dac drew Qd and its dump diode with Ru of 236 and 19.4 um and an Re of 6 by
    0.42 um, close to the core unit but not the same geometry. Qd, the dump diode, the core and the
-   replica are now one unit (Ru of 236.03 and 19.415 um, Re of 6.66 by 0.5 um), so they stay alike
+   replica are now one unit (Ru of 295.04 and 19.415 um, Re of 6.66 by 0.5 um), so they stay alike
    in layout and over the resistor corners.
 
 Drawn core

@@ -1,4 +1,4 @@
-.subckt bias_dac code0 code1 code2 code3 code4 code5 done nref vbias vdd vdd_logic vss
+.subckt bias_dac code0 code1 code2 code3 code4 code5 done nref vbias replica_bias vdd vdd_logic vss
 
 * iref copy and pmos reference
 xnr pref nref vss vss sg13_lv_nmos w=40u l=16u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u $ 2.5 iref, fingers of the iref diode
@@ -69,7 +69,7 @@ xjbh bh nh vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p 
 
 * diode hbt qd, one core unit at the core's density
 xqd vbias diode_base diode_emitter vss npn13G2 Nx=1
-xrqd1 vbias diode_feed vss rppd w=0.5u l=236.03u b=0 $ ru, 120 kohm part
+xrqd1 vbias diode_feed vss rppd w=0.5u l=295.04u b=0 $ ru, 150 kohm part
 xrqd2 diode_feed diode_base vss rppd w=0.5u l=19.415u b=0 $ ru, 10 kohm at the base
 xrqde diode_emitter vss vss rppd w=6.66u l=0.5u b=0 $ re, 30 ohm
 
@@ -77,15 +77,23 @@ xrqde diode_emitter vss vss rppd w=6.66u l=0.5u b=0 $ re, 30 ohm
 * A copy of the qd unit, so the dump node follows vbias over process, supply and
 * temperature and each source keeps nearly the same drain voltage in both states.
 xqx dump dump_base dump_emitter vss npn13G2 Nx=1
-xrqx1 dump dump_feed vss rppd w=0.5u l=236.03u b=0 $ as qd
+xrqx1 dump dump_feed vss rppd w=0.5u l=295.04u b=0 $ as qd
 xrqx2 dump_feed dump_base vss rppd w=0.5u l=19.415u b=0 $ as qd
 xrqxe dump_emitter vss vss rppd w=6.66u l=0.5u b=0 $ as qd
+
+* replica feed, cut once done is high
+* The replica draws 4 mA only while the search runs. xrs is wide so that the replica's base
+* currents drop well under a millivolt across it. Off, its gate sits at vdd_logic, at most about
+* 0.15 V below vbias, and xrp holds the replica's bases at ground.
+xrs replica_bias done vbias vbias sg13_lv_pmos w=200u l=0.13u ng=20 ad=38p as=41.8p pd=207.6u ps=228.4u $ under 20 ohm on
+xrp replica_bias done vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * vbias bypass
 xcb vbias vss cap_cmim w=26u l=26u $ 1 pF, about 1 ns with qd
 
 * wire loads
 xwire_vbias vbias vss cparasitic c=20f
+xwire_replica_bias replica_bias vss cparasitic c=10f
 xwire_nref nref vss cparasitic c=10f
 xwire_pref pref vss cparasitic c=20f
 xwire_dump dump vss cparasitic c=10f

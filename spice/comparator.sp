@@ -7,19 +7,20 @@ xrg iref nref vss rppd w=0.5u l=4u b=0 $ gate tie, filters nref
 xm2 x nref vss vss sg13_lv_nmos w=100u l=16u ng=50 ad=19p as=19.6p pd=119u ps=123.6u $ 6.25 iref, see xpa
 xma gc nref vss vss sg13_lv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ iref / 8 through xpa
 
-* replica diode and sixteenth copy
+* replica diode and thirty-second copy
 * The diode must stay under about 0.5 V so that Q2r keeps 0.3 V at slow_hot.
 * One finger of 1600 um makes the model lose its width scaling, so every wide
 * device here is split into fingers of at most 10 um.
 * The kit draws each instance's length apart from its area, 2 nm at one sigma,
 * which at 0.5 um moved the copy by 0.27 %. Both devices are 1.5 um long.
-xpd replica replica vdd vdd sg13_lv_pmos w=4800u l=1.5u ng=480 ad=912p as=915p pd=4982u ps=5003u $ 2 mA at 0.48 V slow_hot
-xpc sp replica vdd vdd sg13_lv_pmos w=300u l=1.5u ng=30 ad=57p as=60p pd=311.4u ps=332u $ sixteenth of xpd, 450 um2
+xpd replica replica vdd vdd sg13_lv_pmos w=9500u l=1.5u ng=950 ad=1805p as=1808p pd=9860u ps=9881u $ 4 mA at 0.48 V slow_hot, 950 fingers
+xpc sp replica vdd vdd sg13_lv_pmos w=300u l=1.5u ng=30 ad=57p as=60p pd=311.4u ps=332u $ 30 fingers of xpd, 450 um2
 
 * cascode held at the diode's drain voltage
 * xpa drops the cascode's gate-source voltage below the replica node, so sp sits at
 * the replica voltage and xpc sees the diode's drain voltage. xpa's iref / 8 also
-* flows through xpd, so the trip lies at 99.875 iref, 0.125 % below the target.
+* flows through xpd. The trip lies at 197.8 iref, 1.1 % low, because the replica's base
+* currents leave vbias when it turns off and lift the core by about 8 / beta.
 xpk x gc sp sp sg13_lv_pmos w=100u l=0.25u ng=50 ad=19p as=19.6p pd=119u ps=123.6u $ 50 times xpa, at its density
 xpa gc gc replica replica sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one finger of xpk
 

@@ -13,8 +13,8 @@ xle emitter vss coil l=38p
 xls collector tank coil l=215p
 xlp tank vdd coil l=177p
 
-xcore base emitter collector tank rf_out vbias replica vdd vss lna_core
-xdac code0 code1 code2 code3 code4 code5 done nref vbias vdd vdd_logic vss bias_dac
+xcore base emitter collector tank rf_out vbias replica_bias replica vdd vss lna_core
+xdac code0 code1 code2 code3 code4 code5 done nref vbias replica_bias vdd vdd_logic vss bias_dac
 xcmp iref replica nref cmp vdd vdd_logic vss comparator
 
 .ends goolna_analog
