@@ -9,8 +9,8 @@ viref iref_source iref 0
 
 xcmp iref replica nref cmp vdd vdd_logic 0 comparator
 
-* q2r collector stand-in: a step to 2.5 mA for the peaks, then ramps through 2 mA
-ireplica replica 0 pwl(0 1.5m 1u 1.5m 1.1u 2.5m 6u 2.5m 6.1u 1.9m 10u 1.9m 30u 2.1m 50u 1.9m)
+* q2r collector stand-in: a step to 5 mA for the peaks, then ramps through 4 mA
+ireplica replica 0 pwl(0 3m 1u 3m 1.1u 5m 6u 5m 6.1u 3.8m 10u 3.8m 30u 4.2m 50u 3.8m)
 
 * sar_ctrl input stand-in
 xload cmp 0 cparasitic c=5f
@@ -43,7 +43,7 @@ let const.inv_peak_zero_v = peak_zero
 let const.vdd_logic_zero_v = v(vdd_logic)[0]
 
 * corner rails, ramp up and down through the trip point
-* The ramp moves 10 nA/ns, so the decision time reads each trip late. The spread
+* The ramp moves 20 nA/ns, so the decision time reads each trip late. The spread
 * between the two trips is mostly that delay, and it drops out of the offset.
 alter vdd dc = $&vdd_corner
 alter vdl dc = $&logic_corner
@@ -53,10 +53,10 @@ meas tran t_up when v(cmp)=$&half rise=1 from=10u to=30u
 meas tran t_down when v(cmp)=$&half fall=1 from=30u to=50u
 meas tran iref_up find i(viref) at=$&t_up
 meas tran iref_down find i(viref) at=$&t_down
-let i_up = 1.9m + 0.2m * (t_up - 10u) / 20u
-let i_down = 2.1m - 0.2m * (t_down - 30u) / 20u
-let const.offset_pct = 100 * ((i_up / iref_up + i_down / iref_down) / 2 / 100 - 1)
-let const.trip_spread_pct = 100 * (i_up / iref_up - i_down / iref_down) / 100
+let i_up = 3.8m + 0.4m * (t_up - 10u) / 20u
+let i_down = 4.2m - 0.4m * (t_down - 30u) / 20u
+let const.offset_pct = 100 * ((i_up / iref_up + i_down / iref_down) / 2 / 200 - 1)
+let const.trip_spread_pct = 100 * (i_up / iref_up - i_down / iref_down) / 200
 
 setplot const
 print inv_peak_low_v vdd_logic_low_v inv_peak_zero_v vdd_logic_zero_v

@@ -166,7 +166,10 @@ Sixteenth copy
    (top bench). The cascode's reference takes an eighth of iref through the replica diode, so the
    trip lies 0.125 % below target, and the comparator bench reads -0.21 to -0.13 % over the
    corners. At fast_cold the replica reads 0.57 % high and the comparator trips 0.21 % low, so the
-   search keeps code 37 and the trimmed error there is 1.15 % (top bench, schematic).
+   search keeps code 37 and the trimmed error there is 1.15 % (top bench, schematic). With the
+   eight-unit replica the branch still carries 6.25 iref at the trip, a thirty-second of the
+   replica current less the 1.1 % by which the trip is set low (Mismatch of the core-to-replica
+   ratio, Attempt 3).
 
 Search and top bench
 --------------------
@@ -257,15 +260,15 @@ populations put samples past 5 % (Tail of the trimmed error, below).
      - 1.72 %
      - 1.52 %
    * - Signed trimmed error over 60 samples, mean and standard deviation
-     - -0.13 %, 1.97 % (extracted, CI seeds)
+     - -0.45 %, 2.14 %
      - -0.40 %, 1.92 %
      - -0.48 %, 1.54 %
    * - Mean plus three sigma
-     - 6.0 %
+     - 6.86 %
      - 6.16 %
      - 5.11 %
    * - Least and greatest sample
-     - -4.43 % and +3.51 %
+     - -4.86 % and +3.86 %
      - -4.71 % and +3.63 %
      - -3.96 % and +3.01 %
    * - Power at typ
