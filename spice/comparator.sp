@@ -7,7 +7,7 @@ xrg iref nref vss rppd w=0.5u l=4u b=0 $ gate tie, filters nref
 xm2 x nref vss vss sg13_lv_nmos w=100u l=16u ng=50 ad=19p as=19.6p pd=119u ps=123.6u $ 6.25 iref, see xpa
 xma gc nref vss vss sg13_lv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ iref / 8 through xpa
 
-* replica diode and thirty-second copy
+* replica diode and its copy
 * The diode must stay under about 0.5 V so that Q2r keeps 0.3 V at slow_hot.
 * One finger of 1600 um makes the model lose its width scaling, so every wide
 * device here is split into fingers of at most 10 um.
