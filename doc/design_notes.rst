@@ -135,22 +135,22 @@ Off switch above zero Vsg
 
 Collector-emitter voltage of Qd and the dump diode
    Qd and the dump diode are diode-connected through their own Ru, so their Vce is vbias less
-   the Re drop: Vbe plus Ib Ru. At slow_hot it is 1.035 V at code 32 and 1.150 V at code 63, and
-   at slow_cold 1.002 V and 1.069 V (``signoff sim signoff/goolna.toml dac``, vce_qd_code32_v
-   and vce_qd_max_v, schematic). The 1 V rule is kept for the cascode HBTs, whose Vce the
-   divider sets and which carry the RF swing on top of it. Qd and the dump diode carry DC only,
-   through a 130 kohm base feed that raises their breakdown above BVceo, and 1.15 V stays
-   0.25 V below the minimum BVceo of 1.4 V in the kit's process specification (SG13G2 Process
-   Specification, section 3.1). A lower Vce would need a smaller Ru, and Ru must equal the core
-   unit's so that base-current drops cancel.
+   the Re drop: Vbe plus Ib Ru. With the 160 kohm Ru of the cut replica it is 1.081 V at code 32
+   and 1.211 V at code 63 at slow_hot, and 1.027 V and 1.105 V at slow_cold
+   (``signoff sim signoff/goolna.toml dac``, vce_qd_code32_v and vce_qd_max_v, schematic). The
+   1 V rule is kept for the cascode HBTs, whose Vce the divider sets and which carry the RF swing
+   on top of it. Qd and the dump diode carry DC only, through a 160 kohm base feed that raises
+   their breakdown above BVceo, and 1.21 V stays 0.19 V below the minimum BVceo of 1.4 V in the
+   kit's process specification (SG13G2 Process Specification, section 3.1). A lower Vce would
+   need a smaller Ru, and Ru must equal the core unit's so that base-current drops cancel.
 
 Dump node below vbias
    The dump diode carries only the current of the sources that are switched off, so it sits
-   below vbias by 0.10 V at code 32 and 0.31 V at code 63 at typ, and by 0.19 V and 0.54 V at
+   below vbias by 0.11 V at code 32 and 0.34 V at code 63 at typ, and by 0.21 V and 0.60 V at
    slow_hot (dac bench, dump_drop_code32_v and dump_drop_code63_v). A source's drain therefore
-   moves when its bit switches. The steps stay within 0.07 of an lsb of each other at every
-   corner (dnl_max_lsb), so the comment in spice/bias_dac.sp now says this, and the circuit is
-   kept.
+   moves when its bit switches. The steps stay within 0.13 of an lsb of each other at every
+   corner (dnl_max_lsb, 0.128 at slow_hot), so the comment in spice/bias_dac.sp now says this,
+   and the circuit is kept.
 
 Comparator
 ----------

@@ -75,9 +75,9 @@ xrqde diode_emitter vss vss rppd w=6.66u l=0.5u b=0 $ re, 30 ohm
 
 * dump diode
 * A copy of the qd unit, so the dump node tracks vbias over process, supply and
-* temperature. It carries only the off sources' current, so it sits 0.06 to 0.54 V below
+* temperature. It carries only the off sources' current, so it sits 0.06 to 0.60 V below
 * vbias, most at slow_hot and code 63. A source's drain moves by that much when its bit
-* switches, and the steps still stay within 0.07 of an lsb of each other.
+* switches, and the steps still stay within 0.13 of an lsb of each other.
 xqx dump dump_base dump_emitter vss npn13G2 Nx=1
 xrqx1 dump dump_feed vss rppd w=0.5u l=295.04u b=0 $ as qd
 xrqx2 dump_feed dump_base vss rppd w=0.5u l=19.415u b=0 $ as qd
