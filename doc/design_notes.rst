@@ -131,7 +131,10 @@ Off switch above zero Vsg
    vdd_logic (1.08 V), so the off switch sees a Vsg of +0.028 V at slow_cold
    and +0.109 V at slow_hot. The leakage through the worst off switch is 15 nA
    at slow_hot and code 63, about 0.002 of a step. This stays open, because a
-   lower vbias needs a smaller Ru, which would weaken the mismatch degeneration.
+   lower vbias needs a smaller Ru, which would weaken the mismatch degeneration. With the
+   160 kohm Ru of the cut replica the off switch reaches +0.165 V at slow_hot (dac bench,
+   vsg_off_max_v). Its leakage was not measured again, but the dac bench's steps at slow_hot
+   stay within 0.13 of an lsb of each other and never fall below 0.87 of one.
 
 Collector-emitter voltage of Qd and the dump diode
    Qd and the dump diode are diode-connected through their own Ru, so their Vce is vbias less
