@@ -19,14 +19,14 @@ NOISE = "lin 21 55g 65g 1"
 SOURCE = "rsource"
 REFERENCE_AMPS = 20e-6
 
-# Vce of the core's cascode and of the replica's upper device, as (collector, emitter) in goolna_analog
+# Vce of the core's cascode, as (collector, emitter) in goolna_analog
 CORE_HBTS = {
     "vce1_v": ("xcore.middle", "xcore.unit_emitter1"),
     "vce2_v": ("collector", "xcore.middle"),
 }
-REPLICA_HBTS = {
-    "vce_q2r_v": ("replica", "xcore.replica_middle"),
-}
+
+# The replica is cut at the latched code, so its upper device's Vce comes from the search.
+REPLICA_VCE = "vce_q2r_search_v"
 
 
 def setting(name):
@@ -94,7 +94,8 @@ def calibration(folder, header, netlist, names=(), extra=()):
 
 
 def calibrate(folder, header, netlist):
-    return calibration(folder, header, netlist)["code"]
+    found = calibration(folder, header, netlist, [REPLICA_VCE])
+    return found["code"], found[REPLICA_VCE]
 
 
 def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
@@ -102,7 +103,7 @@ def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
         sys.exit(f"rf: code {code} is not one of 0 to 63")
     bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(6))
     probes = []
-    for name, (collector, emitter) in {**CORE_HBTS, **REPLICA_HBTS}.items():
+    for name, (collector, emitter) in CORE_HBTS.items():
         probes.append(f"let {name} = v(xsp.{collector}) - v(xsp.{emitter})")
         probes.append(f'echo "{name} = $&{name}"')
     return "\n".join([
@@ -156,7 +157,7 @@ def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
 
 
 def small_signal_figures(folder, log):
-    headroom = printed(log, [*CORE_HBTS, *REPLICA_HBTS])
+    headroom = printed(log, [*CORE_HBTS])
     current = printed(log, ["core_ma", "core_noise_ma"])
     if abs(current["core_noise_ma"] / current["core_ma"] - 1) > 0.01:
         sys.exit(f"rf: the two copies of the circuit draw {current['core_ma']:.4g} and {current['core_noise_ma']:.4g} mA")
@@ -174,9 +175,10 @@ def small_signal_figures(folder, log):
 def main():
     folder, header, netlist = Path(setting("DIR")), setting("HEADER"), setting("NETLIST")
     temp = float(setting("TEMP"))
-    code = calibrate(folder, header, netlist)
+    code, vce_q2r = calibrate(folder, header, netlist)
     log = simulate(folder, "small_signal", small_signal_deck(header, netlist, code, temp))
     found = small_signal_figures(folder, log)
+    found["vce_q2r_v"] = vce_q2r
     found["code"] = code
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

@@ -15,6 +15,7 @@ xgoolna rf_in rf_out vdd vdd_logic 0 iref clk pgood code0 code1 code2 code3 code
 
 .save v(pgood) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(rf_out) v(vdd) v(vdd_logic)
 .save i(vvdd) i(vvdd_logic) i(viref) l.xgoolna.xanalog.xlp.lseries#branch
+.save v(xgoolna.xanalog.replica) v(xgoolna.xanalog.xcore.replica_middle)
 
 * The extracted core's coupling capacitors fill SPARSE's factors about 19 times
 * over, so this transient runs on KLU. Decks with .noise stay on SPARSE.
@@ -30,6 +31,11 @@ xgoolna rf_in rf_out vdd vdd_logic 0 iref clk pgood code0 code1 code2 code3 code
 .meas tran pgood_rise when v(pgood)={vdd_logic/2} rise=1
 .meas tran done_rise when v(done)={vdd_logic/2} rise=1
 .meas tran latch_cycles param='(done_rise - pgood_rise)/50n'
+
+* The replica is cut once done rises, so the Vce of Q2r is read in the settled part of the
+* last bit's trial.
+.meas tran vce_q2r_search_v avg par('v(xgoolna.xanalog.replica) - v(xgoolna.xanalog.xcore.replica_middle)')
++ from={pgood_time+2.75u} to={pgood_time+2.85u}
 
 * trimmed, with no rf
 .meas tran lp_trimmed avg i(l.xgoolna.xanalog.xlp.lseries) from={settled_start} to={rf_start}

@@ -412,7 +412,6 @@ def test_rf_deck_around_a_matched_attenuator(tmp_path, celsius):
     assert found["nf_db"] == pytest.approx(7.0, abs=0.02)
     assert found["vce1_v"] == pytest.approx(0.3, abs=1e-6)
     assert found["vce2_v"] == pytest.approx(0.7, abs=1e-6)
-    assert found["vce_q2r_v"] == pytest.approx(1.0, abs=1e-6)
     assert found["vce_max_v"] == pytest.approx(0.7, abs=1e-6)
     assert found["core_ma"] == pytest.approx(4.0, rel=1e-6)
     assert found["core_error_pct"] == pytest.approx(0.0, abs=1e-4)

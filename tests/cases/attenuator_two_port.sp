@@ -21,7 +21,7 @@ xlp tank vdd supply_coil
 bcore tank vss i = {200 / (48 + trimmed_code + 0.5)} * i(viref) * (48 + 0.5 * v(done) / v(vdd_logic) +
 + (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4) + 32 * v(code5)) / v(vdd_logic))
 
-* Vce of 0.3 V for Q1, 0.7 V for Q2 and 1.0 V for Q2r at 1.5 V
+* Vce of 0.3 V for Q1 and 0.7 V for Q2 at 1.5 V, and the replica's nets at its port
 rcollector vdd collector 3k
 xcore collector replica vdd vss core_nets
 .ends goolna_analog

@@ -5,7 +5,8 @@ A single npn13G2 cascode is matched for noise and input power at once. Its bias 
 start-up: a replica of the cascode, a 6-bit PMOS current DAC into a diode HBT, a current comparator
 and a successive-approximation search in SystemVerilog set the core collector current to 200 times
 an outside 20 uA reference, so the current density of minimum noise holds over process, supply and
-temperature.
+temperature. The replica has the core's eight units and is fed only during the search. Once the
+code is latched, bias_dac cuts its base feed, so it draws no power while the amplifier runs.
 
 The part inside the double frame, lna_core, is drawn in Magic (layout/lna_core.tcl), and every
 figure of the whole circuit is simulated on its extracted netlist. The coils, the input
@@ -23,10 +24,10 @@ rf_in -+- Lb -|- base -- Cu, Ru (each unit) -- Q1 (8), Q2 (4)  |
        |      |  Rd1, Rd2, damped bypass at the cascode base   |        |
       vss     |  Cout ---------------------------------- tank -|--------+
               |                                        rf_out -|--> rf_out
-              |  replica Q1r, Q2r (4), among the core units    |
-              +=====|=======================|==================+
-                    | vbias                 | replica
-                    |                       v
+              |  replica Q1r, Q2r (8), among the core units    |
+              +=====|=======|===============|==================+
+                    | vbias | replica_bias  | replica
+                    |       | (cut by done) v
       Qd, bias_dac <-- code, done     comparator <-- iref        vdd_logic (1.2 V)
                     ^                       | cmp
                     +------- sar_ctrl <-----+ <-- clk, pgood
