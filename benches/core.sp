@@ -34,6 +34,14 @@ vreplica_s s_replica 0 {vdd-0.5}
 cextra_s s_collector 0 {cextra}
 vport2 s_out 0 dc 0 ac 0 portnum=2 z0=50
 
+* copy for the replica's current, fed as during the search
+* The two copies above have the replica cut, as it is once the code is latched.
+xcore_d 0 d_emitter d_collector d_tank 0 diode diode d_replica vdd 0 lna_core
+xle_d d_emitter 0 coil l={le}
+xls_d d_collector d_tank coil l={ls}
+xlp_d d_tank vdd coil l={lp}
+vreplica_d d_replica 0 {vdd-0.5}
+
 * copy for noise
 * ngspice 45 adds tnom in Celsius to a resistor's instance temp in .noise, so -10.15 gives 290 K.
 * The load is noiseless so that the figure is the amplifier's own.
@@ -71,10 +79,10 @@ alter ibias dc = $&ibias_now
 
 op
 let ic_core_ma = -i(vsense)*1e3
-let ic_replica_ma = -i(vreplica_s)*1e3
+let ic_replica_ma = -i(vreplica_d)*1e3
 let vce1_v = v(xcore_s.middle) - v(xcore_s.unit_emitter1)
 let vce2_v = v(s_collector) - v(xcore_s.middle)
-let vce2r_v = v(s_replica) - v(xcore_s.replica_middle)
+let vce2r_v = v(d_replica) - v(xcore_d.replica_middle)
 let vbias_v = v(diode)
 print ic_core_ma ic_replica_ma vce1_v vce2_v vce2r_v vbias_v
 

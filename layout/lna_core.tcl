@@ -5,7 +5,7 @@ set unit_pitch 5.8
 set row_pitch 6.21
 set ru_w 0.5
 set rua_l 19.415
-set rub_l 236.03
+set rub_l 295.04
 set rub_pieces 3
 set strip_pitch 0.98
 set re_w 6.66
@@ -17,18 +17,19 @@ set rd2_w 0.5
 set rd2_l 18.19
 set rdamp_w 13.333
 set rdamp_l 0.5
-set rle_w 8.73125
+set rle_w 17.4625
 set rle_l 0.5
 set rle_pieces 8
 set rle_gap 0.8
 set rle_plate 4.0
+set rle_drop 3.0
 set cbypass_side 17.32
 set centre_cap {9.4 32}
 set cout_side 30.5
 set csupply_side 40
 
 # floorplan
-set slots {replica core core replica core core core core replica core core replica}
+set slots {replica core core replica replica core core replica replica core core replica replica core core replica}
 set dummy_strips 2
 set ru_offset 1.6
 set re_offset -0.9
@@ -199,12 +200,12 @@ set cu_pitch [expr {2.0 * $cu_half + $cu_gap}]
 set cu_top [expr {$replica_low - $cu_clear}]
 set cu_y [expr {$cu_top - $cu_half}]
 set feed_top [expr {min($cu_y - $cu_half, $rua_bottom - 0.23) - 0.8}]
-set rle_y [expr {$feed_top - ($slot_count - 1) * $feed_pitch - 2.0 - $rle_plate}]
+set rle_y [expr {$feed_top - ($slot_count - 1) * $feed_pitch - 2.0 - $rle_plate - $rle_drop}]
 set vss_y [expr {$rle_y - 3.0}]
 set grid_low [expr {$vss_y - $grid_width / 2.0}]
 set grid_high [expr {$vss_y + $grid_width / 2.0}]
 
-# core pairs share one cascode unit and one column of the Cu block
+# core pairs share one cascode unit and a pair of Cu plates straight below them
 set pairs {}
 set run {}
 for {set k 0} {$k < $slot_count} {incr k} {
@@ -217,10 +218,10 @@ for {set k 0} {$k < $slot_count} {incr k} {
     }
 }
 set core_count [expr {2 * [llength $pairs]}]
-set cu_centre [expr {$centre_x + $ru_offset}]
 set cu_columns {}
-for {set c 0} {$c < $core_count} {incr c} {
-    lappend cu_columns [expr {$cu_centre + ($c - ($core_count - 1) / 2.0) * $cu_pitch}]
+foreach pair $pairs {
+    set pair_x [expr {([lindex $pair 0] + [lindex $pair 1]) * $unit_pitch / 2.0 + $ru_offset}]
+    lappend cu_columns [expr {$pair_x - $cu_pitch / 2.0}] [expr {$pair_x + $cu_pitch / 2.0}]
 }
 
 # input row: every unit alike, Re and the short Ru straight under it
@@ -395,8 +396,10 @@ set rle_span [expr {$rle_pieces * $rle_pitch - $rle_gap}]
 set rle_left [expr {$centre_x - $rle_span / 2.0 + 0.3}]
 set rle_right [expr {$centre_x + $rle_span / 2.0 - 0.3}]
 set rle_plate_top [expr {$rle_top + 1.6 + $rle_plate}]
-plates {metal3 metal4} $trunk_left [expr {$rle_top - 0.23}] $trunk_end $rle_plate_top
-vias via3 [expr {$trunk_left + 0.2}] [expr {$rle_top + 0.2}] [expr {$trunk_end - 0.2}] [expr {$rle_plate_top - 0.2}]
+set plate_left [expr {min($trunk_left, $rle_left - 0.3)}]
+set plate_right [expr {max($trunk_end, $rle_right + 0.3)}]
+plates {metal3 metal4} $plate_left [expr {$rle_top - 0.23}] $plate_right $rle_plate_top
+vias via3 [expr {$plate_left + 0.2}] [expr {$rle_top + 0.2}] [expr {$plate_right - 0.2}] [expr {$rle_plate_top - 0.2}]
 foreach x $trunks {
     rect metal4 $x [expr {$rle_top + 1.0}] [expr {$x + $trunk_width}] $replica_high
     plates {metal3} $x $replica_low [expr {$x + $trunk_width}] $replica_high
@@ -411,12 +414,15 @@ set strip_top [expr {$strip_y + $piece_l / 2.0 + 0.24}]
 set strip_bottom [expr {$strip_y - $piece_l / 2.0 - 0.24}]
 
 # an odd count of pieces ends at the top, an even one at the bottom
+# The core's strips end on the vbias line and the replica's on the replica_bias line beyond it.
 if {$rub_pieces % 2} {
+    set end_y $strip_top
     set vbias_y [expr {$strip_top + 1.0}]
-    set vbias_layer metal2
+    set replica_bias_y [expr {$vbias_y + 1.2}]
 } else {
+    set end_y $strip_bottom
     set vbias_y [expr {$strip_bottom - 0.8}]
-    set vbias_layer metal3
+    set replica_bias_y [expr {$vbias_y - 1.2}]
 }
 
 # cascode bypass: one damped third at each end of the bar, its capacitor on the vss grid
@@ -465,6 +471,7 @@ set array_x [expr {[lindex $grid_ends 1] + $array_gap}]
 
 set strip 0
 set vbias_xs {}
+set replica_bias_xs {}
 foreach side {left body right} {
     if {$side ne "body"} {
         for {set d 1} {$d <= $dummy_strips} {incr d} {
@@ -488,13 +495,16 @@ foreach side {left body right} {
             incr strip
         }
 
-        # the last piece ends on the vbias line
-        set end_y [expr {$rub_pieces % 2 ? $strip_top : $strip_bottom}]
-        rect metal2 [expr {$x - 0.18}] $end_y [expr {$x + 0.18}] $vbias_y
-        if {$vbias_layer eq "metal3"} {
-            via via2 $x $vbias_y $stack_side
+        # the last piece ends on its line
+        if {$net eq "replica"} {
+            set line_y $replica_bias_y
+            lappend replica_bias_xs $x
+        } else {
+            set line_y $vbias_y
+            lappend vbias_xs $x
         }
-        lappend vbias_xs $x
+        rect metal2 [expr {$x - 0.18}] $end_y [expr {$x + 0.18}] $line_y
+        via via2 $x $line_y $stack_side
 
         # feed: down from the short piece, along its own track, up into the array
         set rx [expr {$k * $unit_pitch + $ru_offset}]
@@ -507,7 +517,9 @@ foreach side {left body right} {
     }
 }
 set array_right [expr {$array_x + ($strip - 1) * $strip_pitch}]
-rect $vbias_layer [expr {[lindex $vbias_xs 0] - 0.2}] [expr {$vbias_y - 0.3}] [expr {[lindex $vbias_xs end] + 0.2}] [expr {$vbias_y + 0.3}]
+foreach line_y [list $vbias_y $replica_bias_y] xs [list $vbias_xs $replica_bias_xs] {
+    rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$line_y - 0.3}] [expr {[lindex $xs end] + 0.2}] [expr {$line_y + 0.3}]
+}
 
 # cascode divider beside the left damping resistor
 set rd_x [expr {$left_x - 1.3}]
@@ -523,6 +535,8 @@ set cout_half [expr {($cout_side + 1.2) / 2.0}]
 set cap_floor [expr {$row_pitch + 3.58 + 2.5}]
 set csupply_x [expr {$rd1_x - 2.0 + $csupply_half}]
 set csupply_y [expr {$cap_floor + $csupply_half}]
+# The gap is widened to put the middle bypass branch over the middle of the bar.
+set cap_gap [expr {max($cap_gap, 2.0 * ($centre_x - $csupply_x - $csupply_half))}]
 mim xcsupply $csupply_x $csupply_y $csupply_side
 set cout_x [expr {$csupply_x + $csupply_half + $cap_gap + $cout_half}]
 set cout_y [expr {$cap_floor + $cout_half}]
@@ -569,10 +583,15 @@ set strap_low [expr {$bar_y + $cbypass_half + 1.5}]
 rect metal5 $grid_left $strap_low [expr {$csupply_x - $csupply_half + 0.8}] [expr {$strap_low + $grid_width}]
 
 # substrate ties beside the dummy units and along the bottom
-taps $left_x [expr {$vss_y + $tap_pitch}] $left_x $cap_floor
-taps $right_x [expr {$vss_y + $tap_pitch}] $right_x $row_pitch
-rect metal1 [expr {$left_x - 0.3}] $vss_y [expr {$left_x + 0.3}] [expr {$vss_y + $tap_pitch}]
-rect metal1 [expr {$right_x - 0.3}] $vss_y [expr {$right_x + 0.3}] [expr {$vss_y + $tap_pitch}]
+# xrle reaches under both columns, so they start above its plate and drop to the grid on Metal5.
+set link_y [expr {$rle_plate_top + 1.3}]
+taps $left_x [expr {$link_y + 1.0}] $left_x $cap_floor
+taps $right_x [expr {$link_y + 1.0}] $right_x $row_pitch
+foreach x [list $left_x $right_x] {
+    via {via1 via2 via3 via4} $x $link_y 1.0
+    rect metal1 [expr {$x - 0.5}] [expr {$link_y - 0.5}] [expr {$x + 0.5}] [expr {$link_y + 1.0}]
+    rect metal5 [expr {$x - 0.5}] $grid_low [expr {$x + 0.5}] $link_y
+}
 taps [expr {$grid_left + 1.0}] $vss_y [expr {$array_right + 1.0}] $vss_y
 
 # ports
@@ -583,7 +602,8 @@ pin emitter metal3 [expr {$emitter_x - 0.5}] $emitter_low [expr {$emitter_x + 0.
 pin collector metal3 [expr {$centre_x - 0.5}] [expr {$collector_y - $collector_half}] [expr {$centre_x + 0.5}] [expr {$collector_y + $collector_half}]
 pin tank metal6 [expr {$cout_x - 1.0}] [expr {$cap_floor + 1.0}] [expr {$cout_x + 1.0}] [expr {$cap_floor + 3.0}]
 pin rf_out metal5 [expr {$out_x + 1.0}] [expr {$cap_floor + 1.0}] [expr {$out_x + 3.0}] [expr {$cap_floor + 3.0}]
-pin vbias $vbias_layer [expr {[lindex $vbias_xs end] - 1.0}] [expr {$vbias_y - 0.3}] [expr {[lindex $vbias_xs end] + 0.2}] [expr {$vbias_y + 0.3}]
+pin vbias metal3 [expr {[lindex $vbias_xs end] - 1.0}] [expr {$vbias_y - 0.3}] [expr {[lindex $vbias_xs end] + 0.2}] [expr {$vbias_y + 0.3}]
+pin replica_bias metal3 [expr {[lindex $replica_bias_xs end] - 1.0}] [expr {$replica_bias_y - 0.3}] [expr {[lindex $replica_bias_xs end] + 0.2}] [expr {$replica_bias_y + 0.3}]
 pin replica metal1 [expr {$last_replica - 0.8}] [expr {$replica_y - 0.2}] [expr {$last_replica + 0.3}] [expr {$replica_y + 0.2}]
 pin vdd metal6 [expr {$rd1_x - $top_width / 2.0}] [expr {$rd1_top}] [expr {$rd1_x + $top_width / 2.0}] [expr {$rd1_top + 1.0}]
 pin vss metal1 [expr {$centre_x - 1.0}] [expr {$grid_low + 0.2}] [expr {$centre_x + 1.0}] [expr {$grid_high - 0.2}]
