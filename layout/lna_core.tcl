@@ -49,7 +49,9 @@ set plate_high 5.19
 set emitter_bus {-12.2 -10.6}
 set replica_bus {-15.8 -13.6}
 set tab_left -2.4
-set trunk_width 3.0
+set trunk_gap 1.05
+set trunk_clear 3.0
+set sheet_clear 4.5
 set feed_pitch 0.6
 set tap_x_gap 1.0
 set tap_pitch 5.0
@@ -375,10 +377,13 @@ vias via1 [expr {$last_replica + 0.7}] [expr {$bar_low + 0.15}] [expr {$bar_righ
 name cascode metal1 $centre_x $bar_y
 
 # replica bus, fed from both ends by trunks down to the replica's emitter resistor
-set trunk_left [expr {$first_replica + $tab_left - 0.6 - $trunk_width}]
-set trunk_right [expr {$last_replica + 4.7}]
-set trunk_end [expr {$trunk_right + $trunk_width}]
-set trunks [list $trunk_left $trunk_right]
+# Each trunk fills the room between a tap column and the Cu block, and the trunks meet on a sheet
+# below the Cu block, because the replica must see no more wiring than the core's emitter bus.
+set trunk_left [expr {$left_x + $trunk_gap}]
+set trunk_end [expr {$slot_count * $unit_pitch + 3.15 + $tap_x_gap - $trunk_gap}]
+set trunks [list $trunk_left [expr {$column_first - $cu_half - $trunk_clear}] \
+    [expr {$column_last + $cu_half + $trunk_clear}] $trunk_end]
+set sheet_top [expr {$cu_y - $cu_half - $sheet_clear}]
 rect metal2 $trunk_left $replica_low $trunk_end $replica_high
 name replica_common metal2 $centre_x [expr {($replica_low + $replica_high) / 2.0}]
 
@@ -400,10 +405,12 @@ set plate_left [expr {min($trunk_left, $rle_left - 0.3)}]
 set plate_right [expr {max($trunk_end, $rle_right + 0.3)}]
 plates {metal3 metal4} $plate_left [expr {$rle_top - 0.23}] $plate_right $rle_plate_top
 vias via3 [expr {$plate_left + 0.2}] [expr {$rle_top + 0.2}] [expr {$plate_right - 0.2}] [expr {$rle_plate_top - 0.2}]
-foreach x $trunks {
-    rect metal4 $x [expr {$rle_top + 1.0}] [expr {$x + $trunk_width}] $replica_high
-    plates {metal3} $x $replica_low [expr {$x + $trunk_width}] $replica_high
-    vias {via2 via3} [expr {$x + 0.2}] [expr {$replica_low + 0.2}] [expr {$x + $trunk_width - 0.2}] [expr {$replica_high - 0.2}]
+plates {metal3 metal4} $trunk_left $rle_plate_top $trunk_end $sheet_top
+vias via3 [expr {$trunk_left + 0.2}] [expr {$rle_plate_top - 0.2}] [expr {$trunk_end - 0.2}] [expr {$sheet_top - 0.2}]
+foreach {x1 x2} $trunks {
+    plates {metal3 metal4} $x1 $sheet_top $x2 $replica_high
+    vias via3 [expr {$x1 + 0.2}] [expr {$sheet_top - 0.2}] [expr {$x2 - 0.2}] [expr {$replica_high - 0.2}]
+    vias via2 [expr {$x1 + 0.2}] [expr {$replica_low + 0.2}] [expr {$x2 - 0.2}] [expr {$replica_high - 0.2}]
 }
 rect metal1 $rle_left [expr {$vss_y + 0.3}] $rle_right [lindex $rle_pads 1]
 
