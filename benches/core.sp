@@ -29,18 +29,12 @@ xle_s s_emitter 0 coil l={le}
 xls_s s_collector s_tank coil l={ls}
 xlp_s s_tank s_supply coil l={lp}
 vsense s_supply vdd 0
-xcore_s s_base s_emitter s_collector s_tank s_out diode 0 s_replica vdd 0 lna_core
+* The replica is fed as during the search, because its HBTs at zero current stall the operating
+* point at slow_hot.
+xcore_s s_base s_emitter s_collector s_tank s_out diode diode s_replica vdd 0 lna_core
 vreplica_s s_replica 0 {vdd-0.5}
 cextra_s s_collector 0 {cextra}
 vport2 s_out 0 dc 0 ac 0 portnum=2 z0=50
-
-* copy for the replica's current, fed as during the search
-* The two copies above have the replica cut, as it is once the code is latched.
-xcore_d 0 d_emitter d_collector d_tank 0 diode diode d_replica vdd 0 lna_core
-xle_d d_emitter 0 coil l={le}
-xls_d d_collector d_tank coil l={ls}
-xlp_d d_tank vdd coil l={lp}
-vreplica_d d_replica 0 {vdd-0.5}
 
 * copy for noise
 * ngspice 45 adds tnom in Celsius to a resistor's instance temp in .noise, so -10.15 gives 290 K.
@@ -52,7 +46,7 @@ xlb_n n_in n_base coil l={lb}
 xle_n n_emitter 0 coil l={le}
 xls_n n_collector n_tank coil l={ls}
 xlp_n n_tank vdd coil l={lp}
-xcore_n n_base n_emitter n_collector n_tank n_out diode 0 n_replica vdd 0 lna_core
+xcore_n n_base n_emitter n_collector n_tank n_out diode diode n_replica vdd 0 lna_core
 vreplica_n n_replica 0 {vdd-0.5}
 cextra_n n_collector 0 {cextra}
 rload n_out 0 50 noisy=0
@@ -79,10 +73,10 @@ alter ibias dc = $&ibias_now
 
 op
 let ic_core_ma = -i(vsense)*1e3
-let ic_replica_ma = -i(vreplica_d)*1e3
+let ic_replica_ma = -i(vreplica_s)*1e3
 let vce1_v = v(xcore_s.middle) - v(xcore_s.unit_emitter1)
 let vce2_v = v(s_collector) - v(xcore_s.middle)
-let vce2r_v = v(d_replica) - v(xcore_d.replica_middle)
+let vce2r_v = v(s_replica) - v(xcore_s.replica_middle)
 let vbias_v = v(diode)
 print ic_core_ma ic_replica_ma vce1_v vce2_v vce2r_v vbias_v
 
