@@ -29,7 +29,7 @@ set cout_side 30.5
 set csupply_side 40
 
 # floorplan
-set slots {replica core core replica replica core core replica replica core core replica replica core core replica}
+set slots {replica replica replica core core replica core core core core replica core core replica replica replica}
 set dummy_strips 2
 set ru_offset 1.6
 set re_offset -0.9
@@ -207,7 +207,7 @@ set vss_y [expr {$rle_y - 3.0}]
 set grid_low [expr {$vss_y - $grid_width / 2.0}]
 set grid_high [expr {$vss_y + $grid_width / 2.0}]
 
-# core pairs share one cascode unit and a pair of Cu plates straight below them
+# core pairs share one cascode unit
 set pairs {}
 set run {}
 for {set k 0} {$k < $slot_count} {incr k} {
@@ -220,11 +220,26 @@ for {set k 0} {$k < $slot_count} {incr k} {
     }
 }
 set core_count [expr {2 * [llength $pairs]}]
-set cu_columns {}
+# Cu plates as close under their units as the plate pitch allows, spread out from the middle
+set half_count [expr {$core_count / 2}]
+set cu_centre [expr {$centre_x + $ru_offset}]
+set ideal {}
 foreach pair $pairs {
-    set pair_x [expr {([lindex $pair 0] + [lindex $pair 1]) * $unit_pitch / 2.0 + $ru_offset}]
-    lappend cu_columns [expr {$pair_x - $cu_pitch / 2.0}] [expr {$pair_x + $cu_pitch / 2.0}]
+    foreach k $pair {
+        lappend ideal [expr {$k * $unit_pitch + $ru_offset}]
+    }
 }
+set right_columns {}
+set previous [expr {$cu_centre - $cu_pitch / 2.0}]
+for {set c $half_count} {$c < $core_count} {incr c} {
+    set previous [expr {max([lindex $ideal $c], $previous + $cu_pitch)}]
+    lappend right_columns $previous
+}
+set cu_columns {}
+foreach x [lreverse $right_columns] {
+    lappend cu_columns [expr {2.0 * $cu_centre - $x}]
+}
+set cu_columns [concat $cu_columns $right_columns]
 
 # input row: every unit alike, Re and the short Ru straight under it
 # Core and replica units have the same base plate, stack, emitter strap and inner pad array, and
