@@ -478,10 +478,11 @@ Cooling of the core when the replica is cut
    The simulator couples no heat between devices, so the cooling was estimated from a point
    source on a silicon half-space (148 W/m/K), which gives 0.185 K/mW at the units' 5.8 um pitch
    against the unit's own 11 K/mW. Each replica unit dissipates about 0.29 mW in Q1r and 0.21 mW
-   in Q2r (6.21 um above). In a row of 16 slots ordered R CC RR CC RR CC RR CC R, each core Q1
-   unit cools by 0.21 to 0.26 K when the replica is cut, 0.23 K on average. At 3.4 % a kelvin at
-   fixed Vbe and a degeneration factor of 3.3, the core falls by about 0.24 %, which offsets part
-   of the base-current step and is not in the simulated figures. Deep trench isolation only
+   in Q2r (6.21 um above). In the drawn row of 16 slots, ordered R R R CC R CC CC R CC R R R (Row
+   order of the eight-unit replica, below), each core Q1 unit cools by 0.16 to 0.24 K when the
+   replica is cut, 0.20 K on average, against 0.21 to 0.26 K in the order R CC RR CC RR CC RR CC R.
+   At 3.4 % a kelvin at fixed Vbe and a degeneration factor of 3.3, the core falls by about
+   0.21 %, which offsets part of the base-current step and is not in the simulated figures. Deep trench isolation only
    lowers the coupling, so this bounds it from above.
 
 Diode unit drawn apart from the core unit
@@ -498,8 +499,10 @@ Its figures below come from that extraction unless they say otherwise. The wirin
 that its resistance costs little, which an RC extraction outside CI shows (RC extraction, below).
 
 Each Q1 collector abuts its Q2 emitter (two Q1 units under each core Q2 unit, one Q1r under each
-Q2r), the replica units are interleaved with the core units in the order R CC R CC CC R CC R at a
-5.8 um pitch in one orientation, and both rows end in dummy units. The core's area is 18,442 um2
+Q2r), the eight replica units are interleaved with the core units in the order R R R CC R CC CC R
+CC R R R at a 5.8 um pitch in one orientation, and both rows end in dummy units. The core's Ru
+pieces end on the vbias line and the replica's on the replica_bias line beside it, at the top of
+the Ru array. The core's area is 27,706 um2
 (``signoff run signoff/lna_core.toml``). The extracted capacitance of the RF nodes, from the core
 bench's netlist at typ in ``signoff sim signoff/goolna.toml core rf top -j 3 --samples 0 --out
 build/c/run``, stands against the schematic's first estimates as follows.
@@ -513,7 +516,7 @@ build/c/run``, stands against the schematic's first estimates as follows.
      - Extracted, in all
    * - base
      - 5 fF
-     - 4.4 fF
+     - 4.2 fF
      - 10.7 fF
    * - unit_base, each
      - none
@@ -529,20 +532,24 @@ build/c/run``, stands against the schematic's first estimates as follows.
      - 12.8 fF
    * - collector
      - 5 fF
-     - 3.3 fF
-     - 6.4 fF
+     - 3.2 fF
+     - 6.2 fF
    * - tank
      - 3 fF
-     - 3.4 fF
-     - 7.1 fF
+     - 4.2 fF
+     - 6.5 fF
    * - cascode
      - 5 fF
-     - 20.4 fF
-     - 37.5 fF
+     - 23.0 fF
+     - 42.6 fF
    * - vbias
      - 10 fF
-     - 3.5 fF
-     - 6.4 fF
+     - 2.0 fF
+     - 5.7 fF
+   * - replica_bias
+     - none
+     - 4.0 fF
+     - 7.5 fF
 
 Most of the emitter's capacitance comes from the eight Re pads and the emitter bus, and 1.6 fF of
 it couples to the replica's bus. The middle node's comes from the bar that joins the four Q2
@@ -678,7 +685,7 @@ Resistor pads joined at one point
    first drawn as one resistor 69.85 um wide with a 1.8 um strip over its pad, was joined at one
    end through 0.87 ohm of pad, and the strip carried the trunks' current along the row to that
    point. The replica then drew 1.971 mA at typ on the RC extraction, and shorting that one
-   resistor of the netlist alone gave 1.991 mA. xrle is now eight pieces of 8.73 um in parallel
+   resistor of the netlist alone gave 1.991 mA. xrle then became eight pieces of 8.73 um in parallel
    (1.977 mA), and the strip over their pads is 5.8 um tall on Metal3 and Metal4 (1.993 mA). A
    first strip that tall reached up to the Cu block and added 0.5 fF between each unit_base and
    the replica's bus, so xrle and its strip now sit below the Ru feeds.
@@ -702,6 +709,53 @@ Cascode bar under the middle node's straps
    A first bar 2.9 um tall ran under the Metal3 join of the Q2 emitters and carried 4.8 fF of the
    middle node's capacitance. The join now lies over the pair straps at the Q1 collectors, the bar
    is 1.7 um tall and reaches each Q2 base on a short tab, and the coupling is 3.2 fF.
+
+Row order of the eight-unit replica
+   The eight-unit replica was first drawn in the order R CC RR CC RR CC RR CC R, which spreads the
+   core units over 14 slots. The emitter, middle node, collector and base then carried 31.0, 14.8,
+   8.5 and 13.4 fF in all, the core bench gave S21 of 9.80 dB at slow_hot, and ``make
+   sensitivity`` gave 9.61, 9.80 and 8.18 dB. No pair of Ls from 190 to 210 pH and Lp from 140 to
+   170 pH held more than 8.63 dB with 5 fF more or less at the collector (``signoff sim
+   signoff/goolna.toml core --corner slow_hot --at ls=190p,195p,200p,205p,210p --at
+   lp=140p,147p,155p,163p,170p --at cextra=-5f,0,5f -j 3``). The row is now R R R CC R CC CC R
+   CC R R R, whose core units span ten slots as in the four-unit drawing, and ``make
+   sensitivity`` gives 9.04, 10.18 and 9.17 dB with Ls at 210 pH and Lp at 155 pH, so the coils
+   stay. Both orders are symmetric about the middle of the row, so the core and the replica share
+   one centroid.
+
+Cu necks of a spread row
+   With the Cu block at a uniform 8.3 um pitch in the middle of a wider row, the first core
+   unit's neck jogged into the second unit's, and LVS found unit_base1 and unit_base2 as one net.
+   Each plate now sits as close under its own unit as the plate pitch allows, spread out from
+   the middle of the row.
+
+Middle bypass riser off its pad
+   The middle third of the bypass is placed from the supply capacitor's edge, and with the wider
+   row the riser from the middle of the bar missed xrdamp3's pad, which LVS found open. The gap
+   between the two large capacitors now widens until the branch sits over the middle of the bar.
+
+Replica's emitter path with eight units
+   With the replica's bus taken down to xrle by two 3 um Metal4 trunks, at a fixed 4 mA of core
+   current the replica drew 3.930, 3.937, 3.966 and 3.884 mA at typ, slow_cold, slow_hot and
+   fast_cold on the RC extraction (core bench), against 4.002 mA at typ on the capacitance-only
+   one. Solving the extracted wire network alone at 0.5 mA a unit put the replica's Re pads
+   about 3 mV above the core's, as if 0.75 ohm were added to xrle's 1.43 ohm, because the two
+   trunks carried the whole 4 mA over about 27 um. Each trunk now fills the room between its tap
+   column and the Cu block on Metal3 and Metal4, 3 um clear of the plates, and the trunks meet on
+   a sheet that reaches from xrle's plate to 4.5 um below the Cu block. xrle keeps the coil's
+   1.43 ohm (eight pieces of 17.46 um), and the replica draws 3.991, 3.985, 3.993 and 3.996 mA on
+   the RC extraction and 4.002, 3.993, 3.998 and 4.017 mA on the capacitance-only one. A first
+   sheet 1.8 um below the Cu block put 1.8 fF between the base and replica_common against
+   0.6 fF, and cost 0.08 dB of S21 at typ on the RC extraction. xrle is wider than the row, so
+   the two tap columns beside the dummy units start above its plate and reach the vss grid on
+   Metal5.
+
+Replica cut in the core bench
+   With replica_bias held at ground in the core bench, as bias_dac holds it once the code is
+   latched, the operating point at slow_hot did not converge within the bench's minute on the
+   extracted core (a singular matrix at the Q1 substrate nodes), because HBTs at zero current
+   stall it. The core bench now feeds replica_bias from its stand-in bias, as during the search,
+   so ic_replica_ma reads the replica at the core's 4 mA. The rf and top benches keep the cut.
 
 Line inductance
    Magic extracts no inductance, so the longer lines were estimated by hand with the partial
@@ -733,8 +787,8 @@ Line inductance
         - 11.5 pH (1.4 pH for the eight)
         - Lb
       * - cascode bar, Metal1 1.7 um, to the nearest branches
-        - 16 to 33 um
-        - 8 to 11 pH at each Q2 base
+        - 4 to 22 um
+        - 2 to 8 pH at each Q2 base
         - the bypass
 
    The le of 38 pH in spice/goolna.sp and the benches stands for the whole emitter inductance, so
