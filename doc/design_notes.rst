@@ -667,7 +667,11 @@ Cascode bar inductance
    fast_cold, 25 pH in series with each Q2 base left a least mu of 1.010 from 5 to 110 GHz and
    30 pH took it to 0.990 at 74 GHz. The third branch in the middle brings every Q2 base within
    about 33 um of bar of one branch and 16 um of the other, and with it 10, 20 and 30 pH added to
-   each Q2 base give a least mu of 1.105, 1.066 and 1.025 at fast_cold.
+   each Q2 base give a least mu of 1.105, 1.066 and 1.025 at fast_cold. In the eight-unit drawing
+   every Q2 base lies within about 22 um of bar of both its nearest branches, and on its RC
+   extraction at fast_cold the least mu from 5 to 110 GHz is 1.146 as drawn and 1.110, 1.070 and
+   1.028 with 10, 20 and 30 pH added to each Q2 base (the core bench's RC netlist with the
+   inductors added, swept from 0.1 to 300 GHz and read with benches/mu_wide.py).
 
 Replica wired unlike the core
    The first drawing ran the replica's outer Re pads on Metal1 to a 0.4 um Metal1 line 64 um long
@@ -909,24 +913,24 @@ RC extraction
         - slow_hot
         - fast_cold
       * - core S21, least from 57 to 64 GHz, RC
-        - 12.14 dB
-        - 11.46 dB
-        - 10.03 dB
-        - 13.08 dB
+        - 12.10 dB
+        - 11.48 dB
+        - 10.05 dB
+        - 13.02 dB
       * - the same, capacitance only
-        - 12.06 dB
-        - 11.49 dB
-        - 10.14 dB
-        - 12.94 dB
+        - 12.02 dB
+        - 11.52 dB
+        - 10.18 dB
+        - 12.88 dB
       * - core noise figure at 60 GHz, RC
-        - 4.38 dB
-        - 4.64 dB
+        - 4.39 dB
+        - 4.65 dB
         - 6.05 dB
-        - 3.30 dB
+        - 3.31 dB
       * - the same, capacitance only
-        - 4.28 dB
+        - 4.29 dB
         - 4.54 dB
-        - 5.91 dB
+        - 5.92 dB
         - 3.22 dB
       * - core mu, least from 1 to 110 GHz, RC
         - 1.041
@@ -939,39 +943,37 @@ RC extraction
         - 1.046
         - 1.033
       * - trim error, RC
-        - +0.79 %
-        - +0.51 %
-        - -0.25 %
-        - +0.10 %
+        - -0.39 %
+        - +0.40 %
+        - +1.63 %
+        - -1.10 %
       * - the same, capacitance only
-        - +0.22 %
-        - -0.36 %
-        - -0.52 %
-        - -1.42 %
+        - -0.03 %
+        - +0.47 %
+        - +1.28 %
+        - -1.79 %
       * - code, RC and capacitance only
-        - 39, 37
-        - 41, 39
-        - 41, 40
-        - 39, 35
+        - 37, 36
+        - 40, 39
+        - 42, 41
+        - 37, 34
       * - top gain at 60 GHz, RC
-        - 12.34 dB
+        - 12.30 dB
         - 11.71 dB
-        - 10.42 dB
-        - 13.39 dB
-      * - the same, capacitance only
-        - 12.24 dB
-        - 11.68 dB
         - 10.47 dB
-        - 13.19 dB
+        - 13.33 dB
+      * - the same, capacitance only
+        - 12.22 dB
+        - 11.70 dB
+        - 10.53 dB
+        - 13.14 dB
 
-   On the RC extraction the untrimmed error at code 32 is -7.8 to -10.5 %, about 1.6 % lower than
-   on the capacitance-only one, because the wiring adds to each unit's degeneration, and the
-   search answers with codes two to four steps higher. S11 stays at -9.97 dB or below (fast_cold),
-   so the stretch row of -10 dB is missed by 0.03 dB on the RC extraction only. The least mu from
-   5 to 110 GHz on the RC extraction is 1.142 at 71 GHz at fast_cold and above 1.18 at the other
-   corners
-   (``signoff sim build/rc/goolna.toml core -j 3 --at sweep_points=600 --at sweep_start=0.1e9
-   --at sweep_stop=300e9``, read with benches/mu_wide.py).
+   On the RC extraction the untrimmed error at code 32 is -7.6 to -11.7 %, 0.6 to 2.6 % lower
+   than on the capacitance-only one, because the wiring adds to each unit's degeneration, and the
+   search answers with codes one to three steps higher. S11 stays at -9.97 dB or below
+   (fast_cold), so the stretch row of -10 dB is missed by 0.03 dB on the RC extraction only. The
+   least mu from 5 to 110 GHz on the RC extraction is 1.146 at 70 GHz at fast_cold (Cascode bar
+   inductance, above).
 
    ``make rc-spread`` runs top at typ over 20 fixed-seed mismatch samples on the RC extraction
    (``signoff sim build/rc/goolna.toml top --corner typ --samples 20 -j 3 --out build/rc/spread``,
