@@ -373,8 +373,14 @@ Coils of the ratio bench
    deviation of 1.97 %, so mean plus three sigma is 6.0 %, as the budget foretold, and the 5 %
    aim is not met. The least and greatest samples are -4.43 % and +3.51 %, and none lies beyond
    5 %. In the worst sample the core sat 2.6 % low at code 32 and the search moved the code to
-   30, so the replica read about 7 % off the core. The untrimmed sigma is 3.17 %. The extracted
-   core has not been drawn with attempt 3 yet, so the populations above are on the schematic.
+   30, so the replica read about 7 % off the core. The untrimmed sigma is 3.17 %.
+
+   On the core drawn with attempt 3 (Drawn core, below) the same run took 23 minutes on three
+   cores. The signed trimmed error has a mean of -0.25 % and a standard deviation of 1.57 %, so
+   the mean's magnitude plus three sigma is 4.97 %, against 6.0 % for attempt 1 on the first
+   drawing, and the 5 % aim is met by 0.03 %. The least and greatest samples are -3.80 % (sample
+   3, code 36, untrimmed -9.79 %) and +3.16 %, against -4.43 % and +3.51 %, none lies beyond 5 %,
+   and the untrimmed sigma is 2.99 %.
 
 Tail of the trimmed error
    A held-out population of 60 samples at typ on the extracted core with attempt 1 had one
