@@ -220,6 +220,7 @@ for {set k 0} {$k < $slot_count} {incr k} {
     }
 }
 set core_count [expr {2 * [llength $pairs]}]
+
 # Cu plates as close under their units as the plate pitch allows, spread out from the middle
 set half_count [expr {$core_count / 2}]
 set cu_centre [expr {$centre_x + $ru_offset}]
