@@ -255,6 +255,14 @@ Run time
    (exit 0, empty HOME), of which the goolna configuration's rows took 382 s and its three
    faults 149 s. ``signoff run signoff/goolna.toml`` alone took 8.3 minutes and 41 minutes of CPU.
 
+Time-outs on the redrawn core
+   The redrawn core with its eight-unit replica extracts to a larger netlist, and one top run at
+   slow_cold took 77 s alone (``signoff sim signoff/goolna.toml top --corner slow_cold --samples
+   0``, extracted). In a clean-clone ``.ci/run`` that shared the machine with a 60-sample design
+   run, the top runs took 80 to 114 s, and top at slow_cold, three of the 20 samples and the rf
+   bench at slow_cold outlasted their 2 minutes, so ten rows gave no value and both circuit faults
+   could catch nothing. The top and rf benches now have 4 minutes and the model bench 6.
+
 Mismatch of the core-to-replica ratio
 -------------------------------------
 
