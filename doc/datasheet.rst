@@ -19,12 +19,14 @@ to vdd and a series capacitor Cout. An rppd divider with a damped bypass holds t
 that each HBT stays below 1 V of collector-emitter voltage.
 
 The bias loop sets the core collector current to 200 times the outside reference iref, which is
-4 mA at 20 uA. A replica of the cascode (four units) is interleaved with the core units and shares
-their base feed. bias_dac sinks a current into the diode HBT Qd, whose base voltage feeds the core
-and the replica through the units' own Ru. That current is a copy of iref scaled by a 6-bit PMOS
+4 mA at 20 uA. A replica of the cascode with the core's eight units is interleaved with the core
+units. bias_dac sinks a current into the diode HBT Qd, whose base voltage feeds the core and, while
+the search runs, the replica through the units' own Ru. Once the code is latched, bias_dac cuts
+the replica's feed, so the replica draws no power while the amplifier runs. That current is a copy of iref scaled by a 6-bit PMOS
 DAC, from 60 % of its mid-scale value at code 0 to 139 % at code 63 in steps of 1.25 %. The
-comparator weighs a sixteenth of the replica's collector current against iref, and sar_ctrl
-searches for the code. A half-step DAC cell is turned on with done, so the search rounds instead
+comparator weighs a thirty-second of the replica's collector current against iref, and sar_ctrl
+searches for the code. The comparator trips at 197.8 iref, because the core's current steps up by
+about 8 / beta when the replica's base currents leave vbias at the cut. A half-step DAC cell is turned on with done, so the search rounds instead
 of truncating.
 
 .. list-table:: Blocks
@@ -34,7 +36,7 @@ of truncating.
      - Contents
      - Simulated from
    * - lna_core
-     - eight input and four cascode units, four replica units, every Cu, Ru and Re, the cascode
+     - eight input and four cascode units, eight replica units, every Cu, Ru and Re, the cascode
        divider and its bypass, Cout and the supply capacitor
      - extracted layout (capacitance only)
    * - coils Lb, Le, Ls, Lp
@@ -44,7 +46,8 @@ of truncating.
      - 40 fF cap_cmim from rf_in to vss
      - schematic
    * - bias_dac
-     - iref copy, 6-bit PMOS current-steering DAC with half-step cell, diode HBT Qd
+     - iref copy, 6-bit PMOS current-steering DAC with half-step cell, diode HBT Qd, the
+       replica's feed switch
      - schematic
    * - comparator
      - replica and iref mirrors, pass device, threshold stage, output inverter
@@ -63,8 +66,9 @@ Operation
 
 With pgood low, sar_ctrl holds code 32 and done low, and the core runs at its untrimmed current.
 When pgood rises, the search waits 2 cycles in the synchroniser and 8 cycles for the bias to
-settle, and then tries each of the six bits from the MSB down for 8 cycles. It latches the code,
-raises done and turns on the half-step cell. The code then holds until pgood falls. The latch
+settle, and then tries each of the six bits from the MSB down for 8 cycles. It latches the code
+and raises done, which turns on the half-step cell and cuts the replica's feed. The code then
+holds until pgood falls. The latch
 takes 58.3 cycles of the 20 MHz clock (2.9 us) at every corner.
 
 Once done is high the amplifier runs at its trimmed bias, and the figures of the electrical
@@ -185,67 +189,67 @@ burst through the whole circuit between 50 ohm terminations.
      - Bench
    * - S21, least from 57 to 64 GHz
      - at least 9 dB
-     - 12.54 dB
-     - 10.48 dB (slow_hot)
+     - 12.01 dB
+     - 10.21 dB (slow_hot)
      - extracted
      - rf
    * - S11, greatest from 59 to 63 GHz
      - at most -7 dB
-     - -12.87 dB
-     - -10.73 dB (fast_cold)
+     - -11.67 dB
+     - -10.02 dB (fast_cold)
      - extracted
      - rf
    * - noise figure at 60 GHz, from .noise
      - at most 7.5 dB
-     - 4.14 dB
-     - 5.77 dB (slow_hot)
+     - 4.29 dB
+     - 5.91 dB (slow_hot)
      - extracted
      - rf
    * - mu, least from 1 to 110 GHz
      - above 1
-     - 1.045
-     - 1.038 (fast_cold)
+     - 1.040
+     - 1.033 (fast_cold)
      - extracted
      - rf
    * - Vce, greatest of the cascode HBTs
      - under 1 V
-     - 0.850 V
-     - 0.893 V (slow_cold)
+     - 0.854 V
+     - 0.896 V (slow_cold)
      - extracted
      - rf
    * - gain at 60 GHz of the whole circuit
      - at least 9 dB
-     - 12.70 dB
-     - 10.83 dB (slow_hot)
+     - 12.22 dB
+     - 10.53 dB (slow_hot)
      - extracted
      - top
    * - total power from both rails after calibration
      - at most 13 mW, typ only
-     - 10.56 mW
+     - 7.35 mW
      -
      - extracted
      - top
    * - trimmed core current error, magnitude
      - at most 5 %
-     - 0.22 %
-     - 1.42 % (fast_cold)
+     - 0.03 %
+     - 1.79 % (fast_cold)
      - extracted
      - top
    * - trimmed core current error, 20 mismatch samples at typ
      - at most 5 %, every sample
      -
-     - 2.68 % (worst sample)
+     - 3.80 % (worst sample)
      - extracted
      - top
    * - untrimmed core current error at code 32, signed
      - reported
      - -6.2 %
-     - -9.7 %
+     - -11.1 % (slow_hot)
      - extracted
      - top
    * - untrimmed error, sigma over 20 mismatch samples at typ
      - reported
-     - 2.94 %
+     - 2.79 %
      -
      - extracted
      - top
@@ -257,8 +261,8 @@ burst through the whole circuit between 50 ohm terminations.
      - top
    * - stretch: S11, greatest from 59 to 63 GHz
      - at most -10 dB
-     - -12.87 dB
-     - -10.73 dB (fast_cold)
+     - -11.67 dB
+     - -10.02 dB (fast_cold)
      - extracted
      - rf
    * - stretch: noise figure at 60 GHz, typ only
@@ -269,19 +273,40 @@ burst through the whole circuit between 50 ohm terminations.
      - rf
    * - core noise figure at 60 GHz
      - at most 7.5 dB
-     - 4.14 dB
-     - 5.77 dB (slow_hot)
+     - 4.29 dB
+     - 5.92 dB (slow_hot)
      - extracted
      - core, ``signoff run signoff/lna_core.toml``
    * - input 1 dB compression point at 60 GHz, latched code, typ only
      - reported
-     - -11.2 dBm
+     - -10.7 dBm
      -
      - extracted
      - model
    * - model gain at 60 GHz against the transistors, magnitude of the difference, typ only
      - at most 0.7 dB
-     - 0.042 dB
+     - 0.039 dB
+     -
+     - model
+     - model
+   * - model phase at 60 GHz against the burst through the whole circuit, magnitude of the
+       difference, typ only (the project's own row)
+     - at most 5 degrees
+     - 2.71 degrees
+     -
+     - model
+     - model
+   * - model noise figure from its own output noise against the circuit's, magnitude of the
+       difference, typ only (the project's own row)
+     - at most 0.3 dB
+     - 0.023 dB
+     -
+     - model
+     - model
+   * - model compression near its 1 dB point against the circuit's bursts, magnitude of the
+       difference, typ only (the project's own row)
+     - at most 0.3 dB
+     - 0.002 dB
      -
      - model
      - model
@@ -291,7 +316,8 @@ burst through the whole circuit between 50 ohm terminations.
      -
      - model
      - logic
-   * - unknown or floating output bits after reset, Icarus
+   * - unknown or floating output bits 3 ns after each fall of pgood and after the next clock
+       edge, Icarus
      - 0
      - 0
      -
@@ -318,13 +344,78 @@ burst through the whole circuit between 50 ohm terminations.
 
 The compression point comes from the model bench's short bursts at the latched code on the
 extracted core. The model row compares the model's gain at 60 GHz with a -40 dBm burst through
-the whole self-calibrated circuit (model 12.739 dB, circuit 12.697 dB). The logic rows run the RTL
+the whole self-calibrated circuit (model 12.260 dB, circuit 12.221 dB). The logic rows run the RTL
 of sar_ctrl against the model of the analog part, and the flow rows time the routed sar_ctrl,
 with its wiring extracted by OpenRCX, at the kit's slow and fast cell corners, which do not follow
 the analog corners above.
 
-The drawn core costs about 0.8 dB of noise figure at typ against the schematic's 3.35 dB with the
-same coils, mostly through the plates of the input capacitors and the input match that they forced.
+The drawn core costs 0.44 dB of noise figure at typ against the schematic's 3.84 dB with the same
+coils (``signoff sim signoff/goolna.toml core --corner typ --schematic``), mostly through the
+capacitance of the middle node and of the unit bases.
+
+Wire resistance
+---------------
+
+Sign-off extracts lna_core for capacitance only. ``make rc`` runs the core, rf and top benches
+at the four corners on the same layout extracted with its wire resistance, as a design run
+outside CI. Its figures stand beside those of the sign-off run below, and are marked RC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Typical, RC
+     - Worst corner
+     - Worst corner, RC
+   * - S21, least from 57 to 64 GHz
+     - 12.01 dB
+     - 12.09 dB
+     - 10.21 dB (slow_hot)
+     - 10.10 dB (slow_hot)
+   * - noise figure at 60 GHz
+     - 4.29 dB
+     - 4.39 dB
+     - 5.91 dB (slow_hot)
+     - 6.04 dB (slow_hot)
+   * - S11, greatest from 59 to 63 GHz
+     - -11.67 dB
+     - -11.70 dB
+     - -10.02 dB (fast_cold)
+     - -9.97 dB (fast_cold)
+   * - mu, least from 1 to 110 GHz
+     - 1.040
+     - 1.041
+     - 1.033 (fast_cold)
+     - 1.034 (fast_cold)
+   * - Vce, greatest of the cascode HBTs
+     - 0.854 V
+     - 0.858 V
+     - 0.896 V (slow_cold)
+     - 0.900 V (slow_cold)
+   * - gain at 60 GHz of the whole circuit
+     - 12.22 dB
+     - 12.30 dB
+     - 10.53 dB (slow_hot)
+     - 10.47 dB (slow_hot)
+   * - total power after calibration
+     - 7.35 mW
+     - 7.33 mW
+     -
+     -
+   * - trimmed core current error, magnitude
+     - 0.03 %
+     - 0.39 %
+     - 1.79 % (fast_cold)
+     - 1.63 % (slow_hot)
+   * - trimmed core current error, 20 mismatch samples at typ
+     -
+     -
+     - 3.80 % (worst sample)
+     - RC_SPREAD_WORST_DS
+
+On the RC extraction S11 at fast_cold is 0.03 dB above the stretch target of -10 dB. Every limit
+of the specification is met there too.
 
 Start-up and pgood
 ------------------
@@ -335,8 +426,8 @@ search then sees the current that the core will keep. The top bench raises pgood
 after the rails settle, and reads the trimmed error and the power at least 10 us after done rises.
 
 A falling pgood resets the search at once and asynchronously. The code returns to 32, done falls
-and the half-step cell turns off, so the core sits at its untrimmed current (-6.2 % at typ and
--9.7 % at the worst corner). The search starts again when pgood rises and steps the code through
+the half-step cell turns off and the replica's feed is restored, so the core sits at its
+untrimmed current (-6.2 % at typ and -11.1 % at the worst corner). The search starts again when pgood rises and steps the code through
 its trials for 2.9 us before it latches. Gain, noise figure and match are not guaranteed from the
 fall of pgood until done rises again, so pgood must not toggle while the receiver is receiving.
 After a supply dip, pgood must again stay low until the rails and iref have been settled for
@@ -357,35 +448,40 @@ ratio offset step --samples 40 -j 3``).
      - Mean
      - Sigma
      - Sigma in the core current
-   * - core-to-replica ratio
-     - -0.12 %
-     - 1.98 %
-     - 1.98 %
-   * - comparator offset
-     - -0.07 %
-     - 0.29 %
-     - 0.29 %
+   * - core-to-replica ratio, read after the replica's feed is cut
+     - +1.01 %
+     - 1.69 %
+     - 1.69 %
+   * - comparator offset, with its trip at 197.8 iref
+     - -1.05 %
+     - 0.28 %
+     - 0.28 %
    * - DAC step at code 32
-     - 1.227 % of the current
+     - 1.223 % of the current
      - 0.002 %
      - 0.35 % (one step, uniform)
    * - half step
-     - 0.499 of a step
+     - 0.500 of a step
      - 0.010 of a step
      - 0.01 %
 
-The terms add to a sigma of 2.03 % about a mean of -0.19 %, so mean plus three sigma is 6.3 %.
-``make mismatch60`` runs the whole circuit on the extracted core over 60 fixed-seed samples at typ
-(``signoff sim signoff/goolna.toml top --corner typ --samples 60``). The signed trimmed error has a
-mean of -0.13 % and a sigma of 1.97 %, so mean plus three sigma is 6.0 %, and the least and
-greatest samples are -4.43 % and +3.51 %. No sample lies beyond the 5 % limit, but the aim of
-bringing mean plus three sigma within 5 % is missed. The core-to-replica ratio sets the tail,
-through the kit's 10 % area sigma on every npn13G2.
+The ratio holds the step of about 1.05 % that the core takes when the replica's feed is cut, and
+the comparator's trip below 200 iref offsets it. The terms add to a sigma of 1.75 % about a mean
+of -0.05 %, so mean plus three sigma is 5.3 %. Over 1000 samples of the ratio bench alone
+(seed 101) the ratio's sigma is 1.52 %, which gives 4.8 %. ``make mismatch60`` runs the whole
+circuit on the extracted core over 60 fixed-seed samples at typ (``signoff sim
+signoff/goolna.toml top --corner typ --samples 60``). The signed trimmed error has a mean of
+-0.25 % and a sigma of 1.57 %, so mean plus three sigma is 4.97 %, within the 5 % aim by 0.03 %,
+and the least and greatest samples are -3.80 % and +3.16 %. The core-to-replica ratio sets the
+tail, through the kit's 10 % area sigma on every npn13G2.
+
+The hand estimate of the core's cooling when the replica's feed is cut, 0.24 % of core current
+at most, is not in any simulated figure, because the simulator couples no heat between devices.
 
 Area
 ----
 
-The area of lna_core is 15,412 um2 (``signoff run signoff/lna_core.toml``, drawn layout). It is
+The area of lna_core is 27,706 um2 (``signoff run signoff/lna_core.toml``, drawn layout). It is
 reported and not bound by any limit. The coils, the input capacitor, bias_dac, the comparator and
 sar_ctrl are not drawn, so the area of the whole circuit is not known.
 
@@ -395,10 +491,11 @@ sar_ctrl are not drawn, so the area of the whole circuit is not known.
    The drawn lna_core, from the GDS that layout/lna_core.tcl writes in Magic. Picture made by
    layout/picture.py (``make layout-picture``) in KLayout.
 
-The replica units are interleaved with the core units at a 5.8 um pitch in one orientation, and
-both rows end in dummy units. Each Q1 collector abuts its Q2 emitter. The eight Cu capacitors
-stand in a row below the units, and the 120 kohm Ru pieces form an array of their own beside the
-row.
+The eight replica units are interleaved with the core units in the order R R R CC R CC CC R CC R
+R R at a 5.8 um pitch in one orientation, symmetric about the middle of the row, and both rows
+end in dummy units. Each Q1 collector abuts its Q2 emitter. The eight Cu capacitors stand in a
+row below the units, and the 150 kohm Ru pieces form an array of their own beside the row. The
+cascode bias is bypassed by three damped branches along a wide cascode bar, and vss is a grid.
 
 Plots
 -----
@@ -484,23 +581,24 @@ phase and noise factor are interpolated in core current between the two measured
      - Value
      - Taken from
    * - GAIN_DB, PHASE_DEG
-     - 12.738 dB, -21.6 degrees
-     - S21 at 60 GHz, latched code 37
+     - 12.258 dB, -20.8 degrees
+     - S21 at 60 GHz, latched code 36
    * - UNTRIMMED_GAIN_DB, UNTRIMMED_PHASE_DEG
-     - 12.589 dB, -21.6 degrees
+     - 12.111 dB, -20.9 degrees
      - S21 at 60 GHz, code 32 with done low
    * - NF_DB, UNTRIMMED_NF_DB
-     - 4.141 dB, 4.165 dB
+     - 4.285 dB, 4.312 dB
      - .noise at 60 GHz, the same two codes
    * - P1DB_DBM, SMOOTHNESS
-     - -11.21 dBm, 1.96
-     - Rapp fit to twelve bursts from -40 to -4 dBm, 0.054 dB rms
+     - -10.75 dBm, 2.03
+     - Rapp fit to twelve bursts from -40 to -4 dBm, 0.053 dB rms
    * - TRIMMED_CURRENT, UNTRIMMED_CURRENT
-     - 1.0022, 0.9384
+     - 0.9997, 0.9376
      - core current over 200 iref, top bench's transient
    * - STEP_ERROR, OFFSET
-     - -0.0195, 0.0022
-     - fitted so that the bias model passes through both currents
+     - 0.334, -0.0003
+     - fitted so that the bias model passes through both currents, so STEP_ERROR also takes
+       up the core's step when the replica's feed is cut
    * - STEP_NS, SEED
      - 0.25 ns, 1
      - set by the user
@@ -516,11 +614,15 @@ Not covered
   .noise at the latched bias.
 - The coils are lumped models with a Q of 10 at 60 GHz and sit outside the drawn core. No
   electromagnetic model of the coils or of the wiring between the blocks was simulated.
-- The core is extracted for capacitance only. The resistance and inductance of its wiring are not
-  in the netlist.
+- Sign-off extracts the core for capacitance only. Its wire resistance is simulated only in the
+  RC design run (``make rc``), and the inductance of its wiring is estimated by hand and counted
+  in the coils (design notes, Drawn core, Line inductance).
 - bias_dac, the comparator and the input capacitor are simulated from their schematics.
 - Mismatch is simulated at typ only, over 20 samples in sign-off and 60 in ``make mismatch60``.
-  The trim's aim of mean plus three sigma within 5 % is missed (6.0 %).
+  The trim's aim of mean plus three sigma within 5 % is met by 0.03 % (4.97 %), and 20 samples
+  were run on the RC extraction (``make rc-spread``).
+- The core's cooling when the replica's feed is cut is a hand estimate (0.24 % of core current
+  at most), since the simulator couples no heat between devices.
 - Compression is measured at typ only and bound by no limit. The model holds no AM-PM and no
   frequency response away from the carrier.
 - Four more corners within the specification's ranges, which cross process, supply, temperature

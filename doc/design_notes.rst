@@ -1044,9 +1044,9 @@ model/goolna_model.sv takes every parameter from the model bench's own runs at t
 on the extracted core: S21 and the noise figure at 60 GHz at the latched code and at code 32
 before the latch, the core current at both, and a Rapp curve fitted to short bursts at twelve
 input levels from -40 to -4 dBm. ``signoff run signoff/goolna.toml`` gave at typ a model gain of
-12.739 dB against 12.697 dB for the 60 GHz burst through the whole self-calibrated circuit, so
-model.gain_error_db is 0.042 dB. The bench fits the bias model's comparator offset so that the
-model's search latches the circuit's code (37 at typ). The two codes therefore agree by
+12.260 dB against 12.221 dB for the 60 GHz burst through the whole self-calibrated circuit, so
+model.gain_error_db is 0.039 dB (0.042 dB on the first drawing). The bench fits the bias model's
+comparator offset so that the model's search latches the circuit's code (36 at typ). The two codes therefore agree by
 construction, and that agreement checks nothing.
 
 Rows beyond the gain

@@ -5,13 +5,20 @@ The first twelve rows below come from the review of the plan that was held befor
 work, with only the specification and the plan as its input. The pgood and model-bench rows
 were found after the design work had begun, and the next five rows come from a review of the
 first schematic, which read its netlists, operating points, node sensitivities, wider mismatch
-populations and measurement code. The last four rows come from a review of the drawn core, which
-also changed the model, logic and measurement code to show which checks could not fail. Each finding was shown with a failing case. The table gives
-its severity, the fix now in the design, and the run that covers it with what that run showed.
-Unless a row says otherwise, the figures come from ``signoff run signoff/goolna.toml`` on the
-extracted netlist of lna_core, as run by ``.ci/run``.
-The dac bench is a design run that no row of CI runs, and its figures come from
-``signoff sim signoff/goolna.toml dac``.
+populations and measurement code. The next twelve rows come from a review of the first drawn
+core, which read the layout script and its extracted netlist, the same layout extracted with its
+wire resistance, operating points, a wider mismatch population on other seeds, and mutations of
+the measurement, bench, model and logic code to show which checks could not fail. Each finding
+was shown with a failing case. The last row lists the cases that the replica cut after the
+search, the fix of the trim's tail, was run against during the design work. It had no review
+apart from that work.
+
+The table gives each finding's severity, the fix now in the design, and the run that covers it
+with what that run showed. Unless a row says otherwise, the figures come from ``signoff run
+signoff/goolna.toml`` on the capacitance-only extraction of lna_core, as run by ``.ci/run``.
+Figures marked RC come from ``make rc``, a design run outside CI on the same layout extracted
+with its wire resistance. The dac bench is a design run that no row of CI runs, and its figures
+come from ``signoff sim signoff/goolna.toml dac``.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +102,8 @@ The dac bench is a design run that no row of CI runs, and its figures come from
      - serious
      - Transient decks use a tstep of 10 ns and let the error control resolve
        the burst, which starts at a breakpoint. Every bench has a ``minutes``
-       bound in signoff/goolna.toml (top and rf 2, core, dac and comparator 1).
+       bound in signoff/goolna.toml (top and rf 4, model 6, core, dac and
+       comparator 1).
      - CI wall time, and the time of one top run at slow_cold in
        the design notes (Search and top bench): 48 s of analysis for top at slow_cold on the extracted core, 6.4 minutes of wall time for the whole ``.ci/run`` on a clean clone
    * - The power lines did not add up: four replica units carry 3.0 mW and the
@@ -168,6 +176,79 @@ The dac bench is a design run that no row of CI runs, and its figures come from
        S21, least for greatest, the sign of dtemp and others) failed at least
        one test. Moved band edges and the output-side mu were not among them,
        and they passed every test (below)
+   * - Every via of the first drawing was one 9 ohm cut, so each Re pad
+       reached the emitter strip through about 20 ohm and each Cu plate its
+       base through up to 39 ohm. On an RC extraction S21 at slow_hot fell
+       from 10.48 to 5.85 dB and the noise figure rose from 5.77 to 7.62 dB
+     - serious
+     - A cut array across every pad, neck and strip end, a 1.6 um Metal3
+       emitter bus with its port in the middle, Metal5 necks to the Cu
+       plates, and vss on a grid of every metal (design notes, Drawn core,
+       Single cuts in the RF paths).
+     - RC: S21 and the noise figure lie within 0.16 dB and 0.13 dB of the
+       capacitance-only figures at every corner. S21 at slow_hot is
+       10.10 dB (RC) against 10.21 dB, the noise figure at typ 4.39 dB (RC)
+       against 4.29 dB
+   * - About 69 ohm sat between the Q2 bases and ground (a 0.24 um line,
+       single cuts to the damping resistor and the bypass's return), and on
+       an RC extraction mu fell to 0.878 at fast_cold, below 1 from 42 to
+       63.5 GHz
+     - serious
+     - A 1.7 um Metal1 cascode bar under the whole row, and the bypass split
+       into three damped branches, one at each end of the bar and one fed
+       from its middle, every one on the vss grid.
+     - RC: mu from 1 to 110 GHz at least 1.034 (fast_cold), and 1.146 from 5
+       to 110 GHz. With 10, 20 and 30 pH added at each Q2 base it is 1.110,
+       1.070 and 1.028 (design notes, Cascode bar inductance)
+   * - The replica's emitters returned on a thin Metal1 line and the core's
+       through stacks to a Metal3 strip, so at a fixed core current the
+       replica drew 9.4 % less than its share on an RC extraction, and the
+       trim landed 9.9 % off at typ and ran to code 63 at fast_cold
+     - serious
+     - Every replica unit has a core unit's base plate, stacks, emitter strap
+       and pad arrays. Its bus reaches xrle through wide trunks and a sheet,
+       and xrle, drawn as eight pieces, keeps the emitter coil's 1.43 ohm.
+     - core bench at a fixed 4 mA: the replica draws 3.985 to 3.996 mA (RC)
+       and 3.993 to 4.017 mA. RC: trim error at most 1.63 % (slow_hot),
+       codes 37 to 42
+   * - Magic extracts no inductance, and the cascode line and the emitter
+       strip were tens of um long
+     - minor
+     - Each line estimated by hand and kept short. Le of 38 pH counts the
+       emitter bus and tabs (3.6 pH), Ls the collector bar (3 pH), whose
+       port moved to its middle.
+     - design notes, Drawn core, Line inductance, and the cascode bar test
+       with added inductance above
+   * - The documents said that drawing cost about 0.8 dB of noise figure
+       against the schematic's 3.35 dB with the same coils, but with the
+       coils of the time the schematic gave 3.84 dB
+     - minor
+     - The documents give the cost measured against the schematic with the
+       same coils, and the share of each node from deleting its extracted
+       capacitors.
+     - ``signoff sim signoff/goolna.toml core --corner typ --schematic``:
+       3.84 dB, against 4.29 dB extracted. Deleting the middle node's
+       capacitors gains 0.23 dB, the unit bases' 0.19 dB (design notes,
+       Noise figure after the redraw)
+   * - Qd sat at 1.07 V of Vce at slow_hot, above the 1 V of the cascode, and
+       the dump diode's comment said that the dump node follows vbias while
+       it sat 120 to 260 mV below it
+     - minor
+     - The 1 V rule holds for the cascode HBTs, which carry the RF swing. Qd
+       and the dump diode carry DC only, under the kit's BVceo of at least
+       1.4 V. The comment now gives the dump node's drop.
+     - dac bench: Qd's Vce at most 1.21 V (slow_hot, code 63), the dump node
+       0.06 to 0.60 V below vbias, steps within 0.13 of an lsb of each other
+   * - A population of 60 samples at typ on other seeds had one trimmed
+       error at 7.31 %, 3.6 sigma out against the budget's 2.03 %
+     - serious
+     - The tail follows the four replica units' area draws taken together.
+       Attempts 2 and 3 of the mismatch plan were made, and attempt 3 is
+       kept: the replica has the core's eight units and is cut once the code
+       is latched, and every Ru is 160 kohm.
+     - ``make mismatch60`` on the redrawn core: mean -0.25 %, sigma 1.57 %,
+       mean plus three sigma 4.97 % against 6.0 % before, worst -3.80 %
+       (design notes, Mismatch of the core-to-replica ratio)
    * - The rf bench's guard compared its two copies with each other, so a
        reference shared by both starved them alike (2.08 mA each at typ) and
        every row of the bench was met
@@ -209,3 +290,29 @@ The dac bench is a design run that no row of CI runs, and its figures come from
        edge, and again just after it.
      - ``signoff sim signoff/goolna.toml logic``: unknown_outputs 0. A copy of
        sar_ctrl reset on the clock alone gives 20
+   * - The documents gave 6.4 minutes for the whole CI, an AM-PM figure from
+       no named run and the flow's figures as extracted, the series-coil
+       fault said that Ls is drawn, and the layout's picture was 116 kB with
+       no generator in it
+     - minor
+     - The CI time is taken from the last clean-clone run, the AM-PM figure
+       is dropped, the flow's figures are marked routed, the fault patch
+       says that Ls is set at twice its value, and layout/picture.py writes
+       its name into the PNG and refuses one over 100 kB.
+     - README.md and the design notes give the CI time. doc/lna_core.png is
+       under 100 kB
+   * - The replica cut after the search: when its feed is cut its eight base
+       currents return to Qd and the core, its neighbours cool, the off
+       switch leaks into the cut feed, the divider carries the replica's
+       base current during the search only, and HBTs at zero current stall
+       an operating point
+     - serious
+     - The comparator trips at 197.8 iref, so the core's step of about 8 /
+       beta when the feed is cut lands on target at typ. The cooling was
+       estimated by hand (0.24 % of core current at most, not simulated).
+       The core bench feeds the replica as during the search.
+     - top bench at every corner: trim error at most 1.79 % (fast_cold), Q2r
+       keeps 0.37 V of Vce in the search at slow_hot (rf bench). ratio
+       bench: the step is 1.05 % with a sigma of 0.03 %. dac bench: the
+       half step falls to 0.37 of a step at slow_hot through the switch's
+       leakage

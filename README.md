@@ -33,45 +33,63 @@ rf_in -+- Lb -|- base -- Cu, Ru (each unit) -- Q1 (8), Q2 (4)  |
                     +------- sar_ctrl <-----+ <-- clk, pgood
 ```
 
-lna_core holds the eight input units and four cascode units, the four replica units interleaved
-with them, every Cu, Ru and Re, the cascode divider and its damped bypass, Cout and the supply
-capacitor. Its area is 15,412 um2 (`signoff run signoff/lna_core.toml`).
+lna_core holds the eight input units and four cascode units, the eight replica units
+interleaved with them, every Cu, Ru and Re, the cascode divider and its damped bypass, Cout and
+the supply capacitor. Its area is 27,706 um2 (`signoff run signoff/lna_core.toml`). Its wiring is
+drawn so that its resistance costs little: cut arrays on every pad, neck and stack, a wide
+cascode bar with a bypass split in three, a vss grid, and every replica unit wired as a core
+unit. Sign-off extracts capacitance only, so `make rc` runs the same benches on the layout
+extracted with its wire resistance.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/goolna.toml`, as run by `.ci/run` on a clean
-clone on 2026-12-23, on the extracted netlist of lna_core with bias_dac, the comparator and the coils from their schematics, and with
-the search co-simulated in Icarus through d_cosim. The worst corner is the worst of typ,
-slow_cold, slow_hot and fast_cold.
+Every figure in the columns "typical" and "worst corner" comes from `signoff run
+signoff/goolna.toml`, as run by `.ci/run` on a clean clone on 2026-12-23, on the
+capacitance-only extraction of lna_core, with bias_dac, the comparator and the coils from their
+schematics, and with the search co-simulated in Icarus through d_cosim. The columns marked RC
+come from `make rc`, a design run outside CI on the same layout extracted with its wire
+resistance. The worst corner is the worst of typ, slow_cold, slow_hot and fast_cold.
 
-| figure | limit | typical | worst corner | source |
-|---|---|---|---|---|
-| S21, least from 57 to 64 GHz | at least 9 dB | 12.54 dB | 10.48 dB (slow_hot) | extracted core, rf bench |
-| noise figure at 60 GHz, from .noise | at most 7.5 dB | 4.14 dB | 5.77 dB (slow_hot) | extracted core, rf bench |
-| S11, greatest from 59 to 63 GHz | at most -7 dB | -12.87 dB | -10.73 dB (fast_cold) | extracted core, rf bench |
-| mu, least from 1 to 110 GHz | above 1 | 1.045 | 1.038 (fast_cold) | extracted core, rf bench |
-| Vce, greatest of the cascode HBTs | under 1 V | 0.850 V | 0.893 V (slow_cold) | extracted core, rf bench |
-| total power after calibration | at most 13 mW (typ) | 10.56 mW | | extracted core, top bench |
-| trim error, corners | at most 5 % | 0.22 % | 1.42 % (fast_cold) | extracted core, top bench |
-| trim error, 20 mismatch samples | at most 5 % | | 2.68 % (worst sample, typ) | extracted core, top bench |
-| untrimmed error at code 32 | printed | -6.2 % | -9.7 % | extracted core, top bench |
-| latch time after pgood | at most 80 cycles | 58.3 cycles | 58.3 cycles | extracted core, top bench |
-| gain at 60 GHz of the whole circuit | at least 9 dB | 12.70 dB | 10.83 dB (slow_hot) | extracted core, top bench |
-| stretch: S11 at most -10 dB | | -12.87 dB | -10.73 dB (fast_cold) | extracted core, rf bench |
-| stretch: noise figure at most 6 dB at typ | | 4.14 dB | | extracted core, rf bench |
-| core noise figure at 60 GHz, core bench | at most 7.5 dB | 4.14 dB | 5.77 dB (slow_hot) | extracted core, `signoff run signoff/lna_core.toml` |
-| model gain at 60 GHz against the whole circuit | at most 0.7 dB (typ) | 0.042 dB | | model against the extracted core, model bench |
-| input 1 dB compression point | reported | -11.2 dBm | | extracted core, model bench |
-| failed checks of the search's testbench | 0 | 0 | | model of the bias, logic bench |
-| unknown outputs one clock after pgood falls | 0 | 0 | | Icarus, logic bench |
-| setup and hold slack of the routed search, slow and fast, 5 % derate | at least 0 ns | | 39.15 ns, 0.115 ns | routed and extracted sar_ctrl, flow bench |
-| violations left by the router | 0 | 0 | | routed sar_ctrl, flow bench |
+| figure | limit | typical | worst corner | RC, typical | RC, worst corner | source |
+|---|---|---|---|---|---|---|
+| S21, least from 57 to 64 GHz | at least 9 dB | 12.01 dB | 10.21 dB (slow_hot) | 12.09 dB | 10.10 dB (slow_hot) | extracted core, rf bench |
+| noise figure at 60 GHz, from .noise | at most 7.5 dB | 4.29 dB | 5.91 dB (slow_hot) | 4.39 dB | 6.04 dB (slow_hot) | extracted core, rf bench |
+| S11, greatest from 59 to 63 GHz | at most -7 dB | -11.67 dB | -10.02 dB (fast_cold) | -11.70 dB | -9.97 dB (fast_cold) | extracted core, rf bench |
+| mu, least from 1 to 110 GHz | above 1 | 1.040 | 1.033 (fast_cold) | 1.041 | 1.034 (fast_cold) | extracted core, rf bench |
+| Vce, greatest of the cascode HBTs | under 1 V | 0.854 V | 0.896 V (slow_cold) | 0.858 V | 0.900 V (slow_cold) | extracted core, rf bench |
+| total power after calibration | at most 13 mW (typ) | 7.35 mW | | 7.33 mW | | extracted core, top bench |
+| trim error, corners | at most 5 % | 0.03 % | 1.79 % (fast_cold) | 0.39 % | 1.63 % (slow_hot) | extracted core, top bench |
+| trim error, 20 mismatch samples | at most 5 % | | 3.80 % (worst sample, typ) | | RC_SPREAD_WORST | extracted core, top bench |
+| untrimmed error at code 32 | printed | -6.2 % | -11.1 % (slow_hot) | -7.6 % | -11.7 % (slow_hot) | extracted core, top bench |
+| latch time after pgood | at most 80 cycles | 58.3 cycles | 58.3 cycles | 58.3 cycles | 58.3 cycles | extracted core, top bench |
+| gain at 60 GHz of the whole circuit | at least 9 dB | 12.22 dB | 10.53 dB (slow_hot) | 12.30 dB | 10.47 dB (slow_hot) | extracted core, top bench |
+| stretch: S11 at most -10 dB | | -11.67 dB | -10.02 dB (fast_cold) | -11.70 dB | -9.97 dB (fast_cold) | extracted core, rf bench |
+| stretch: noise figure at most 6 dB at typ | | 4.29 dB | | 4.39 dB | | extracted core, rf bench |
+| core noise figure at 60 GHz, core bench | at most 7.5 dB | 4.29 dB | 5.92 dB (slow_hot) | 4.39 dB | 6.05 dB (slow_hot) | extracted core, `signoff run signoff/lna_core.toml` |
+| model gain at 60 GHz against the whole circuit | at most 0.7 dB (typ) | 0.039 dB | | | | model against the extracted core, model bench |
+| model phase at 60 GHz against the whole circuit's burst | at most 5 degrees (typ) | 2.71 degrees | | | | model against the extracted core, model bench |
+| model noise figure against the circuit's | at most 0.3 dB (typ) | 0.023 dB | | | | model against the extracted core, model bench |
+| model compression near its 1 dB point against the circuit's bursts | at most 0.3 dB (typ) | 0.002 dB | | | | model against the extracted core, model bench |
+| input 1 dB compression point | reported | -10.7 dBm | | | | extracted core, model bench |
+| failed checks of the search's testbench | 0 | 0 | | | | model of the bias, logic bench |
+| unknown outputs 3 ns after each fall of pgood, before the next clock edge, and after it | 0 | 0 | | | | Icarus, logic bench |
+| setup and hold slack of the routed search, slow and fast, 5 % derate | at least 0 ns | | 39.15 ns, 0.115 ns | | | routed sar_ctrl with OpenRCX wiring, flow bench |
+| violations left by the router | 0 | 0 | | | | routed sar_ctrl, flow bench |
 
-The drawing cost about 0.8 dB of noise figure at typ against the schematic's 3.35 dB with the
-same coils, mostly through the input capacitors' plates and the input match that they forced
-(see the design notes, Drawn core). Every row of the specification is met, and `signoff/pending`
-holds no row. Both configurations end in SIGNOFF PASS. The whole `.ci/run` on a clean clone
-with an empty HOME took 9.4 minutes of wall time on 8 cores.
+The model rows for phase, noise and compression are the project's own, in signoff/goolna.toml. The
+rf bench also fails when the core current departs from 200 iref by more than 5 %.
+
+With the coils of the design, the schematic gives a noise figure of 3.84 dB at typ (`signoff sim
+signoff/goolna.toml core --corner typ --schematic`), so the drawing costs 0.44 dB, and the wire
+resistance 0.10 dB more. Deleting one node's extracted capacitors at a time puts most of that
+cost on the middle node (0.23 dB) and the unit bases (0.19 dB), as the design notes give under
+Drawn core. Every row of the specification is met, and `signoff/pending` holds no row. Both
+configurations end in SIGNOFF PASS. The whole `.ci/run` on a clean clone with an empty HOME took
+CI_WALL minutes of wall time on 8 cores.
+
+The trim's aim of mean plus three sigma within 5 % over 60 samples at typ is met at its edge on
+the capacitance-only extraction: `make mismatch60` gives a mean of -0.25 % and a sigma of 1.57 %,
+so 4.97 %, with the worst sample at -3.80 % (design notes, Mismatch of the core-to-replica ratio).
 
 ## Ports
 
@@ -98,8 +116,8 @@ settle.
 | path | contents |
 |---|---|
 | spice/coil.sp | lumped coil, Q = 10 at 60 GHz |
-| spice/lna_core.sp | cascode of 8 input and 4 cascode units, replica, divider, Cout, bypasses |
-| spice/bias_dac.sp | iref copy, 6-bit PMOS current-steering DAC with half-step cell, diode HBT Qd |
+| spice/lna_core.sp | cascode of 8 input and 4 cascode units, replica of 8 units, divider, Cout, bypasses |
+| spice/bias_dac.sp | iref copy, 6-bit PMOS current-steering DAC with half-step cell, diode HBT Qd, the replica's feed switch |
 | spice/comparator.sp | replica and iref mirrors, pass device, threshold stage, output inverter |
 | spice/goolna.sp | the input capacitor, the coils and the wiring (goolna_analog), and the search through d_cosim (goolna) |
 | layout/lna_core.tcl | Magic script that draws lna_core; extblock.py adds EXTBlock and empties the dummy units, picture.py makes doc/lna_core.png |
@@ -134,6 +152,8 @@ their results.
 | command | run |
 |---|---|
 | `make unit` | unit characterisation used to size the input device |
+| `make rc` | core, rf and top at the four corners on the layout extracted with its wire resistance (copies of the configurations under build/rc) |
+| `make rc-spread` | top at typ over 20 mismatch samples on the same RC extraction (RC_SAMPLES) |
 | `make layout-picture` | doc/lna_core.png from the drawn core |
 | `make sensitivity` | S21 at slow_hot with 5 fF less, none and 5 fF more at the collector |
 | `make mu-wide` | mu from 0.1 to 300 GHz at every corner |
