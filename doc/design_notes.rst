@@ -983,15 +983,15 @@ RC extraction
 
    ``make rc-spread`` runs top at typ over 20 fixed-seed mismatch samples on the RC extraction
    (``signoff sim build/rc/goolna.toml top --corner typ --samples 20 -j 3 --out build/rc/spread``,
-   read with benches/trim_spread.py, 14 minutes on three cores, before Ls and Lp were
-   re-centred, which leaves the trim as it was). The signed trimmed error has a
-   mean of +0.22 % and a standard deviation of 2.14 %, the least and greatest samples are -3.27 %
-   and +4.20 % (sample 13, code 44), no sample lies beyond 5 %, and the untrimmed sigma is
-   3.75 %. The same 20 samples on the capacitance-only extraction (``signoff sim
+   read with benches/trim_spread.py, 17 minutes on three cores). The signed trimmed error has a
+   mean of +0.61 % and a standard deviation of 1.30 %, the least and greatest samples are -2.98 %
+   and +3.18 % (sample 15, code 39), no sample lies beyond 5 %, and the untrimmed sigma is
+   2.75 %. The same 20 samples on the capacitance-only extraction (``signoff sim
    signoff/goolna.toml top --corner typ --samples 20 -j 3 --out build/c/spread``) give a mean of
-   -0.29 %, a standard deviation of 2.16 %, a worst sample of -3.87 % (sample 15, code 36) and an
-   untrimmed sigma of 3.82 %. Mean plus three sigma is 6.7 % on the RC extraction and 6.8 % on
-   the capacitance-only one, so the mismatch tail of the trim error budget stays as it was.
+   +0.07 %, a standard deviation of 1.46 %, a worst sample of -3.80 % (sample 3, code 36) and an
+   untrimmed sigma of 2.79 %. The mean's magnitude plus three sigma is 4.5 % on the RC
+   extraction and 4.4 % on the capacitance-only one, against 6.7 and 6.8 % for the four-unit
+   drawing on the same seeds.
 
 Stability from 0.1 to 300 GHz
    ``make mu-wide`` runs the core bench with its S-parameter sweep widened to 600 points from
