@@ -412,7 +412,7 @@ outside CI. Its figures stand beside those of the sign-off run below, and are ma
      -
      -
      - 3.80 % (worst sample)
-     - RC_SPREAD_WORST_DS
+     - 3.18 % (worst sample)
 
 On the RC extraction S11 at fast_cold is 0.03 dB above the stretch target of -10 dB. Every limit
 of the specification is met there too.

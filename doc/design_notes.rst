@@ -1009,9 +1009,10 @@ RC extraction
 
 Stability from 0.1 to 300 GHz
    ``make mu-wide`` runs the core bench with its S-parameter sweep widened to 600 points from
-   0.1 to 300 GHz at every corner, on the extracted core. mu stays above 1 over the whole sweep.
-   Its least value sits at the lowest frequency, where the input DC blocks take abs(S11)
-   towards 1, and it falls slowly above 110 GHz.
+   0.1 to 300 GHz at every corner, on the capacitance-only extraction of the core drawn with the
+   eight-unit replica. mu stays above 1 over the whole sweep. Its least value sits at the lowest
+   frequency, where the input DC blocks take abs(S11) towards 1, and it falls slowly above
+   110 GHz.
 
    .. list-table::
       :header-rows: 1
@@ -1022,20 +1023,20 @@ Stability from 0.1 to 300 GHz
         - At 300 GHz
       * - typ
         - 1.0005 at 0.1 GHz
-        - 1.176 at 110 GHz
-        - 1.0065
+        - 1.175 at 110 GHz
+        - 1.0075
       * - slow_cold
         - 1.0006 at 0.1 GHz
-        - 1.198 at 110 GHz
-        - 1.0069
+        - 1.197 at 110 GHz
+        - 1.0079
       * - slow_hot
         - 1.0006 at 0.1 GHz
-        - 1.215 at 110 GHz
-        - 1.0071
+        - 1.214 at 110 GHz
+        - 1.0082
       * - fast_cold
         - 1.0004 at 0.1 GHz
-        - 1.148 at 110 GHz
-        - 1.0060
+        - 1.147 at 110 GHz
+        - 1.0069
 
 Model
 -----
@@ -1118,17 +1119,19 @@ Power sweep
    ``make power-sweep`` runs the model bench at typ with the input stepped by 1 dB from -40 dBm
    (``signoff sim build/power_sweep/goolna.toml model --corner typ --at power_step_db=1``) and
    writes build/power_sweep/sweep.txt up to the first level past the fitted 1 dB point.
-   On the extracted core it took 4.5 minutes on one core. The gain stays within 0.02 dB of
-   12.645 dB from -40 to -24 dBm, falls by 0.11 dB at -16 dBm and by 0.66 dB at -13 dBm, and the
-   fitted input 1 dB point is -11.16 dBm (smoothness 2.00, 0.041 dB rms), where the output is
-   about +0.5 dBm. The model bench's own twelve levels give -11.21 dBm.
+   On the first drawing it took 4.5 minutes on one core and gave an input 1 dB point of
+   -11.16 dBm. On the core drawn with the cut replica the gain stays within 0.01 dB of 12.17 dB
+   from -40 to -25 dBm, falls by 0.09 dB at -16 dBm and by 0.30 dB at -13 dBm, and the fitted
+   input 1 dB point is -10.71 dBm (smoothness 2.07, 0.039 dB rms), where the output is about
+   +1 dBm. The model bench's own twelve levels give -10.75 dBm.
    The sweep's 37 bursts outlast the bench's 4-minute time-out, so the target runs a copy of the
    configuration with ``patience = 3``.
 
 Sweep reads below S21
    Each level is a fresh 1.3 ns burst from the operating point, read from 0.8 to 1.3 ns. The tone
    is projected from ngspice's own time points, so the step is capped at 0.5 ps. At -40 dBm the
-   sweep reads 12.645 dB against 12.738 dB of S21 at 60 GHz at the same code. About 0.03 dB of the
+   sweep read 12.645 dB against 12.738 dB of S21 at 60 GHz at the same code on the first drawing,
+   and reads 12.171 dB against 12.258 dB on the redrawn core. About 0.03 dB of the
    difference comes from the step cap, and the rest was not traced. The fit's shape does not
    depend on it, because the model takes its small-signal gain from S21.
 
@@ -1186,8 +1189,8 @@ specification's ranges allow but CI does not run, from a copy of the limits in b
 with those corners added: slow transistors at -10 C with vdd at 1.575 V (cross_slow_cold), fast
 transistors at 85 C with vdd at 1.425 V (cross_fast_hot), both with vdd_logic at 1.08 V, and
 typical transistors with slow passives (res and cap wcs, hbt bcs) and with fast ones (the
-reverse). On the redrawn core it took 2.5 minutes. Every row was met at every
-crossing, and no log holds an error.
+reverse). It was run again on the core drawn with the eight-unit replica that is cut after the
+search. Every row was met at every crossing, and no log holds an error.
 
 .. list-table::
    :header-rows: 1
@@ -1198,68 +1201,70 @@ crossing, and no log holds an error.
      - cross_slow_passives
      - cross_fast_passives
    * - core S21, least from 57 to 64 GHz
-     - 11.61 dB
-     - 12.08 dB
-     - 12.70 dB
-     - 10.98 dB
+     - 11.64 dB
+     - 12.02 dB
+     - 12.64 dB
+     - 11.02 dB
    * - core S11, greatest from 59 to 63 GHz
-     - -12.20 dB
-     - -11.23 dB
-     - -11.36 dB
-     - -11.50 dB
+     - -12.16 dB
+     - -11.21 dB
+     - -11.34 dB
+     - -11.47 dB
    * - core noise figure at 60 GHz
      - 4.45 dB
      - 4.36 dB
      - 3.68 dB
-     - 5.00 dB
+     - 5.01 dB
    * - core mu, least from 1 to 110 GHz
      - 1.040
      - 1.040
      - 1.046
      - 1.033
-   * - Vce of Q2r (core bench)
-     - 0.422 V
+   * - Vce of Q2r (core bench, replica fed)
+     - 0.423 V
      - 0.316 V
      - 0.368 V
-     - 0.392 V
+     - 0.393 V
    * - top gain at 60 GHz
      - 11.77 dB
-     - 12.34 dB
-     - 13.02 dB
-     - 11.17 dB
+     - 12.30 dB
+     - 12.97 dB
+     - 11.20 dB
    * - trimmed error, code
-     - 0.14 %, 37
-     - 0.75 %, 36
-     - 0.24 %, 37
-     - 0.49 %, 37
+     - 0.05 %, 36
+     - 1.22 %, 35
+     - 0.58 %, 36
+     - 0.57 %, 37
    * - power
-     - 11.09 mW
-     - 9.94 mW
-     - 10.49 mW
-     - 10.53 mW
+     - 7.72 mW
+     - 6.90 mW
+     - 7.30 mW
+     - 7.41 mW
    * - comparator offset
-     - -0.16 %
-     - -0.27 %
-     - -0.17 %
-     - -0.17 %
+     - -1.14 %
+     - -1.25 %
+     - -1.14 %
+     - -1.14 %
    * - comparator inverter input, vdd_logic at 1.08 V
      - 0.769 V
-     - 0.845 V
+     - 0.847 V
      - 0.840 V
      - 0.840 V
    * - dac half step, least Vds margin
-     - 0.500, 0.361 V
-     - 0.500, 0.342 V
-     - 0.500, 0.407 V
-     - 0.500, 0.269 V
+     - 0.471, 0.328 V
+     - 0.491, 0.321 V
+     - 0.495, 0.391 V
+     - 0.454, 0.230 V
    * - dac off-switch Vsg, greatest
-     - +0.020 V
-     - -0.144 V
-     - -0.235 V
-     - -0.097 V
+     - +0.053 V
+     - -0.123 V
+     - -0.218 V
+     - -0.057 V
 
-The off switch of the DAC sees +0.020 V at cross_slow_cold, as it does at the slow corners of CI
-(Bias DAC, Off switch above zero Vsg), and its leakage stays far below a step.
+The comparator's offset of about -1.1 % is its trip at 197.8 iref, set below 200 iref for the
+core's step when the replica's feed is cut. The off switch of the DAC sees +0.053 V at
+cross_slow_cold, as it does at the slow corners of CI (Bias DAC, Off switch above zero Vsg), and
+the DAC's steps there stay within 0.03 of an lsb of each other.
 
 Measurement
 -----------

@@ -59,7 +59,7 @@ resistance. The worst corner is the worst of typ, slow_cold, slow_hot and fast_c
 | Vce, greatest of the cascode HBTs | under 1 V | 0.854 V | 0.896 V (slow_cold) | 0.858 V | 0.900 V (slow_cold) | extracted core, rf bench |
 | total power after calibration | at most 13 mW (typ) | 7.35 mW | | 7.33 mW | | extracted core, top bench |
 | trim error, corners | at most 5 % | 0.03 % | 1.79 % (fast_cold) | 0.39 % | 1.63 % (slow_hot) | extracted core, top bench |
-| trim error, 20 mismatch samples | at most 5 % | | 3.80 % (worst sample, typ) | | RC_SPREAD_WORST | extracted core, top bench |
+| trim error, 20 mismatch samples | at most 5 % | | 3.80 % (worst sample, typ) | | 3.18 % (worst sample, typ) | extracted core, top bench |
 | untrimmed error at code 32 | printed | -6.2 % | -11.1 % (slow_hot) | -7.6 % | -11.7 % (slow_hot) | extracted core, top bench |
 | latch time after pgood | at most 80 cycles | 58.3 cycles | 58.3 cycles | 58.3 cycles | 58.3 cycles | extracted core, top bench |
 | gain at 60 GHz of the whole circuit | at least 9 dB | 12.22 dB | 10.53 dB (slow_hot) | 12.30 dB | 10.47 dB (slow_hot) | extracted core, top bench |
