@@ -218,7 +218,7 @@ flow:
 # core, rf and top on the RC extraction of the drawn core at every corner, outside CI
 # Each configuration is copied with parasitics = "rc" after every layout key, so every drawn cell
 # is extracted with its wire resistance. The RC netlist has three times the nodes, and top at
-# slow_cold outlasts its 2 minutes, so the copies triple every time-out.
+# slow_cold can outlast its time-out, so the copies triple every time-out.
 RC := $(BUILD)/rc
 RC_BENCHES := core rf top
 RC_SAMPLES ?= 20
