@@ -267,7 +267,7 @@ burst through the whole circuit between 50 ohm terminations.
      - rf
    * - stretch: noise figure at 60 GHz, typ only
      - at most 6 dB
-     - 4.14 dB
+     - 4.29 dB
      -
      - extracted
      - rf
