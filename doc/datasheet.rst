@@ -475,8 +475,8 @@ signoff/goolna.toml top --corner typ --samples 60``). The signed trimmed error h
 and the least and greatest samples are -3.80 % and +3.16 %. The core-to-replica ratio sets the
 tail, through the kit's 10 % area sigma on every npn13G2.
 
-The hand estimate of the core's cooling when the replica's feed is cut, 0.24 % of core current
-at most, is not in any simulated figure, because the simulator couples no heat between devices.
+The hand estimate of the core's cooling when the replica's feed is cut, about 0.21 % of core current,
+is not in any simulated figure, because the simulator couples no heat between devices.
 
 Area
 ----
@@ -621,8 +621,8 @@ Not covered
 - Mismatch is simulated at typ only, over 20 samples in sign-off and 60 in ``make mismatch60``.
   The trim's aim of mean plus three sigma within 5 % is met by 0.03 % (4.97 %), and 20 samples
   were run on the RC extraction (``make rc-spread``).
-- The core's cooling when the replica's feed is cut is a hand estimate (0.24 % of core current
-  at most), since the simulator couples no heat between devices.
+- The core's cooling when the replica's feed is cut is a hand estimate (about 0.21 % of core current),
+  since the simulator couples no heat between devices.
 - Compression is measured at typ only and bound by no limit. The model holds no AM-PM and no
   frequency response away from the carrier.
 - Four more corners within the specification's ranges, which cross process, supply, temperature

@@ -261,7 +261,10 @@ Time-outs on the redrawn core
    0``, extracted). In a clean-clone ``.ci/run`` that shared the machine with a 60-sample design
    run, the top runs took 80 to 114 s, and top at slow_cold, three of the 20 samples and the rf
    bench at slow_cold outlasted their 2 minutes, so ten rows gave no value and both circuit faults
-   could catch nothing. The top and rf benches now have 4 minutes and the model bench 6.
+   could catch nothing. The top and rf benches now have 4 minutes and the model bench 6. The
+   whole ``.ci/run`` on a clean clone with an empty HOME, with the machine to itself, then took
+   8.4 minutes of wall time (exit 0), of which the goolna configuration's rows took 340 s and its
+   three faults 137 s.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------

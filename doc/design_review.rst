@@ -108,7 +108,7 @@ come from ``signoff sim signoff/goolna.toml dac``.
        comparator 1).
      - CI wall time, and the time of one top run at slow_cold in
        the design notes (Search and top bench): 77 s for top at slow_cold on
-       the redrawn core, CI_WALL minutes of wall time for the whole ``.ci/run``
+       the redrawn core, 8.4 minutes of wall time for the whole ``.ci/run``
        on a clean clone
    * - The power lines did not add up: four replica units carry 3.0 mW and the
        comparator branch 0.75 mW
@@ -318,7 +318,7 @@ come from ``signoff sim signoff/goolna.toml dac``.
      - serious
      - The comparator trips at 197.8 iref, so the core's step of about 8 /
        beta when the feed is cut lands on target at typ. The cooling was
-       estimated by hand (0.24 % of core current at most, not simulated).
+       estimated by hand (about 0.21 % of core current, not simulated).
        The core bench feeds the replica as during the search.
      - top bench at every corner: trim error at most 1.79 % (fast_cold), Q2r
        keeps 0.37 V of Vce in the search at slow_hot (rf bench). ratio

@@ -85,7 +85,7 @@ resistance 0.10 dB more. Deleting one node's extracted capacitors at a time puts
 cost on the middle node (0.23 dB) and the unit bases (0.19 dB), as the design notes give under
 Drawn core. Every row of the specification is met, and `signoff/pending` holds no row. Both
 configurations end in SIGNOFF PASS. The whole `.ci/run` on a clean clone with an empty HOME took
-CI_WALL minutes of wall time on 8 cores.
+8.4 minutes of wall time on 8 cores.
 
 The trim's aim of mean plus three sigma within 5 % over 60 samples at typ is met at its edge on
 the capacitance-only extraction: `make mismatch60` gives a mean of -0.25 % and a sigma of 1.57 %,
