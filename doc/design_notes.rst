@@ -86,7 +86,12 @@ Cascode divider current
    so Q2 and Q2r draw 23 uA of base current there. The first divider carried 268 uA at slow_hot,
    11.6 times that. Rd1 is now 191 ohm and Rd2 9.4 kohm, so the divider carries 157 uA at typ and
    134 uA at slow_hot, 5.8 times the base current. This saved 0.23 mW and cost at most 0.013 dB of
-   S21 and 0.006 dB of noise figure (rf bench on the schematic, four corners).
+   S21 and 0.006 dB of noise figure (rf bench on the schematic, four corners). With the
+   eight-unit replica fed during the search, Q2r draws as much base current as Q2, so the divider
+   carries about 4.3 times the base current at slow_hot while the search runs, by hand from the
+   same figures. Through the divider's 187 ohm the cascode base then sits about 3 mV lower than
+   after the cut. Q1 and Q1r see that drop alike during the search, and after the cut it moves
+   the core by about 3 mV over an Early voltage of 150 V, so the rule of ten is not restored.
 
 Output network and the planted fault
    With the coils found by a search over the worst-corner S21 at an S11 near -11.5 dB (Lb 100 pH,
