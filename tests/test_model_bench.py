@@ -4,23 +4,18 @@ from pathlib import Path
 
 import pytest
 
+import test_model_sv
+
 ROOT = Path(__file__).resolve().parent.parent
 
-# the bias model's own current at code 37, so that the latched gain and noise are exactly the given ones
+# the model test's parameters, with phases and noise figures of their own, so that the bench's
+# picks are not read against the values that the model test uses
 PARAMETERS = {
-    "GAIN_DB": 12.7,
+    **test_model_sv.PARAMETERS,
     "PHASE_DEG": -75.0,
-    "UNTRIMMED_GAIN_DB": 11.5,
     "UNTRIMMED_PHASE_DEG": -60.0,
     "NF_DB": 4.2,
     "UNTRIMMED_NF_DB": 5.0,
-    "P1DB_DBM": -11.0,
-    "SMOOTHNESS": 2.0,
-    "TRIMMED_CURRENT": 0.938 * (48 + 37.5 * 0.98) / (48 + 32 * 0.98),
-    "UNTRIMMED_CURRENT": 0.938,
-    "STEP_ERROR": -0.02,
-    "OFFSET": 0.0,
-    "SEED": 1,
 }
 
 
