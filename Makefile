@@ -7,7 +7,7 @@ BUILD := build
 CORNERS := typ slow_cold slow_hot fast_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: top
+all: headline
 
 # logic for d_cosim
 rtl:
@@ -27,6 +27,15 @@ unit:
 # whole circuit at typical
 top: rtl
 	signoff sim signoff/goolna.toml top --corner typ --samples 0
+
+# top and rf at typical, and the headline figures against their limits
+HEADLINE := $(BUILD)/headline
+.PHONY: headline
+headline: rtl layout
+	mkdir -p $(HEADLINE)
+	set -o pipefail; signoff sim signoff/goolna.toml top rf --corner typ --samples 0 -j 2 --out $(HEADLINE)/run \
+	  | tee $(HEADLINE)/sim.log
+	$(PYTHON) benches/headline.py signoff/goolna.toml $(HEADLINE)/run/spec/values.csv
 
 # comparator's logic input against its rail, at every corner
 comparator:
@@ -50,7 +59,8 @@ clean:
 # The limits are copied with the crossings added, so signoff/ stays as locked.
 CROSSINGS := $(BUILD)/crossings
 CROSSING_BENCHES := comparator dac core top
-CROSSING_CORNERS := cross_slow_cold cross_fast_hot cross_slow_passives cross_fast_passives
+CROSSING_CORNERS := cross_slow_cold cross_fast_hot cross_slow_passives cross_fast_passives \
+  cross_slow_hot_fast_passives cross_fast_cold_slow_passives
 CROSSING_ERRORS := ^\s*(error|fatal)|error:|timestep too small|aborted|interrupted|could not|cannot|no such|unknown|undefined
 crossing_empty :=
 crossing_space := $(crossing_empty) $(crossing_empty)
@@ -94,13 +104,34 @@ res = "bcs"
 cap = "bcs"
 hbt = "wcs"
 params = {vdd_logic = 1.2}
+
+[[corner]]
+name = "cross_slow_hot_fast_passives"
+process = "ss"
+vdd = 1.425
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "wcs"
+params = {vdd_logic = 1.08}
+
+[[corner]]
+name = "cross_fast_cold_slow_passives"
+process = "ff"
+vdd = 1.575
+temp = -10
+res = "wcs"
+cap = "wcs"
+hbt = "bcs"
+params = {vdd_logic = 1.32}
 endef
 export CROSSING_CORNER_LIST
 
 # one table of figures, a row each and a column for each corner, from the lines that signoff sim prints
+# Runs of a row's own parameters ("top typ iref_late=5e-06") are left out of the table.
 # $(1): log, $(2): benches, $(3): corners
 figure_table = awk -F': ' -v corners="$(3)" \
-	  '$$1 ~ /^($(subst $(crossing_space),|,$(2))) / { \
+	  '$$1 ~ /^($(subst $(crossing_space),|,$(2))) [a-z_]+$$/ { \
 	    split($$1, where, " "); count = split($$2, pairs, ", "); \
 	    for (i = 1; i <= count; i++) { split(pairs[i], pair, "="); key = where[1] "." pair[1]; \
 	      if (!(key in seen)) { seen[key] = 1; keys[++rows] = key }; value[key, where[2]] = pair[2] } } \
@@ -110,10 +141,13 @@ figure_table = awk -F': ' -v corners="$(3)" \
 	      for (j = 1; j <= columns; j++) line = line " " ((keys[i], corner[j]) in value ? value[keys[i], corner[j]] : "-"); \
 	      print line } }' $(1) | column -t
 
-crossings: rtl layout
+.PHONY: crossing-configs
+crossing-configs:
 	mkdir -p $(CROSSINGS)
 	{ cat signoff/goolna.limits.toml; printf '%s\n' "$$CROSSING_CORNER_LIST"; } > $(CROSSINGS)/goolna.limits.toml
 	sed 's#^include = .*#include = "$(CROSSINGS)/goolna.limits.toml"#' signoff/goolna.toml > $(CROSSINGS)/goolna.toml
+
+crossings: rtl layout crossing-configs
 	set -o pipefail; signoff sim $(CROSSINGS)/goolna.toml $(CROSSING_BENCHES) --samples 0 -j 2 \
 	  --corner $(subst $(crossing_space),$(crossing_comma),$(CROSSING_CORNERS)) --out $(CROSSINGS)/run | tee $(CROSSINGS)/sim.log
 	@set -o pipefail; $(call figure_table,$(CROSSINGS)/sim.log,$(CROSSING_BENCHES),$(CROSSING_CORNERS)) | tee $(CROSSINGS)/table.txt
@@ -139,6 +173,30 @@ mu-wide: layout
 	signoff sim signoff/goolna.toml core -j 2 --at sweep_points=600 --at sweep_start=0.1e9 \
 	  --at sweep_stop=300e9 --out $(BUILD)/mu_wide
 	set -o pipefail; $(PYTHON) benches/mu_wide.py $(foreach corner,$(CORNERS),$(BUILD)/mu_wide/spec/core/$(corner)_*) | column -t
+
+# core current step at the cut with the units coupled through the substrate, outside CI
+# The bench goes into a copy of the configuration, so signoff/ stays as locked.
+THERMAL := $(BUILD)/thermal
+THERMAL_CORNERS := typ slow_hot
+define THERMAL_BENCH
+
+[[bench]]
+name = "thermal"
+minutes = 10
+command = "python3 benches/thermal.py"
+cell = ["lna_core", "bias_dac", "comparator"]
+endef
+export THERMAL_BENCH
+
+.PHONY: thermal
+thermal:
+	mkdir -p $(THERMAL)
+	{ cat signoff/goolna.toml; printf '%s\n' "$$THERMAL_BENCH"; } > $(THERMAL)/goolna.toml
+	set -o pipefail; signoff sim $(THERMAL)/goolna.toml thermal --schematic --samples 0 -j 2 \
+	  --corner $(subst $(crossing_space),$(crossing_comma),$(THERMAL_CORNERS)) --out $(THERMAL)/run | tee $(THERMAL)/sim.log
+	@set -o pipefail; $(call figure_table,$(THERMAL)/sim.log,thermal,$(THERMAL_CORNERS)) | tee $(THERMAL)/table.txt
+	@test $$(grep -c '^thermal [a-z_]*: code=' $(THERMAL)/sim.log) -eq $(words $(THERMAL_CORNERS)) \
+	  || { echo "the thermal bench printed no figures at some of $(THERMAL_CORNERS)"; exit 1; }
 
 # trim error budget at typ, each contributor over its own mismatch samples, outside CI
 BUDGET_SAMPLES := 40
@@ -185,7 +243,7 @@ PLOT_RF ?= $(PLOT_RUN)
 PLOT_VALUES ?= $(PLOT_RUN)
 POWER_SWEEP ?= $(BUILD)/power_sweep/sweep.txt
 PLOT_DIR ?= doc
-PLOTS ?= s21 s11 noise mu gain trim
+PLOTS ?= s21 s11 noise mu gain trim wake
 .PHONY: plots
 plots:
 	$(PYTHON) -c 'import matplotlib, numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy

@@ -7,7 +7,7 @@ iiref vdd iref_source 20u
 riref vdd iref_source 10meg
 viref iref_source iref 0
 
-xcmp iref replica nref cmp vdd vdd_logic 0 comparator
+xcmp iref replica nref cmp iref_ok 0 vdd vdd_logic 0 comparator
 
 * q2r collector stand-in: a step to 5 mA for the peaks, then ramps through 4 mA
 ireplica replica 0 pwl(0 3m 1u 3m 1.1u 5m 6u 5m 6.1u 3.8m 10u 3.8m 30u 4.2m 50u 3.8m)

@@ -30,8 +30,9 @@ xls_s s_collector s_tank coil l={ls}
 xlp_s s_tank s_supply coil l={lp}
 vsense s_supply vdd 0
 * The replica is fed as during the search, because its HBTs at zero current stall the operating
-* point at slow_hot.
-xcore_s s_base s_emitter s_collector s_tank s_out diode diode s_replica vdd 0 lna_core
+* point at slow_hot. The divider's foot is grounded here, as the closed switches of bias_dac
+* leave it.
+xcore_s s_base s_emitter s_collector s_tank s_out diode diode s_replica 0 vdd 0 lna_core
 vreplica_s s_replica 0 {vdd-0.5}
 cextra_s s_collector 0 {cextra}
 vport2 s_out 0 dc 0 ac 0 portnum=2 z0=50
@@ -46,7 +47,7 @@ xlb_n n_in n_base coil l={lb}
 xle_n n_emitter 0 coil l={le}
 xls_n n_collector n_tank coil l={ls}
 xlp_n n_tank vdd coil l={lp}
-xcore_n n_base n_emitter n_collector n_tank n_out diode diode n_replica vdd 0 lna_core
+xcore_n n_base n_emitter n_collector n_tank n_out diode diode n_replica 0 vdd 0 lna_core
 vreplica_n n_replica 0 {vdd-0.5}
 cextra_n n_collector 0 {cextra}
 rload n_out 0 50 noisy=0

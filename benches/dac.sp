@@ -22,8 +22,10 @@ rc4 d4 k4 1k
 rc5 d5 k5 1k
 rdn ddn kdn 1k
 
-xdac k0 k1 k2 k3 k4 k5 kdn nref vbias replica_bias vdd vdd_logic 0 bias_dac
-xcmp iref replica nref cmp vdd vdd_logic 0 comparator
+xdac k0 k1 k2 k3 k4 k5 kdn 0 nref vbias replica_bias divider vdd vdd_logic 0 bias_dac
+* cascode divider of the core, awake
+rdivider vdd divider 9.6k
+xcmp iref replica nref cmp iref_ok 0 vdd vdd_logic 0 comparator
 
 * q2r collector stand-in
 ireplica replica 0 4m
@@ -117,7 +119,7 @@ while code < 65
   let const.idac[const.code] = idac_now
   let const.vbias_code[const.code] = v(vbias)
   let const.dump_drop[const.code] = v(vbias) - v(xdac.dump)
-  let const.vce_qd[const.code] = v(vbias) - v(xdac.diode_emitter)
+  let const.vce_qd[const.code] = v(xdac.diode_collector) - v(xdac.diode_emitter)
   let const.vsg_off[const.code] = vecmax(offs)
   let const.margin[const.code] = vecmin(sat)
   let const.code = const.code + 1

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -39,6 +40,9 @@ BURST_MEASURES = [".save v(rf_source)", *(
     f".meas tran burst_{name}_{part} integ par('v({net})*{part}(2*{np.pi:.15f}*{envelope.CARRIER_HZ:g}*time)') {BURST_WINDOW}"
     for name, net in (("out", "rf_out"), ("source", "rf_source")) for part in ("cos", "sin"))]
 
+# time for the gain to return after sleep falls, the wake bench's wake_ns at typ rounded up
+WAKE_NS = 41.0
+
 MODEL_SOURCES = [ROOT / "model" / name for name in ("goolna_model_tone.sv", "goolna_model.sv", "goolna_bias.sv")]
 SEARCH_SOURCE = ROOT / "rtl" / "sar_ctrl.sv"
 PARAMETERS = "goolna_model_params.svh"
@@ -71,6 +75,15 @@ def small_signal(folder, header, netlist, code, done, temp):
     return {"gain_db": gain_db, "phase_deg": phase_deg, "nf_db": nf_db}
 
 
+def analog_instance(name, nets):
+    """goolna_analog's instance with each port on the net of its own name, or on the one that
+    nets gives."""
+    match = re.search(r"(?im)^\.subckt\s+goolna_analog\s+([^\n]*)", rf_bench.GOOLNA.read_text())
+    if not match:
+        fail(f"{rf_bench.GOOLNA} holds no goolna_analog")
+    return f"{name} " + " ".join(nets.get(port, port) for port in match[1].split()) + " goolna_analog"
+
+
 def sweep_deck(header, netlist, code, levels_dbm):
     bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(6))
     runs = []
@@ -101,7 +114,7 @@ def sweep_deck(header, netlist, code, levels_dbm):
         f"vrf rf_source 0 dc 0 sin(0 1m {CARRIER} 0)",
         "rsource rf_source rf_in 50",
         "rload rf_out 0 50",
-        "xlna rf_in rf_out vdd vdd_logic 0 iref cmp code0 code1 code2 code3 code4 code5 done goolna_analog",
+        analog_instance("xlna", {"vss": "0", "sleep": "0"}),
         "",
         "* The extracted core's coupling capacitors make SPARSE slow, so this deck runs on KLU.",
         ".options klu",
@@ -166,7 +179,7 @@ def run_model(folder, tone_dbm=TONE_DBM, parameters=None):
         fail(f"the model run failed; see {log}")
     try:
         found = figures(log, ["model_latch_cycles", "model_latch_code", "model_relatch_cycles", "model_relatch_code",
-                              "model_step_ns"])
+                              "model_asleep_code", "model_asleep_done", "model_woken_code", "model_step_ns"])
     except PrintedError as error:
         fail(error)
 
@@ -181,11 +194,14 @@ def run_model(folder, tone_dbm=TONE_DBM, parameters=None):
         values = np.array([[float(word) for word in line[1:]] for line in lines])
     except ValueError as error:
         fail(f"{path}: unreadable number ({error})")
-    for window in ("untrimmed", "trimmed", "dropped", "relatched"):
+    samples = {}
+    for window in ("untrimmed", "trimmed", "dropped", "relatched", "asleep", "waking", "woken"):
         chosen = values[windows == window]
         if len(chosen) == 0:
             fail(f"{path}: no samples in the {window} window")
-        inputs, outputs = chosen[:, 0] + 1j * chosen[:, 1], chosen[:, 2] + 1j * chosen[:, 3]
+        samples[window] = (chosen[:, 0] + 1j * chosen[:, 1], chosen[:, 2] + 1j * chosen[:, 3])
+    for window in ("untrimmed", "trimmed", "dropped", "relatched", "woken"):
+        inputs, outputs = samples[window]
         try:
             gain = envelope.coherent_gain(inputs, outputs)
             found[f"model_{window}_nf_db"] = envelope.added_noise_figure_db(inputs, outputs, found["model_step_ns"] * 1e-9)
@@ -193,6 +209,16 @@ def run_model(folder, tone_dbm=TONE_DBM, parameters=None):
             fail(error)
         found[f"model_{window}_gain_db"] = 20 * np.log10(abs(gain))
         found[f"model_{window}_phase_deg"] = float(np.degrees(np.angle(gain)))
+
+    # standby, and the wake, whose first sample is one step after the fall of sleep
+    found["model_asleep_peak_v"] = float(np.max(np.abs(samples["asleep"][1])))
+    inputs, outputs = samples["waking"]
+    step_ns = found["model_step_ns"]
+    try:
+        found["model_wake_ns"] = envelope.return_time(
+            step_ns * np.arange(1, len(inputs) + 1), np.abs(outputs / inputs), 10 ** (found["model_woken_gain_db"] / 20))
+    except rf.MeasureError as error:
+        fail(f"the model's wake: {error}")
     return found
 
 
@@ -251,6 +277,7 @@ def main():
         "UNTRIMMED_CURRENT": untrimmed_current,
         "STEP_ERROR": step_error,
         "OFFSET": offset,
+        "WAKE_NS": WAKE_NS,
         "SEED": seed,
     }
     write_parameters(folder / PARAMETERS, parameters)
@@ -301,6 +328,9 @@ def main():
         "model_code": model["model_latch_code"],
         "model_relatch_code": model["model_relatch_code"],
         "circuit_latch_cycles": circuit["latch_cycles"],
+        "model_wake_ns": model["model_wake_ns"],
+        "model_asleep_peak_v": model["model_asleep_peak_v"],
+        "model_woken_gain_db": model["model_woken_gain_db"],
         "code": code,
         "dac_step_error": step_error,
         "comparator_offset": offset,

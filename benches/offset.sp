@@ -5,7 +5,7 @@ vdl vdd_logic 0 {vdd_logic}
 iiref vdd iref_source 20u
 viref iref_source iref 0
 
-xcmp iref replica nref cmp vdd vdd_logic 0 comparator
+xcmp iref replica nref cmp iref_ok 0 vdd vdd_logic 0 comparator
 
 * q2r collector stand-in
 ireplica replica 0 4m

@@ -17,7 +17,8 @@ xle emitter 0 coil l=38p
 xls collector tank coil l=210p
 xlp tank supply coil l=155p
 vcore supply vdd 0
-xcore base emitter collector tank rf_out vbias replica_bias replica vdd 0 lna_core
+* divider's foot grounded, as the closed switches of bias_dac leave it
+xcore base emitter collector tank rf_out vbias replica_bias replica 0 vdd 0 lna_core
 
 * replica feed, cut below as done cuts it in bias_dac
 rfeed vbias replica_bias 1m

@@ -19,7 +19,9 @@ NOISE = "lin 21 55g 65g 1"
 SOURCE = "rsource"
 REFERENCE_AMPS = 20e-6
 
-# Vce of the core's cascode, as (collector, emitter) in goolna_analog
+CORE = ROOT / "spice" / "lna_core.sp"
+
+# Vce of the core's first input unit and of its cascode, as (collector, emitter) in goolna_analog
 CORE_HBTS = {
     "vce1_v": ("xcore.middle", "xcore.unit_emitter1"),
     "vce2_v": ("collector", "xcore.middle"),
@@ -98,6 +100,26 @@ def calibrate(folder, header, netlist):
     return found["code"], found[REPLICA_VCE]
 
 
+def every_hbt(text):
+    """(collector, emitter) in goolna_analog of every npn13G2 of lna_core, replica included, by instance."""
+    match = re.search(r"(?ims)^\.subckt\s+lna_core\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not match:
+        sys.exit(f"rf: {CORE} holds no lna_core")
+    ports = match[1].split()
+
+    def net(name):
+        return name if name in ports else f"xcore.{name}"
+
+    found = {}
+    for line in match[2].splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5].lower() == "npn13g2":
+            found[fields[0].lower()] = (net(fields[1]), net(fields[3]))
+    if not found:
+        sys.exit(f"rf: lna_core in {CORE} holds no npn13G2")
+    return found
+
+
 def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
     if code != int(code) or not 0 <= code <= 63:
         sys.exit(f"rf: code {code} is not one of 0 to 63")
@@ -106,6 +128,9 @@ def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
     for name, (collector, emitter) in CORE_HBTS.items():
         probes.append(f"let {name} = v(xsp.{collector}) - v(xsp.{emitter})")
         probes.append(f'echo "{name} = $&{name}"')
+    for instance, (collector, emitter) in every_hbt(CORE.read_text()).items():
+        probes.append(f'let vce_{instance} = v(xsp.{collector}) - v(xsp.{emitter})')
+        probes.append(f'echo "vce_{instance} = $&vce_{instance}"')
     return "\n".join([
         "rf small signal at the latched code",
         f".include {header}",
@@ -127,13 +152,13 @@ def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
         "* two-port for S-parameters",
         "vport1 p1 0 dc 0 ac 1 portnum 1 z0 50",
         "vport2 p2 0 dc 0 ac 0 portnum 2 z0 50",
-        "xsp p1 p2 vdd vdd_logic 0 iref_sp cmp_sp code0 code1 code2 code3 code4 code5 done goolna_analog",
+        "xsp p1 p2 vdd vdd_logic 0 iref_sp cmp_sp iref_ok_sp code0 code1 code2 code3 code4 code5 done 0 goolna_analog",
         "",
         "* noise: source resistor at 290 K, load without noise",
         "vsource src 0 dc 0 ac 1",
         f"{SOURCE} src nin {amplifier.SOURCE_OHMS:g} dtemp={rf.dtemp_to_t0(temp):.4f}",
         "rload nout 0 50 noisy=0",
-        "xnoise nin nout vdd vdd_logic 0 iref_noise cmp_noise code0 code1 code2 code3 code4 code5 done goolna_analog",
+        "xnoise nin nout vdd vdd_logic 0 iref_noise cmp_noise iref_ok_noise code0 code1 code2 code3 code4 code5 done 0 goolna_analog",
         "",
         ".control",
         "set num_threads=1",
@@ -158,6 +183,7 @@ def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
 
 def small_signal_figures(folder, log):
     headroom = printed(log, [*CORE_HBTS])
+    every = printed(log, [f"vce_{instance}" for instance in every_hbt(CORE.read_text())])
     current = printed(log, ["core_ma", "core_noise_ma"])
     if abs(current["core_noise_ma"] / current["core_ma"] - 1) > 0.01:
         sys.exit(f"rf: the two copies of the circuit draw {current['core_ma']:.4g} and {current['core_noise_ma']:.4g} mA")
@@ -166,7 +192,8 @@ def small_signal_figures(folder, log):
         core_error = amplifier.check_core_current(
             {name: value / 1000 for name, value in current.items()}, REFERENCE_AMPS)
         found = amplifier.read_figures(folder, SOURCE)
-        found["vce_max_v"] = amplifier.worst_vce({name: headroom[name] for name in CORE_HBTS})
+        # the running state: done high, so the replica is cut
+        found["vce_max_v"] = amplifier.worst_vce(every)
     except rf.MeasureError as error:
         sys.exit(f"rf: {error}")
     return {**found, **headroom, "core_ma": current["core_ma"], "core_error_pct": core_error}

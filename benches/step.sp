@@ -12,8 +12,10 @@ vc4 k4 0 0
 vc5 k5 0 0
 vdn kdn 0 0
 
-xdac k0 k1 k2 k3 k4 k5 kdn nref vbias replica_bias vdd vdd_logic 0 bias_dac
-xcmp iref replica nref cmp vdd vdd_logic 0 comparator
+xdac k0 k1 k2 k3 k4 k5 kdn 0 nref vbias replica_bias divider vdd vdd_logic 0 bias_dac
+* cascode divider of the core, awake
+rdivider vdd divider 9.6k
+xcmp iref replica nref cmp iref_ok 0 vdd vdd_logic 0 comparator
 ireplica replica 0 4m
 
 .control

@@ -1,4 +1,8 @@
 .param ramp_start=1u ramp_time=4u pgood_time=25u
+* iref_late above zero switches iref on that long after pgood, over 1 us, against pgood's meaning
+.param iref_late=0
+.param iref_start={iref_late > 0 ? pgood_time+iref_late : ramp_start}
+.param iref_rise={iref_late > 0 ? 1u : ramp_time}
 
 * rails
 vvdd vdd_source 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} {vdd})
@@ -7,7 +11,7 @@ vvdd_logic vdd_logic_source 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} {vdd
 rvdd_logic vdd_logic_source vdd_logic 0.1
 
 * reference current, comes up with the rails
-iiref 0 iref_source pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} 20u)
+iiref 0 iref_source pwl(0 0 {iref_start} 0 {iref_start+iref_rise} 20u)
 riref iref_source 0 10meg
 viref iref_source iref 0
 
@@ -16,6 +20,13 @@ viref iref_source iref 0
 * (code 32, done low) at the first clock edge, long before the rails move.
 vclk clk_source 0 pulse(0 {vdd_logic} 12.5n 1n 1n 24n 50n)
 rclk clk_source clk 50
+
+* standby_at above zero raises standby that long after pgood, for 2 us
+.param standby_at=0
+.param standby_start={standby_at > 0 ? pgood_time+standby_at : 1}
+vstandby standby_source 0 pwl(0 0 {standby_start} 0 {standby_start+1n} {vdd_logic}
++ {standby_start+2u} {vdd_logic} {standby_start+2u+1n} 0)
+rstandby standby_source standby 50
 
 vpgood pgood_source 0 pwl(0 0 {pgood_time} 0 {pgood_time+1n} {vdd_logic})
 rpgood pgood_source pgood 50

@@ -11,7 +11,7 @@ goolna: supply ramp, bias trim by the search, then a 60 GHz burst
 * The core collector current is read as the current of Lp, which flows from vdd
 * into the tank and so is negative in ngspice's sign.
 
-xgoolna rf_in rf_out vdd vdd_logic 0 iref clk pgood code0 code1 code2 code3 code4 code5 done goolna
+xgoolna rf_in rf_out vdd vdd_logic 0 iref clk pgood standby code0 code1 code2 code3 code4 code5 done goolna
 
 .save v(pgood) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(rf_out) v(vdd) v(vdd_logic)
 .save i(vvdd) i(vvdd_logic) i(viref) l.xgoolna.xanalog.xlp.lseries#branch
@@ -22,9 +22,11 @@ xgoolna rf_in rf_out vdd vdd_logic 0 iref clk pgood code0 code1 code2 code3 code
 .options klu
 .tran 10n {rf_start+rf_length}
 
-* untrimmed, at code 32 before power-good
-.meas tran lp_untrimmed avg i(l.xgoolna.xanalog.xlp.lseries) from={pgood_time-2u} to={pgood_time}
-.meas tran iref_untrimmed avg i(viref) from={pgood_time-2u} to={pgood_time}
+* untrimmed, at code 32 before power-good, or before the search starts when iref comes late
+.param untrimmed_end={iref_late > 0 ? iref_start+iref_rise+0.7u : pgood_time}
+.param untrimmed_length={iref_late > 0 ? 0.5u : 2u}
+.meas tran lp_untrimmed avg i(l.xgoolna.xanalog.xlp.lseries) from={untrimmed_end-untrimmed_length} to={untrimmed_end}
+.meas tran iref_untrimmed avg i(viref) from={untrimmed_end-untrimmed_length} to={untrimmed_end}
 .meas tran untrimmed_error_pct param='100*(-lp_untrimmed/(200*iref_untrimmed) - 1)'
 
 * search

@@ -115,7 +115,12 @@ Ports
    * - pgood
      - input
      - logic
-     - power-good, asynchronous, active high
+     - high once both rails and iref have settled, asynchronous, a fall resets the search
+   * - standby
+     - input
+     - logic, vdd_logic
+     - high turns every current of the RF stage and the bias from vdd and vdd_logic off and keeps
+       the code and done, low returns the amplifier at the kept code
    * - code[5:0]
      - output
      - logic
@@ -420,10 +425,15 @@ of the specification is met there too.
 Start-up and pgood
 ------------------
 
-pgood must stay low until both rails and iref have been settled for 20 us. The HBTs warm up with a
-thermal time constant of about 5 us, and the bias runs at code 32 from the supply ramp, so the
-search then sees the current that the core will keep. The top bench raises pgood exactly 20 us
-after the rails settle, and reads the trimmed error and the power at least 10 us after done rises.
+pgood must stay low until both rails and iref have been settled for 20 us. The bias runs at code
+32 from the supply ramp, so the HBTs warm up at about their working current before the search.
+In the kit's model each unit heats itself through 11.35 K/mW and 0.43 pJ/K, a time constant of
+about 5 ns, so the 20 us cover that warming many times over and the search sees the current that
+the core will keep. The top bench raises pgood exactly 20 us after the rails settle, and reads the
+trimmed error and the power at least 10 us after done rises.
+
+The kit's model has no slower thermal path through the substrate and the package. No bench shows
+how far the die warms after the search, nor whether 20 us is enough for that warming.
 
 A falling pgood resets the search at once and asynchronously. The code returns to 32, done falls
 the half-step cell turns off and the replica's feed is restored, so the core sits at its
@@ -432,6 +442,18 @@ its trials for 2.9 us before it latches. Gain, noise figure and match are not gu
 fall of pgood until done rises again, so pgood must not toggle while the receiver is receiving.
 After a supply dip, pgood must again stay low until the rails and iref have been settled for
 20 us.
+
+Standby
+-------
+
+While standby is high, sar_ctrl holds its registered output sleep high, which turns off every
+current of the RF stage and the bias from vdd and vdd_logic. The code and done are kept. When
+standby falls, the amplifier returns at the kept code without a new search. A standby that rises
+during a search restarts the search once it falls. A falling pgood resets the search whatever
+standby is.
+
+The current drawn in standby and the time for the gain to return after standby falls are not
+given here yet.
 
 Calibration error budget
 ------------------------
@@ -475,8 +497,12 @@ signoff/goolna.toml top --corner typ --samples 60``). The signed trimmed error h
 and the least and greatest samples are -3.80 % and +3.16 %. The core-to-replica ratio sets the
 tail, through the kit's 10 % area sigma on every npn13G2.
 
-The hand estimate of the core's cooling when the replica's feed is cut, about 0.21 % of core current,
-is not in any simulated figure, because the simulator couples no heat between devices.
+The kit's model couples no heat between devices, so no sign-off figure holds the core's cooling
+when the replica's feed is cut. ``make thermal``, a design run outside CI on the schematic, couples
+the thermal nodes of every core and replica unit through the mutual resistances of a point source
+on a silicon half-space at the drawn positions. The cut moves the core current through this
+coupling by -0.005 % at typ and +0.057 % at slow_hot, against the hand estimate of -0.21 % in
+the design notes (Cooling of the core when the replica is cut).
 
 Area
 ----
@@ -553,7 +579,9 @@ drawn by $dist_normal from SEED; a Rapp AM-AM curve with its input 1 dB point at
 smoothness SMOOTHNESS; and the gain and phase of S21 at the carrier. The model instantiates
 rtl/sar_ctrl.sv against model/goolna_bias.sv, a behavioural core current that moves with the
 code, so the output sits at the untrimmed gain until done rises and again after a pgood drop. Gain,
-phase and noise factor are interpolated in core current between the two measured codes.
+phase and noise factor are interpolated in core current between the two measured codes. While
+sleep is high, and for WAKE_NS after it falls, the output is zero and carries no noise. The code
+and done are kept, and the gain then returns at once to its value from before the standby.
 
 .. list-table::
    :header-rows: 1
@@ -561,7 +589,7 @@ phase and noise factor are interpolated in core current between the two measured
    * - Port
      - Direction
      - Function
-   * - clk, pgood
+   * - clk, pgood, standby
      - input
      - as on the circuit
    * - in_i, in_q
@@ -599,6 +627,9 @@ phase and noise factor are interpolated in core current between the two measured
      - 0.334, -0.0003
      - fitted so that the bias model passes through both currents, so STEP_ERROR also takes
        up the core's step when the replica's feed is cut
+   * - WAKE_NS
+     - 100 ns
+     - a placeholder, since the circuit's wake is not measured yet
    * - STEP_NS, SEED
      - 0.25 ns, 1
      - set by the user
@@ -621,8 +652,9 @@ Not covered
 - Mismatch is simulated at typ only, over 20 samples in sign-off and 60 in ``make mismatch60``.
   The trim's aim of mean plus three sigma within 5 % is met by 0.03 % (4.97 %), and 20 samples
   were run on the RC extraction (``make rc-spread``).
-- The core's cooling when the replica's feed is cut is a hand estimate (about 0.21 % of core current),
-  since the simulator couples no heat between devices.
+- The heat coupled between the units is simulated only by ``make thermal``, on the schematic, from
+  a point source on a silicon half-space. The kit models no slower thermal path through the
+  substrate and the package.
 - Compression is measured at typ only and bound by no limit. The model holds no AM-PM and no
   frequency response away from the carrier.
 - Four more corners within the specification's ranges, which cross process, supply, temperature

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import amplifier, rf  # noqa: E402
+from measure.printed import PrintedError, figures  # noqa: E402
 
 GENERATOR = "doc/plots.py (make plots)"
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold"]
@@ -29,6 +30,9 @@ LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "goolna.
 _bench = importlib.util.spec_from_file_location("rf_bench", ROOT / "benches" / "rf.py")
 RF_BENCH = importlib.util.module_from_spec(_bench)
 _bench.loader.exec_module(RF_BENCH)
+_wake = importlib.util.spec_from_file_location("wake_figures", ROOT / "benches" / "wake_figures.py")
+WAKE_FIGURES = importlib.util.module_from_spec(_wake)
+_wake.loader.exec_module(WAKE_FIGURES)
 
 
 class PlotError(Exception):
@@ -164,6 +168,21 @@ def plot_trim(rows, axes):
     axes.legend(fontsize=8, frameon=False, loc="upper left")
 
 
+def plot_wake(run, axes):
+    limit = 200.0
+    for corner in CORNERS:
+        folder = Path(run) / "spec" / "wake" / corner
+        names = ["gain_settled_db", *(f"gain_{offset}ns_db" for offset in WAKE_FIGURES.OFFSETS_NS)]
+        found = figures(folder / "run.log", names)
+        times = [offset + WAKE_FIGURES.READ_END_NS for offset in WAKE_FIGURES.OFFSETS_NS]
+        gains = [found[f"gain_{offset}ns_db"] - found["gain_settled_db"] for offset in WAKE_FIGURES.OFFSETS_NS]
+        axes.plot(times, gains, color=COLOURS[corner], lw=1, marker=".", ms=3, label=corner)
+    axes.axhspan(-0.5, 0.5, color="0.9", label="within 0.5 dB")
+    axes.axvline(limit, color="tab:orange", lw=1.5, label="limit")
+    axes.set(xlabel="time after standby falls (ns)", ylabel="gain from its settled value (dB)", ylim=(-6, 1))
+    corner_legend(axes)
+
+
 def save(figure, path, title, source):
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
@@ -181,7 +200,7 @@ def main():
     parser.add_argument("--rf", required=True, help="run folder whose spec/rf/CORNER holds the rf bench's tables")
     parser.add_argument("--sweep", required=True, help="the power sweep, pin_dbm pout_dbm gain_db")
     parser.add_argument("--out", required=True, type=Path)
-    parser.add_argument("plots", nargs="+", choices=["s21", "s11", "noise", "mu", "gain", "trim"])
+    parser.add_argument("plots", nargs="+", choices=["s21", "s11", "noise", "mu", "gain", "trim", "wake"])
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
 
@@ -197,6 +216,11 @@ def main():
                 plot_trim(rows, axes)
                 source = f"{arguments.values}/spec/values.csv, lna_core {netlist_kind(arguments.values, 'top')}"
                 title = "Trimmed core current error, corners and mismatch samples at typ"
+            elif name == "wake":
+                plot_wake(arguments.values, axes)
+                kind = netlist_kind(arguments.values, "wake")
+                source = f"{arguments.values}/spec/wake, lna_core {kind}"
+                title = f"Gain at 60 GHz after standby falls, {kind} lna_core"
             elif name == "gain":
                 plot_gain(arguments.sweep, axes)
                 kind = sweep_kind(arguments.sweep)
@@ -209,7 +233,7 @@ def main():
                 title += f", {kind} lna_core"
             axes.grid(True, color="0.85", lw=0.5)
             save(figure, arguments.out / f"goolna_{name}.png", title, source)
-    except (PlotError, rf.MeasureError) as error:
+    except (PlotError, PrintedError, rf.MeasureError) as error:
         sys.exit(f"plots: {error}")
 
 

@@ -8,7 +8,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
-# pgood and cmp are asynchronous, and each enters through its own synchroniser
+# pgood, standby, cmp and iref_ok are asynchronous, and each enters through its own synchroniser
 set_input_delay [expr {$clk_period * $clk_io_pct}] -clock clk [all_inputs -no_clocks]
 set_output_delay [expr {$clk_period * $clk_io_pct}] -clock clk [all_outputs]
 

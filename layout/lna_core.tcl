@@ -27,6 +27,10 @@ set cbypass_side 17.32
 set centre_cap {9.4 32}
 set cout_side 30.5
 set csupply_side 40
+set bleed_w 0.15
+set bleed_l 40
+set rbleed_w 0.5
+set rbleed_l 8
 
 # floorplan
 set slots {replica replica replica core core replica core core core core replica core core replica replica replica}
@@ -59,6 +63,9 @@ set array_gap 2.5
 set stack_side 0.4
 set top_width 1.64
 set grid_width 3.2
+set bleed_tap 2.85
+set bleed_rise 1.2
+set bleed_margin 0.5
 
 set left_x [expr {-($unit_pitch + 3.15 + $tap_x_gap)}]
 
@@ -164,6 +171,23 @@ proc mim {name x y side {length ""}} {
         [um [expr {$x - $half_w}]] [um [expr {$y - $half_l}]]
     # the generator clamps sides to 30 um unless told otherwise
     magic::gencell sg13g2::cap_cmim $name w $side l $length wmax $side lmax $length
+}
+
+# sg13_lv_nmos diode centred on (x, y), channel along x, drain at the left end (side -1) or the
+# right (side 1); returns the source's centre
+# The source and drain are left on metal1, because the generator's metal2 pads on them are under
+# the minimum area and its metal1 pads for them stand too close to the gate strips at w = 0.15 um.
+proc nmos_diode {name x y w l side} {
+    set half [expr {$l / 2.0 + 0.37}]
+    box [um [expr {$x - $half}]] [um [expr {$y - 0.455}]] [um [expr {$x - $half}]] [um [expr {$y - 0.455}]]
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l nf 1 viasrc 0 viadrn 0
+    if {$side > 0} {
+        select cell $name
+        sideways
+        select clear
+    }
+    rect metal1 [expr {$x + $side * ($half - 0.02)}] [expr {$y - 0.41}] [expr {$x + $side * ($l / 2.0 - 0.1)}] [expr {$y + 0.41}]
+    return [expr {$x - $side * ($l / 2.0 + 0.22)}]
 }
 
 # substrate ties in a column or a row
@@ -548,9 +572,49 @@ foreach line_y [list $vbias_y $replica_bias_y] xs [list $vbias_xs $replica_bias_
 set rd_x [expr {$left_x - 1.3}]
 set rd1_x [expr {$left_x - 1.9}]
 set rd2_pads [resistor xrd2 $rd_x [expr {$bar_y - $rd2_l / 2.0 - 0.24}] $rd2_w $rd2_l]
-rect metal1 [expr {$rd_x - 0.23}] [expr {[lindex $rd2_pads 1] - 0.145}] $left_x [expr {[lindex $rd2_pads 1] + 0.145}]
 set rd1_bottom [expr {$bar_y + 1.1}]
 set rd1_pads [resistor xrd1 $rd1_x [expr {$rd1_bottom + $rd1_l / 2.0 + 0.24}] $rd1_w $rd1_l]
+
+# divider foot out to the block's left edge on metal2, under the vss column
+set foot_y [lindex $rd2_pads 1]
+set foot_low [expr {$foot_y - 1.2}]
+set foot_left [expr {$rd_x - 3.0}]
+rect metal1 $foot_left $foot_low [expr {$rd_x + 0.23}] [expr {$foot_y + 0.145}]
+vias via1 [expr {$foot_left + 0.1}] [expr {$foot_low + 0.1}] [expr {$rd_x - 0.4}] [expr {$foot_y + 0.045}]
+rect metal2 [lindex $grid_ends 0] $foot_low [expr {$rd_x + 0.18}] [expr {$foot_y + 0.23}]
+
+# middle node clamps above the cascode row, the core's right of the middle and the replica's
+# mirrored to the left
+# Each rises from its middle node between two cascode units onto its series resistor, and the
+# diode's source ends on its own tap column.
+set bleed_y [expr {$replica_y + $bleed_rise}]
+set bleed_half [expr {$bleed_l / 2.0 + 0.37}]
+rect metal1 [expr {$right_x - 0.3}] $row_pitch [expr {$right_x + 0.3}] [expr {$bleed_y + 0.3}]
+foreach side {1 -1} name {bleed bleedr} {
+    set edge_x [expr {$side > 0 ? $right_x : $left_x}]
+    set x [expr {$edge_x - $side * ($bleed_margin + $bleed_half)}]
+    set source [nmos_diode x$name $x $bleed_y $bleed_w $bleed_l [expr {-$side}]]
+    rect metal1 [expr {$source - $side * 0.13}] [expr {$bleed_y - 0.08}] $edge_x [expr {$bleed_y + 0.08}]
+    rect metal1 [expr {$source + $side * 0.3}] [expr {$bleed_y - 0.3}] [expr {$edge_x + $side * 0.3}] [expr {$bleed_y + 0.3}]
+
+    # series resistor between the riser and the drain
+    set riser_x [expr {$centre_x + $side * $bleed_tap}]
+    set resistor_x [expr {$riser_x + $side * ($rbleed_l / 2.0 + 0.28)}]
+    set pads [resistor_across xr$name $resistor_x $bleed_y $rbleed_w $rbleed_l]
+    set far_pad [expr {$side > 0 ? [lindex $pads 1] : [lindex $pads 0]}]
+    rect metal1 [expr {$far_pad - $side * 0.2}] [expr {$bleed_y - 0.2}] [expr {$x - $side * ($bleed_half - 0.1)}] [expr {$bleed_y + 0.2}]
+    set via_y [expr {$bleed_y - 0.3}]
+    rect metal1 [expr {$riser_x - 0.2}] [expr {$via_y - 0.3}] [expr {$riser_x + 0.2}] [expr {$bleed_y + 0.2}]
+    via via1 $riser_x $via_y $stack_side
+
+    # The core's riser lands on a pair strap at the Q1 collectors, the replica's on its metal4 strap.
+    if {$side > 0} {
+        rect metal2 [expr {$riser_x - 0.2}] [expr {$middle_y - 0.2}] [expr {$riser_x + 0.2}] [expr {$via_y + 0.2}]
+    } else {
+        rect metal2 [expr {$riser_x - 0.2}] [expr {$replica_middle_y - 0.2}] [expr {$riser_x + 0.2}] [expr {$via_y + 0.2}]
+        via {via2 via3} $riser_x $replica_middle_y $stack_side
+    }
+}
 
 # supply cap over the left half of the row, output cap over the right half
 set csupply_half [expr {($csupply_side + 1.2) / 2.0}]
@@ -629,6 +693,7 @@ pin vbias metal3 [expr {[lindex $vbias_xs end] - 1.0}] [expr {$vbias_y - 0.3}] [
 pin replica_bias metal3 [expr {[lindex $replica_bias_xs end] - 1.0}] [expr {$replica_bias_y - 0.3}] [expr {[lindex $replica_bias_xs end] + 0.2}] [expr {$replica_bias_y + 0.3}]
 pin replica metal1 [expr {$last_replica - 0.8}] [expr {$replica_y - 0.2}] [expr {$last_replica + 0.3}] [expr {$replica_y + 0.2}]
 pin vdd metal6 [expr {$rd1_x - $top_width / 2.0}] [expr {$rd1_top}] [expr {$rd1_x + $top_width / 2.0}] [expr {$rd1_top + 1.0}]
+pin divider metal2 [lindex $grid_ends 0] $foot_low [expr {[lindex $grid_ends 0] + 1.0}] [expr {$foot_y + 0.23}]
 pin vss metal1 [expr {$centre_x - 1.0}] [expr {$grid_low + 0.2}] [expr {$centre_x + 1.0}] [expr {$grid_high - 0.2}]
 
 select top cell

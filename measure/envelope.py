@@ -186,3 +186,27 @@ def added_noise_figure_db(inputs, outputs, step_s, ohms=PORT_OHMS):
     residual = outputs - gain * inputs
     added_watts = np.mean(np.abs(residual) ** 2) / (2 * ohms) / abs(gain) ** 2
     return float(10 * np.log10(1 + added_watts * step_s / (BOLTZMANN * T0)))
+
+
+
+def return_time(times_s, gains, settled, window_db=0.5):
+    """Time of the first sample from which every gain stays within window_db of settled.
+
+    Gains are magnitudes and may be zero, which lies outside any window. When every sample is
+    inside, the first time is returned.
+    """
+    times, gains = np.asarray(times_s, dtype=float), np.asarray(gains, dtype=float)
+    if times.ndim != 1 or times.shape != gains.shape or times.size == 0:
+        raise MeasureError(f"{times.size} times and {gains.size} gains")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(gains)) and np.isfinite(settled) and np.isfinite(window_db)):
+        raise MeasureError("a time or gain of the return is not finite")
+    if not (settled > 0 and window_db > 0):
+        raise MeasureError(f"settled gain {settled:g} and window {window_db:g} dB must be positive")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the times of the return do not rise")
+    ratio = np.abs(gains) / settled
+    inside = np.abs(20 * np.log10(np.where(ratio > 0, ratio, 1e-300))) <= window_db
+    if not inside[-1]:
+        raise MeasureError(f"the gain is still outside {window_db:g} dB of {settled:g} at the last sample")
+    outside = np.flatnonzero(~inside)
+    return float(times[outside[-1] + 1] if outside.size else times[0])

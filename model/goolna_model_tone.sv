@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// A -40 dBm tone at the carrier through the model, across a first trim, a pgood drop and a
-// second trim. Envelope samples of each window go to envelope.txt for the coherent gain.
+// A -40 dBm tone at the carrier through the model, across a first trim, a pgood drop, a second
+// trim and a standby. Envelope samples of each window go to envelope.txt for the coherent gain.
 module goolna_model_tone #(
     parameter real TONE_DBM = -40.0
 );
@@ -14,6 +14,7 @@ module goolna_model_tone #(
 
     logic clk = 1'b0;
     logic pgood;
+    logic standby = 1'b0;
     real in_i, in_q, out_i, out_q;
     logic [5:0] code;
     logic done;
@@ -32,10 +33,12 @@ module goolna_model_tone #(
         .UNTRIMMED_CURRENT(UNTRIMMED_CURRENT),
         .STEP_ERROR(STEP_ERROR),
         .OFFSET(OFFSET),
+        .WAKE_NS(WAKE_NS),
         .SEED(SEED)
     ) dut (
         .clk(clk),
         .pgood(pgood),
+        .standby(standby),
         .in_i(in_i),
         .in_q(in_q),
         .out_i(out_i),
@@ -86,6 +89,18 @@ module goolna_model_tone #(
 
         trim("relatch");
         #(SETTLE_NS) record("relatched", 1000.0);
+
+        // standby, and the wake from the fall of sleep
+        standby = 1'b1;
+        @(posedge dut.sleep);
+        #(SETTLE_NS) record("asleep", 500.0);
+        $display("model_asleep_code = %0d", code);
+        $display("model_asleep_done = %0d", done);
+        standby = 1'b0;
+        @(negedge dut.sleep);
+        record("waking", WAKE_NS + 200.0);
+        #(SETTLE_NS) record("woken", 1000.0);
+        $display("model_woken_code = %0d", code);
 
         $fclose(samples);
         $finish;

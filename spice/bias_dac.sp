@@ -1,7 +1,11 @@
-.subckt bias_dac code0 code1 code2 code3 code4 code5 done nref vbias replica_bias vdd vdd_logic vss
+.subckt bias_dac code0 code1 code2 code3 code4 code5 done sleep nref vbias replica_bias divider vdd vdd_logic vss
 
 * iref copy and pmos reference
-xnr pref nref vss vss sg13_lv_nmos w=40u l=16u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u $ 2.5 iref, fingers of the iref diode
+* In standby xns opens the copy, so pref rises to vdd and every source turns off. xnk keeps
+* xnr and xns within 1.32 V when pref is up, in standby and without iref.
+xnk pref vdd_logic copy_top vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=11.9u ps=23.4u $ follows pref below vdd_logic less a threshold
+xns copy_top awake copy_drain vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=11.9u ps=23.4u $ about 20 mV on
+xnr copy_drain nref vss vss sg13_lv_nmos w=40u l=16u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u $ 2.5 iref, fingers of the iref diode
 xpr pref pref vdd vdd sg13_lv_pmos w=142.8u l=0.7u ng=34 ad=27.13p as=28.39p pd=155.7u ps=164.7u $ 8.5 units, for the copies' higher drain voltage
 xcp vdd pref cap_cmim w=18u l=18u $ gate follows vdd
 
@@ -67,8 +71,21 @@ xjah nh done vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 xibh bh nh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xjbh bh nh vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* sleep, inverted for the nmos switches
+xisl awake sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load
+xjsl awake sleep vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small load
+
+* cascode divider foot
+* In standby the foot rises to vdd with the cascode base, so xdk holds xds's drain below
+* vdd_logic and each device sees at most about 0.9 V.
+xdk divider vdd_logic divider_foot vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=4.4p pd=23.8u ps=28.4u $ 156 uA, about 30 ohm on
+xds divider_foot awake vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=4.4p pd=23.8u ps=28.4u $ as xdk
+
 * diode hbt qd, one core unit at the core's density
-xqd vbias diode_base diode_emitter vss npn13G2 Nx=1
+* Ru's drop from the base current puts vbias above 1.1 V at slow_hot, so xrqdc takes the
+* collector down by the same order and Qd's Vce stays under 1 V.
+xqd diode_collector diode_base diode_emitter vss npn13G2 Nx=1
+xrqdc vbias diode_collector vss rppd w=2u l=2.8u b=0 $ about 410 ohm, 0.2 V at 0.5 mA
 xrqd1 vbias diode_feed vss rppd w=0.5u l=295.04u b=0 $ ru, 150 kohm part
 xrqd2 diode_feed diode_base vss rppd w=0.5u l=19.415u b=0 $ ru, 10 kohm at the base
 xrqde diode_emitter vss vss rppd w=6.66u l=0.5u b=0 $ re, 30 ohm
@@ -78,7 +95,8 @@ xrqde diode_emitter vss vss rppd w=6.66u l=0.5u b=0 $ re, 30 ohm
 * temperature. It carries only the off sources' current, so it sits 0.06 to 0.60 V below
 * vbias, most at slow_hot and code 63. A source's drain moves by that much when its bit
 * switches, and the steps still stay within 0.13 of an lsb of each other.
-xqx dump dump_base dump_emitter vss npn13G2 Nx=1
+xqx dump_collector dump_base dump_emitter vss npn13G2 Nx=1
+xrqxc dump dump_collector vss rppd w=2u l=2.8u b=0 $ as qd
 xrqx1 dump dump_feed vss rppd w=0.5u l=295.04u b=0 $ as qd
 xrqx2 dump_feed dump_base vss rppd w=0.5u l=19.415u b=0 $ as qd
 xrqxe dump_emitter vss vss rppd w=6.66u l=0.5u b=0 $ as qd
@@ -99,5 +117,6 @@ xwire_replica_bias replica_bias vss cparasitic c=10f
 xwire_nref nref vss cparasitic c=10f
 xwire_pref pref vss cparasitic c=20f
 xwire_dump dump vss cparasitic c=10f
+xwire_divider divider vss cparasitic c=10f
 
 .ends bias_dac

@@ -1,4 +1,4 @@
-.subckt lna_core base emitter collector tank rf_out vbias replica_bias replica vdd vss
+.subckt lna_core base emitter collector tank rf_out vbias replica_bias replica divider vdd vss
 
 * input units
 * Ru is split so that the body capacitance of its long piece sits 10 kohm away from the RF base.
@@ -52,7 +52,8 @@ xq2_4 collector cascode middle vss npn13G2 Nx=1
 
 * cascode base
 xrd1 vdd cascode vss rppd w=2u l=1.21u b=0 $ 191 ohm, k = 0.98
-xrd2 cascode vss vss rppd w=0.5u l=18.19u b=0 $ 9.4 kohm, about 6 times the base current at slow_hot
+xrd2 cascode divider vss rppd w=0.5u l=18.19u b=0 $ 9.4 kohm, about 6 times the base current at slow_hot
+* bias_dac opens the divider's foot in standby, so the cascode base then sits at vdd.
 * The bypass is split in three along the cascode bar, so no cascode unit sees much of the bar.
 xrdamp1 cascode damp1 vss rppd w=13.333u l=0.5u b=0 $ 15 ohm, three make the 5 ohm that damps the bypass
 xcbypass1 damp1 vss cap_cmim w=17.32u l=17.32u $ 0.45 pF, three make 1.35 pF
@@ -64,6 +65,18 @@ xcbypass3 damp3 vss cap_cmim w=9.4u l=32u $ 0.45 pF, narrow to fit between xcsup
 * output and supply
 xcout tank rf_out cap_cmim w=30.5u l=30.5u $ 1.4 pF, series element of the output match
 xcsupply vdd vss cap_cmim w=40u l=40u $ 2.4 pF, returns Lp at 60 GHz
+
+* middle node clamps
+* With no collector current the middle nodes would float up to the cascode base less a
+* leakage Vbe, above 1 V across Q1. Each diode then takes a fraction of a microamp
+* through Q2, which holds the node near 0.9 V. At the core's working point it takes
+* about 0.1 uA of the 4 mA.
+* Each diode hangs from its middle node through a resistor, because its gate capacitance
+* on the node itself cost 0.88 dB of noise figure at typ.
+xrbleed middle clamp vss rppd w=0.5u l=8u b=0 $ about 4 kohm, 2 mV at half a microamp
+xbleed clamp clamp vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow, 0.3 uA in standby at typ
+xrbleedr replica_middle replica_clamp vss rppd w=0.5u l=8u b=0
+xbleedr replica_clamp replica_clamp vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as xbleed
 
 * replica
 * eight units, each as a core unit, fed from replica_bias, which is cut once the code is latched

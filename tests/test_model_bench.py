@@ -55,6 +55,17 @@ def test_model_run_gives_back_its_parameters(tmp_path):
         assert found[f"model_{window}_nf_db"] == pytest.approx(5.0, abs=0.1)
 
 
+def test_model_run_reads_standby_and_the_wake(tmp_path):
+    bench = model_bench()
+    bench.write_parameters(tmp_path / bench.PARAMETERS, {**PARAMETERS, "WAKE_NS": 25.0})
+    found = bench.run_model(tmp_path)
+    assert found["model_asleep_peak_v"] == 0
+    assert found["model_asleep_code"] == found["model_woken_code"] == 37
+    assert found["model_asleep_done"] == 1
+    assert found["model_woken_gain_db"] == pytest.approx(12.7, abs=0.02)
+    assert found["model_wake_ns"] == pytest.approx(25.0, abs=0.3)
+
+
 def test_model_run_at_its_compression_point(tmp_path):
     bench = model_bench()
     bench.write_parameters(tmp_path / bench.PARAMETERS, PARAMETERS)
@@ -63,12 +74,12 @@ def test_model_run_at_its_compression_point(tmp_path):
     assert found["model_trimmed_phase_deg"] == pytest.approx(-75.0, abs=0.2)
 
 
-@pytest.mark.parametrize("damage", ["missing", "not_finite"])
+@pytest.mark.parametrize("damage", ["missing", "not_finite", "missing_wake"])
 def test_model_run_fails_on_bad_parameters(tmp_path, damage):
     bench = model_bench()
     values = dict(PARAMETERS)
-    if damage == "missing":
-        del values["NF_DB"]
+    if damage.startswith("missing"):
+        del values["WAKE_NS" if damage == "missing_wake" else "NF_DB"]
         bench.write_parameters(tmp_path / bench.PARAMETERS, values)
         with pytest.raises(SystemExit, match="does not compile"):
             bench.run_model(tmp_path)

@@ -215,3 +215,46 @@ def test_added_noise_figure_refuses_a_bad_step_or_input():
         envelope.added_noise_figure_db(np.zeros(100), outputs, 0.25e-9)
     with pytest.raises(MeasureError):
         envelope.added_noise_figure_db(inputs, np.zeros(100), 0.25e-9)
+
+
+
+def test_return_time_of_a_step_and_of_an_exponential():
+    times = np.arange(1, 801) * 0.25
+    step = np.where(times >= 100.0, 4.0, 0.0)
+    assert envelope.return_time(times, step, 4.0) == 100.0
+    assert envelope.return_time(times, np.where(times >= 50.0, 4.0, 0.0), 4.0) == 50.0
+
+    # 0.5 dB is reached at tau ln(1 / (1 - 10^(-0.5 / 20)))
+    rise = 4.0 * (1 - np.exp(-times / 20.0))
+    expected = 20.0 * np.log(1 / (1 - 10 ** (-0.5 / 20)))
+    assert envelope.return_time(times, rise, 4.0) == pytest.approx(expected, abs=0.25)
+
+
+def test_return_time_takes_an_overshoot_and_the_last_departure():
+    times = np.arange(1, 101) * 1.0
+    gains = np.full(100, 2.0)
+    gains[9] = 2.0 * 10 ** (0.6 / 20)
+    gains[29] = 2.0 * 10 ** (-0.6 / 20)
+    assert envelope.return_time(times, gains, 2.0) == 31.0
+    gains[29], gains[9] = gains[9], gains[29]
+    assert envelope.return_time(times, gains, 2.0) == 31.0
+    assert envelope.return_time(times, np.full(100, 2.0), 2.0) == 1.0
+
+
+@pytest.mark.parametrize("damage", ["unsettled", "nan", "short", "backwards", "zero"])
+def test_return_time_refuses_a_bad_return(damage):
+    times = np.arange(1, 401) * 0.25
+    gains = np.where(times >= 20.0, 1.0, 0.0)
+    settled = 1.0
+    if damage == "unsettled":
+        gains = gains * 0.5
+    elif damage == "nan":
+        gains[50] = np.nan
+    elif damage == "short":
+        times = times[:-1]
+    elif damage == "backwards":
+        times = times[::-1]
+    else:
+        settled = 0.0
+    with pytest.raises(MeasureError):
+        envelope.return_time(times, gains, settled)

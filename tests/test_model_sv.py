@@ -25,22 +25,29 @@ PARAMETERS = {
     "UNTRIMMED_CURRENT": 0.938,
     "STEP_ERROR": -0.02,
     "OFFSET": 0.0,
+    "WAKE_NS": 40.0,
     "SEED": 1,
 }
 
 
-def run(folder, tone_dbm=-40.0, **changes):
+def simulate(folder, tone_dbm=-40.0, lines=None, **changes):
     if not shutil.which("iverilog"):
         pytest.fail("Icarus Verilog is not installed")
     values = {**PARAMETERS, **changes}
-    lines = [f"localparam {'int' if name == 'SEED' else 'real'} {name} = {value};" for name, value in values.items()]
+    if lines is None:
+        lines = [f"localparam {'int' if name == 'SEED' else 'real'} {name} = {value};" for name, value in values.items()]
     (folder / "goolna_model_params.svh").write_text("\n".join(lines) + "\n")
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-P", f"goolna_model_tone.TONE_DBM={tone_dbm}",
                             "-o", "tone.vvp", *map(str, SOURCES), str(SEARCH)],
                            cwd=folder, capture_output=True, text=True, timeout=60)
-    assert build.returncode == 0 and not build.stderr.strip(), build.stderr
-    done = subprocess.run(["vvp", "-n", "tone.vvp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
+    if build.returncode or build.stderr.strip():
+        return build
+    return subprocess.run(["vvp", "-n", "tone.vvp"], cwd=folder, capture_output=True, text=True, timeout=120)
+
+
+def run(folder, tone_dbm=-40.0, **changes):
+    done = simulate(folder, tone_dbm, **changes)
+    assert done.returncode == 0 and "$finish called" in done.stdout and not done.stderr.strip(), done.stdout + done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     rows = [line.split() for line in (folder / "envelope.txt").read_text().splitlines()[1:]]
     windows = np.array([row[0] for row in rows])
@@ -100,3 +107,46 @@ def test_the_model_needs_its_parameters(tmp_path):
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(tmp_path), "-o", "tone.vvp", *map(str, SOURCES), str(SEARCH)],
                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert build.returncode != 0
+
+
+def test_standby_gives_no_output_and_keeps_the_code(tmp_path):
+    printed, samples = run(tmp_path)
+    inputs, outputs = samples["asleep"]
+    assert np.all(np.abs(inputs) > 0)
+    assert np.all(outputs == 0)
+    assert printed["model_asleep_code"] == printed["model_woken_code"] == "37"
+    assert printed["model_asleep_done"] == "1"
+    assert gain(samples, "woken") == pytest.approx((12.7, 30.0), abs=0.02)
+
+
+@pytest.mark.parametrize("wake_ns", [40.0, 15.0])
+def test_gain_returns_after_the_wake(tmp_path, wake_ns):
+    _, samples = run(tmp_path, NF_DB=0.0, UNTRIMMED_NF_DB=0.0, WAKE_NS=wake_ns)
+    inputs, outputs = samples["waking"]
+    times = 0.25 * np.arange(1, len(inputs) + 1)
+    settled = 10 ** (12.7 / 20)
+    assert np.all(outputs[times < wake_ns - 0.25] == 0)
+    assert np.abs(outputs[times > wake_ns + 0.25] / inputs[times > wake_ns + 0.25]) == pytest.approx(settled, rel=1e-6)
+    assert gain(samples, "woken") == pytest.approx((12.7, 30.0), abs=1e-3)
+
+
+def test_no_noise_while_waking(tmp_path):
+    _, samples = run(tmp_path, WAKE_NS=40.0)
+    inputs, outputs = samples["waking"]
+    times = 0.25 * np.arange(1, len(inputs) + 1)
+    assert np.all(outputs[times < 39.75] == 0)
+    assert np.all(outputs[times > 40.25] != 0)
+
+
+@pytest.mark.parametrize("line", [
+    None,
+    "localparam real WAKE_NS = forty;",
+    "localparam real WAKE_NS = -40.0;",
+])
+def test_a_missing_or_garbled_wake_fails(tmp_path, line):
+    lines = [f"localparam {'int' if name == 'SEED' else 'real'} {name} = {value};"
+             for name, value in PARAMETERS.items() if name != "WAKE_NS"]
+    if line:
+        lines.append(line)
+    done = simulate(tmp_path, lines=lines)
+    assert done.returncode != 0 or "$finish called" not in done.stdout

@@ -380,7 +380,7 @@ def rf_bench():
     return module
 
 
-def rf_small_signal(tmp_path, celsius, loss_db, edit=None, code=37, trimmed_code=37):
+def rf_small_signal(tmp_path, celsius, loss_db, edit=None, code=37, trimmed_code=37, circuit_edit=None):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
     bench = rf_bench()
@@ -394,6 +394,8 @@ def rf_small_signal(tmp_path, celsius, loss_db, edit=None, code=37, trimmed_code
     text = text.replace(".param loss_db=6", f".param loss_db={loss_db}")
     text = text.replace(".param body_dtemp=0", f".param body_dtemp={body_dtemp}")
     text = text.replace(".param trimmed_code=37", f".param trimmed_code={trimmed_code}")
+    if circuit_edit:
+        text = circuit_edit(text)
     circuit.write_text(text)
     deck = bench.small_signal_deck(header, netlist, code, celsius, circuit=circuit)
     if edit:
@@ -415,6 +417,23 @@ def test_rf_deck_around_a_matched_attenuator(tmp_path, celsius):
     assert found["vce_max_v"] == pytest.approx(0.7, abs=1e-6)
     assert found["core_ma"] == pytest.approx(4.0, rel=1e-6)
     assert found["core_error_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_rf_deck_takes_the_worst_vce_from_the_replica_too(tmp_path):
+    def high_replica_middle(text):
+        text = text.replace("rreplica_middle replica replica_middle 4k", "rreplica_middle replica replica_middle 1k")
+        return text.replace("rreplica_ground replica_middle vss 6k", "rreplica_ground replica_middle vss 9k")
+
+    found = rf_small_signal(tmp_path, 27.0, 7.0, circuit_edit=high_replica_middle)
+    assert found["vce_max_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_rf_deck_fails_on_an_hbt_it_cannot_read(tmp_path):
+    def no_replica_emitter(text):
+        return text.replace("rreplica_emitter8 replica_emitter8 vss 1m\n", "")
+
+    with pytest.raises(SystemExit):
+        rf_small_signal(tmp_path, 27.0, 7.0, circuit_edit=no_replica_emitter)
 
 
 def test_rf_deck_refuses_a_source_off_290_kelvin(tmp_path):

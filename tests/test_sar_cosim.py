@@ -32,5 +32,14 @@ def test_search_latches_the_last_code_under_the_trip_point(tmp_path, trip, code)
     assert values["code_reset"] == 32 and values["done_reset"] == 0
     assert values["code_first"] == code
     assert values["code_during_reset"] == 32 and values["done_during_reset"] == 0
-    assert values["code_second"] == code
     assert 50 <= values["latch_cycles"] <= 80
+
+    # iref late for the second search: nothing latched before it, then the long settle wait
+    assert values["done_before_iref"] == 0
+    assert values["code_second"] == code
+    assert 85 <= values["late_cycles"] <= 100
+
+    # standby after the latch only sleeps
+    assert values["sleep_before"] == 0 and values["sleep_during"] == pytest.approx(1.2)
+    assert values["code_during_standby"] == code and values["done_during_standby"] == pytest.approx(1.2)
+    assert values["sleep_after"] == 0 and values["code_after_standby"] == code

@@ -102,14 +102,17 @@ so 4.97 %, with the worst sample at -3.80 % (design notes, Mismatch of the core-
 | vss | ground | | one ground for both rails |
 | iref | input | analog | 20 uA reference current, sunk into an NMOS diode |
 | clk | input | logic | 20 MHz |
-| pgood | input | logic | power-good, asynchronous |
+| pgood | input | logic | high once both rails and iref have settled, asynchronous, a fall resets the search |
+| standby | input | logic, vdd_logic | high turns every current of the RF stage and the bias from vdd and vdd_logic off and keeps the code and done, low returns the amplifier at the kept code |
 | code[5:0] | output | logic | trim code |
 | done | output | logic | high once the code is latched |
 
 pgood must stay low until both rails and iref have been settled for 20 us, also after a supply
-dip, because the HBTs warm up with a time constant of about 5 us. The search then takes 2.9 us
-(58.3 cycles at 20 MHz, top bench). The top bench raises pgood exactly 20 us after the rails
-settle.
+dip. In the kit's model an HBT unit heats itself through 11.35 K/mW and 0.43 pJ/K, a time constant
+of about 5 ns, so the 20 us cover that warming many times over. The kit models no slower thermal
+path through the substrate and the package, so no bench shows how far the die warms after the
+search. The search then takes 2.9 us (58.3 cycles at 20 MHz, top bench). The top bench raises
+pgood exactly 20 us after the rails settle.
 
 ## Files
 
@@ -141,7 +144,7 @@ $FLOW_HOME, and the IHP SG13G2 PDK under $PDK_ROOT.
 On a fresh machine two commands do all the set-up and runs:
 
 ```
-make          # builds the search and runs the whole circuit at typical, printing its figures
+make          # builds the search, runs top and rf at typical and prints the headline figures against their limits
 make check    # builds, runs the tests, the comparator check and signoff run on every configuration in signoff/
 ```
 
@@ -157,7 +160,8 @@ their results.
 | `make layout-picture` | doc/lna_core.png from the drawn core |
 | `make sensitivity` | S21 at slow_hot with 5 fF less, none and 5 fF more at the collector |
 | `make mu-wide` | mu from 0.1 to 300 GHz at every corner |
-| `make crossings` | comparator, dac, core and top at the crossings of the specification's ranges |
+| `make crossings` | comparator, dac, core and top at the six crossings of the specification's ranges |
+| `make thermal` | the core current's step at the cut with the units' thermal nodes coupled, typ and slow_hot, on the schematic |
 | `make budget` | the trim's error budget over 40 mismatch samples at typ |
 | `make mismatch60` | the signed trimmed error over 60 mismatch samples at typ |
 | `make power-sweep` | gain against input power at typ from -40 dBm past the 1 dB compression point |
