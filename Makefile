@@ -273,6 +273,14 @@ logic:
 flow:
 	signoff sim signoff/goolna.toml flow --out $(BUILD)/flow/signoff
 
+# off states and standby once, as sign-off runs them
+.PHONY: states wake
+states: rtl layout
+	signoff sim signoff/goolna.toml states --corner fast_cold,slow_hot --samples 0 -j 2 --out $(BUILD)/states/run
+
+wake: rtl layout
+	signoff sim signoff/goolna.toml wake --samples 0 -j 4 --out $(BUILD)/wake/run
+
 # core, rf and top on the RC extraction of the drawn core at every corner, outside CI
 # Each configuration is copied with parasitics = "rc" after every layout key, so every drawn cell
 # is extracted with its wire resistance. The RC netlist has three times the nodes, and top at

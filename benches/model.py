@@ -41,7 +41,7 @@ BURST_MEASURES = [".save v(rf_source)", *(
     for name, net in (("out", "rf_out"), ("source", "rf_source")) for part in ("cos", "sin"))]
 
 # time for the gain to return after sleep falls, the wake bench's wake_ns at typ rounded up
-WAKE_NS = 41.0
+WAKE_NS = 44.0
 
 MODEL_SOURCES = [ROOT / "model" / name for name in ("goolna_model_tone.sv", "goolna_model.sv", "goolna_bias.sv")]
 SEARCH_SOURCE = ROOT / "rtl" / "sar_ctrl.sv"

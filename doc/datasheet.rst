@@ -194,20 +194,20 @@ burst through the whole circuit between 50 ohm terminations.
      - Bench
    * - S21, least from 57 to 64 GHz
      - at least 9 dB
-     - 12.01 dB
-     - 10.21 dB (slow_hot)
+     - 12.06 dB
+     - 10.18 dB (slow_hot)
      - extracted
      - rf
    * - S11, greatest from 59 to 63 GHz
      - at most -7 dB
-     - -11.67 dB
-     - -10.02 dB (fast_cold)
+     - -11.72 dB
+     - -10.03 dB (fast_cold)
      - extracted
      - rf
    * - noise figure at 60 GHz, from .noise
      - at most 7.5 dB
-     - 4.29 dB
-     - 5.91 dB (slow_hot)
+     - 4.35 dB
+     - 5.99 dB (slow_hot)
      - extracted
      - rf
    * - mu, least from 1 to 110 GHz
@@ -216,45 +216,45 @@ burst through the whole circuit between 50 ohm terminations.
      - 1.033 (fast_cold)
      - extracted
      - rf
-   * - Vce, greatest of the cascode HBTs
+   * - Vce, greatest of every HBT in lna_core, replica included, with the code latched
      - under 1 V
-     - 0.854 V
-     - 0.896 V (slow_cold)
+     - 0.889 V
+     - 0.916 V (slow_hot)
      - extracted
      - rf
    * - gain at 60 GHz of the whole circuit
      - at least 9 dB
-     - 12.22 dB
+     - 12.25 dB
      - 10.53 dB (slow_hot)
      - extracted
      - top
    * - total power from both rails after calibration
      - at most 13 mW, typ only
-     - 7.35 mW
+     - 7.30 mW
      -
      - extracted
      - top
    * - trimmed core current error, magnitude
      - at most 5 %
-     - 0.03 %
-     - 1.79 % (fast_cold)
+     - 0.41 %
+     - 1.53 % (fast_cold)
      - extracted
      - top
    * - trimmed core current error, 20 mismatch samples at typ
      - at most 5 %, every sample
      -
-     - 3.80 % (worst sample)
+     - 3.93 % (worst sample)
      - extracted
      - top
    * - untrimmed core current error at code 32, signed
      - reported
-     - -6.2 %
-     - -11.1 % (slow_hot)
+     - -8.7 %
+     - -12.7 % (slow_hot)
      - extracted
      - top
    * - untrimmed error, sigma over 20 mismatch samples at typ
      - reported
-     - 2.79 %
+     - 3.07 %
      -
      - extracted
      - top
@@ -266,45 +266,45 @@ burst through the whole circuit between 50 ohm terminations.
      - top
    * - stretch: S11, greatest from 59 to 63 GHz
      - at most -10 dB
-     - -11.67 dB
-     - -10.02 dB (fast_cold)
+     - -11.72 dB
+     - -10.03 dB (fast_cold)
      - extracted
      - rf
    * - stretch: noise figure at 60 GHz, typ only
      - at most 6 dB
-     - 4.29 dB
+     - 4.35 dB
      -
      - extracted
      - rf
    * - core noise figure at 60 GHz
      - at most 7.5 dB
-     - 4.29 dB
-     - 5.92 dB (slow_hot)
+     - 4.34 dB
+     - 6.00 dB (slow_hot)
      - extracted
      - core, ``signoff run signoff/lna_core.toml``
    * - input 1 dB compression point at 60 GHz, latched code, typ only
      - reported
-     - -10.7 dBm
+     - -10.8 dBm
      -
      - extracted
      - model
    * - model gain at 60 GHz against the transistors, magnitude of the difference, typ only
      - at most 0.7 dB
-     - 0.039 dB
+     - 0.042 dB
      -
      - model
      - model
    * - model phase at 60 GHz against the burst through the whole circuit, magnitude of the
        difference, typ only (the project's own row)
      - at most 5 degrees
-     - 2.71 degrees
+     - 2.76 degrees
      -
      - model
      - model
    * - model noise figure from its own output noise against the circuit's, magnitude of the
        difference, typ only (the project's own row)
      - at most 0.3 dB
-     - 0.023 dB
+     - 0.018 dB
      -
      - model
      - model
@@ -331,7 +331,7 @@ burst through the whole circuit between 50 ohm terminations.
    * - worst setup slack of the routed sar_ctrl, slow and fast corners, 5 % derate
      - at least 0 ns
      -
-     - 39.15 ns
+     - 39.02 ns
      - routed
      - flow
    * - worst hold slack of the routed sar_ctrl, slow and fast corners, 5 % derate
@@ -349,12 +349,12 @@ burst through the whole circuit between 50 ohm terminations.
 
 The compression point comes from the model bench's short bursts at the latched code on the
 extracted core. The model row compares the model's gain at 60 GHz with a -40 dBm burst through
-the whole self-calibrated circuit (model 12.260 dB, circuit 12.221 dB). The logic rows run the RTL
+the whole self-calibrated circuit (model 12.293 dB, circuit 12.251 dB). The logic rows run the RTL
 of sar_ctrl against the model of the analog part, and the flow rows time the routed sar_ctrl,
 with its wiring extracted by OpenRCX, at the kit's slow and fast cell corners, which do not follow
 the analog corners above.
 
-The drawn core costs 0.44 dB of noise figure at typ against the schematic's 3.84 dB with the same
+The drawn core costs 0.48 dB of noise figure at typ against the schematic's 3.87 dB with the same
 coils (``signoff sim signoff/goolna.toml core --corner typ --schematic``), mostly through the
 capacitance of the middle node and of the unit bases.
 
@@ -374,53 +374,53 @@ outside CI. Its figures stand beside those of the sign-off run below, and are ma
      - Worst corner
      - Worst corner, RC
    * - S21, least from 57 to 64 GHz
-     - 12.01 dB
-     - 12.09 dB
-     - 10.21 dB (slow_hot)
-     - 10.10 dB (slow_hot)
+     - 12.06 dB
+     - 12.10 dB
+     - 10.18 dB (slow_hot)
+     - 9.91 dB (slow_hot)
    * - noise figure at 60 GHz
-     - 4.29 dB
-     - 4.39 dB
-     - 5.91 dB (slow_hot)
-     - 6.04 dB (slow_hot)
+     - 4.35 dB
+     - 4.51 dB
+     - 5.99 dB (slow_hot)
+     - 6.19 dB (slow_hot)
    * - S11, greatest from 59 to 63 GHz
-     - -11.67 dB
-     - -11.70 dB
-     - -10.02 dB (fast_cold)
-     - -9.97 dB (fast_cold)
+     - -11.72 dB
+     - -11.79 dB
+     - -10.03 dB (fast_cold)
+     - -10.01 dB (fast_cold)
    * - mu, least from 1 to 110 GHz
      - 1.040
-     - 1.041
+     - 1.040
      - 1.033 (fast_cold)
      - 1.034 (fast_cold)
-   * - Vce, greatest of the cascode HBTs
-     - 0.854 V
-     - 0.858 V
-     - 0.896 V (slow_cold)
-     - 0.900 V (slow_cold)
+   * - Vce, greatest of every HBT in lna_core, replica included, with the code latched
+     - 0.889 V
+     - 0.885 V
+     - 0.916 V (slow_hot)
+     - 0.912 V (slow_hot)
    * - gain at 60 GHz of the whole circuit
-     - 12.22 dB
-     - 12.30 dB
+     - 12.25 dB
+     - 12.28 dB
      - 10.53 dB (slow_hot)
-     - 10.47 dB (slow_hot)
+     - 10.36 dB (slow_hot)
    * - total power after calibration
-     - 7.35 mW
-     - 7.33 mW
+     - 7.30 mW
+     - 7.27 mW
      -
      -
    * - trimmed core current error, magnitude
-     - 0.03 %
-     - 0.39 %
-     - 1.79 % (fast_cold)
-     - 1.63 % (slow_hot)
+     - 0.41 %
+     - 0.80 %
+     - 1.53 % (fast_cold)
+     - 1.81 % (slow_hot)
    * - trimmed core current error, 20 mismatch samples at typ
      -
      -
-     - 3.80 % (worst sample)
+     - 3.93 % (worst sample)
      - 3.18 % (worst sample)
 
-On the RC extraction S11 at fast_cold is 0.03 dB above the stretch target of -10 dB. Every limit
-of the specification is met there too.
+On the RC extraction S11 at fast_cold meets the stretch target of -10 dB by 0.01 dB. Every row that
+the RC run judges is met.
 
 Start-up and pgood
 ------------------
@@ -430,15 +430,17 @@ pgood must stay low until both rails and iref have been settled for 20 us. The b
 In the kit's model each unit heats itself through 11.35 K/mW and 0.43 pJ/K, a time constant of
 about 5 ns, so the 20 us cover that warming many times over and the search sees the current that
 the core will keep. The top bench raises pgood exactly 20 us after the rails settle, and reads the
-trimmed error and the power at least 10 us after done rises.
+trimmed error and the power at least 10 us after done rises. With iref switched on only 5 us after
+pgood rises, the top bench latches the same code at typ, and the trimmed error is 0.41 % against
+a limit of 5 % (a row of the project's own).
 
 The kit's model has no slower thermal path through the substrate and the package. No bench shows
 how far the die warms after the search, nor whether 20 us is enough for that warming.
 
 A falling pgood resets the search at once and asynchronously. The code returns to 32, done falls
 the half-step cell turns off and the replica's feed is restored, so the core sits at its
-untrimmed current (-6.2 % at typ and -11.1 % at the worst corner). The search starts again when pgood rises and steps the code through
-its trials for 2.9 us before it latches. Gain, noise figure and match are not guaranteed from the
+untrimmed current (-8.7 % at typ and -12.7 % at the worst corner). The search starts again when
+pgood rises and steps the code through its trials for 2.9 us before it latches. Gain, noise figure and match are not guaranteed from the
 fall of pgood until done rises again, so pgood must not toggle while the receiver is receiving.
 After a supply dip, pgood must again stay low until the rails and iref have been settled for
 20 us.
@@ -452,8 +454,74 @@ standby falls, the amplifier returns at the kept code without a new search. A st
 during a search restarts the search once it falls. A falling pgood resets the search whatever
 standby is.
 
-The current drawn in standby and the time for the gain to return after standby falls are not
-given here yet.
+In standby bias_dac opens its copy of iref, so every source of the DAC turns off, and opens the
+foot of the cascode divider. The comparator opens its copies of iref. iref must keep flowing in
+standby, into its own diode, which keeps nref at its voltage. The benches hold iref at 20 uA
+throughout. Stopping iref in standby is not supported: the wake would then recharge nref and pref
+from iref, about 1 us by estimate, and no bench runs it. The logic keeps its clock, and its power
+is not in the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - Standby power from vdd (uW)
+     - 1.24
+     - 0.60
+     - 1.15
+     - 1.93
+     - reported
+   * - Standby power from vdd_logic (nW)
+     - 1.0
+     - 0.09
+     - 0.9
+     - 2.8
+     - reported
+   * - Total standby power (uW)
+     - 1.24
+     - 0.60
+     - 1.15
+     - 1.93
+     - at most 10 at typ
+   * - Wake, gain within 0.5 dB of its settled value (ns)
+     - 43.7
+     - 41.4
+     - 47.5
+     - 41.7
+     - at most 200
+
+The wake bench runs goolna_analog at the code where the core current first reaches 200 iref with
+done high, found by bisection on operating points (within two codes of the search's latched code
+at every corner), settles it in standby for 10 us, and reads the gain at 60 GHz from 2 ns bursts of -40 dBm after sleep falls, against a burst
+10 us later. The standby power is the bench's operating point with sleep held high, because vbias
+drains through Qd on leakage alone and takes far longer than 10 us to reach it. The figures come
+from ``signoff run signoff/goolna.toml`` in ``.ci/run`` on the capacitance-only extraction of
+lna_core. No pin power of the search's logic is included.
+
+.. figure:: goolna_wake.png
+
+   Gain at 60 GHz after standby falls, from its settled value, at the four corners, extracted
+   lna_core, wake bench (``signoff run signoff/goolna.toml``). The orange line is the limit. Made
+   by doc/plots.py (``make plots``).
+
+A standby during a search restarts it once standby falls, with the full settle wait before the
+first decision, so no bit is decided on a cmp sampled within the wake. With standby raised for
+2 us, 1.5 us after pgood, the top bench latches the same code at typ after 129 cycles, and the
+trimmed error is 0.41 %. After done, standby only turns the amplifier off and on, and the code and
+done are kept. The gain at 60 GHz is within 0.5 dB of its settled value from 200 ns after standby
+falls, at every corner (the wake row). Noise figure and match are not measured during the wake.
+
+The off states are each held in a transient and at their operating point by the states bench,
+at fast_cold and slow_hot: the search, the running amplifier with the replica cut, standby, and
+iref at zero. The greatest Vce of any HBT is 0.944 V, and the greatest voltage between drain,
+gate and source, or from gate to bulk, of any sg13_lv device is 1.32 V. In standby the foot of
+the cascode divider rises to vdd, so the drain of the nmos that opens it sits up to 1.575 V above
+the substrate, a reverse-biased junction.
 
 Calibration error budget
 ------------------------
@@ -492,10 +560,13 @@ the comparator's trip below 200 iref offsets it. The terms add to a sigma of 1.7
 of -0.05 %, so mean plus three sigma is 5.3 %. Over 1000 samples of the ratio bench alone
 (seed 101) the ratio's sigma is 1.52 %, which gives 4.8 %. ``make mismatch60`` runs the whole
 circuit on the extracted core over 60 fixed-seed samples at typ (``signoff sim
-signoff/goolna.toml top --corner typ --samples 60``). The signed trimmed error has a mean of
--0.25 % and a sigma of 1.57 %, so mean plus three sigma is 4.97 %, within the 5 % aim by 0.03 %,
-and the least and greatest samples are -3.80 % and +3.16 %. The core-to-replica ratio sets the
-tail, through the kit's 10 % area sigma on every npn13G2.
+signoff/goolna.toml top --corner typ --samples 60``). On the circuit with standby the signed
+trimmed error has a mean of -0.24 % and a sigma of 1.72 %, so mean plus three sigma is 5.41 %,
+and the least and greatest samples are -4.68 % and +4.16 %. A second population of 60 (``--seed
+4``) gives -0.38 %, 1.51 % and 4.91 %, and the 120 together give -0.31 %, 1.62 % and 5.15 %. The
+aim of 5 % for mean plus three sigma is therefore missed by 0.15 % over the 120, though no sample
+lies beyond 5 %. Before the standby change the same two populations gave 4.97 % and 4.49 %. The
+core-to-replica ratio sets the tail, through the kit's 10 % area sigma on every npn13G2.
 
 The kit's model couples no heat between devices, so no sign-off figure holds the core's cooling
 when the replica's feed is cut. ``make thermal``, a design run outside CI on the schematic, couples
@@ -609,27 +680,27 @@ and done are kept, and the gain then returns at once to its value from before th
      - Value
      - Taken from
    * - GAIN_DB, PHASE_DEG
-     - 12.258 dB, -20.8 degrees
-     - S21 at 60 GHz, latched code 36
+     - 12.291 dB, -22.7 degrees
+     - S21 at 60 GHz, latched code 38
    * - UNTRIMMED_GAIN_DB, UNTRIMMED_PHASE_DEG
-     - 12.111 dB, -20.9 degrees
+     - 12.090 dB, -22.7 degrees
      - S21 at 60 GHz, code 32 with done low
    * - NF_DB, UNTRIMMED_NF_DB
-     - 4.285 dB, 4.312 dB
+     - 4.347 dB, 4.386 dB
      - .noise at 60 GHz, the same two codes
    * - P1DB_DBM, SMOOTHNESS
-     - -10.75 dBm, 2.03
-     - Rapp fit to twelve bursts from -40 to -4 dBm, 0.053 dB rms
+     - -10.84 dBm, 2.00
+     - Rapp fit to twelve bursts from -40 to -4 dBm, 0.055 dB rms
    * - TRIMMED_CURRENT, UNTRIMMED_CURRENT
-     - 0.9997, 0.9376
+     - 0.9959, 0.9131
      - core current over 200 iref, top bench's transient
    * - STEP_ERROR, OFFSET
-     - 0.334, -0.0003
+     - 0.208, -0.0041
      - fitted so that the bias model passes through both currents, so STEP_ERROR also takes
        up the core's step when the replica's feed is cut
    * - WAKE_NS
-     - 100 ns
-     - a placeholder, since the circuit's wake is not measured yet
+     - 44 ns
+     - the wake bench's wake_ns at typ, rounded up
    * - STEP_NS, SEED
      - 0.25 ns, 1
      - set by the user
@@ -650,13 +721,24 @@ Not covered
   in the coils (design notes, Drawn core, Line inductance).
 - bias_dac, the comparator and the input capacitor are simulated from their schematics.
 - Mismatch is simulated at typ only, over 20 samples in sign-off and 60 in ``make mismatch60``.
-  The trim's aim of mean plus three sigma within 5 % is met by 0.03 % (4.97 %), and 20 samples
-  were run on the RC extraction (``make rc-spread``).
+  The trim's aim of mean plus three sigma within 5 % is missed by 0.15 % over 120 samples (5.15 %),
+  and 20 samples were run on the RC extraction (``make rc-spread``) before the standby change.
 - The heat coupled between the units is simulated only by ``make thermal``, on the schematic, from
   a point source on a silicon half-space. The kit models no slower thermal path through the
   substrate and the package.
 - Compression is measured at typ only and bound by no limit. The model holds no AM-PM and no
   frequency response away from the carrier.
-- Four more corners within the specification's ranges, which cross process, supply, temperature
-  and the passives' corners, were simulated once by ``make crossings`` on the extracted core, and
-  every row was met there. No other combination was simulated.
+- Six more corners within the specification's ranges, which cross process, supply, temperature
+  and the passives' corners, were simulated once by ``make crossings`` on the extracted core with
+  the comparator, dac, core and top benches: cross_slow_cold, cross_fast_hot, cross_slow_passives,
+  cross_fast_passives, cross_slow_hot_fast_passives and cross_fast_cold_slow_passives. Every row
+  of the top bench was met there, with a least gain of 10.37 dB (cross_slow_hot_fast_passives)
+  and a greatest trimmed error of 1.24 % (cross_fast_hot), and no log holds an error. No other
+  combination was simulated by these benches.
+- The hot end with the high supply (85 C, 1.575 V) is run by no corner. Operating points there put
+  the cut replica's lower HBT at 1.05 V of Vce while the amplifier runs and the middle nodes at up
+  to 1.09 V in standby, above the rule of 1 V, and with fast MOS, slow passives and vdd_logic at
+  1.08 V the states bench reads 1.39 V across one comparator device with iref at
+  zero (design notes, Off states and standby).
+- Standby with iref stopped, and the wake from it, are not simulated. The power of the search's
+  logic, whose clock keeps running in standby, is in no figure.

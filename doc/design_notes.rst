@@ -510,8 +510,23 @@ Cooling of the core when the replica is cut
    order of the eight-unit replica, below), each core Q1 unit cools by 0.16 to 0.24 K when the
    replica is cut, 0.20 K on average, against 0.21 to 0.26 K in the order R CC RR CC RR CC RR CC R.
    At 3.4 % a kelvin at fixed Vbe and a degeneration factor of 3.3, the core falls by about
-   0.21 %, which offsets part of the base-current step and is not in the simulated figures. Deep trench isolation only
-   lowers the coupling, so this bounds it from above.
+   0.21 %, which offsets part of the base-current step. Deep trench isolation only lowers the
+   coupling, so this bounds it from above.
+
+Cooling of the core, simulated
+   ``make thermal`` swaps every core and replica unit for npn13G2_5t and couples their thermal
+   nodes by 1/(2 pi k r) at the drawn slot positions, with k = 148 W/m/K (300 K / T)^1.3, on the
+   schematic at typ and slow_hot. Each core Q1 cools by 0.15 K at typ when the replica is cut,
+   close to the hand figure, but the core current moves through the coupling by only -0.005 % at
+   typ and +0.057 % at slow_hot, against the hand estimate of -0.21 % and the 0.5 % at which a
+   correction was due. The bias loop holds the core's current far less sensitive to its own
+   temperature than 3.4 % a kelvin: 1 K of heat put into every Q1 moved it by 0.016 % at typ. The
+   cause of that low sensitivity was not isolated, and no correction was made.
+
+Thermal bench missing every unit
+   The thermal bench's pattern for a unit's line expected the line to end after ``Nx=1``, so the
+   lna_core units with a trailing comment were not swapped. It now allows a comment, and its test
+   holds such a line.
 
 Diode unit drawn apart from the core unit
    The first bias_dac drew Qd and its dump diode with Ru of 236 and 19.4 um and an Re of 6 by
@@ -1046,6 +1061,21 @@ Stability from 0.1 to 300 GHz
         - 1.147 at 110 GHz
         - 1.0069
 
+Divider foot and clamps drawn
+   xrd2's lower pad leaves the vss column for a metal2 line 1.43 um wide, through a via1 array, to
+   the divider pin at the left edge. The two clamps sit in the strip above the cascode row, the
+   core's right of the row's centre and the replica's its mirror image on the left, each reaching
+   its middle node on a metal2 riser between two cascode units, so the replica still draws the
+   core's current (4.0016 mA at typ on the extraction). The middle node carries 14.0 fF in all,
+   against 12.8 fF before, and the core bench's noise figure at typ rose from 4.285 to 4.345 dB
+   (``signoff run signoff/lna_core.toml``). The area stays 27,706 um2.
+
+Clamp tap in the RC extraction
+   The RC extraction splits the middle net into the node that the HBTs use and the clamp's tap,
+   42 ohm apart, and places all 14 fF of the node's capacitance on the tap. Shorting that one
+   resistor gives 4.45 dB at typ in place of 4.50 dB (``make rc``), and moving the middle label to
+   the tap gives 4.47 dB. The label was left where it was.
+
 Model
 -----
 
@@ -1170,6 +1200,32 @@ failed 228 checks in 114 of the 120 latches. The routed sar_ctrl has 39.15 ns of
 0.115 ns of hold slack over the kit's slow and fast cell corners with a 5 % derate, and no
 violation left by the router. The flow took 52 s in that run.
 
+Standby and a late iref in the testbench
+   sar_ctrl holds a search while standby or a low iref_ok is synchronised, and restarts it from
+   code 32 with the full settle wait, which is 40 cycles instead of 8 once iref_ok has been low.
+   Every case of tests/logic/sar_ctrl_tb.sv adds four standbys after the latch, a standby raised
+   in each of the 8 cycles of one bit's window, a pgood drop in standby, iref late by 2 to 150
+   cycles and iref lost in the search. The bias model is off in sleep and comes back 150 ns after
+   sleep falls (WAKE_NS, three times the measured wake), and without iref it reads cmp high until
+   2 us after iref returns. No decision used a cmp sampled in those windows, and every disturbed
+   search latched its case's undisturbed code. Copies of sar_ctrl with the search resumed on
+   waking, or with no extra wait after iref returns, failed 1313 and 560 checks. The planted fault
+   that clears the code in standby failed 421 checks.
+
+Bias model down at time zero
+   A delayed continuous assignment started the bias model's current at zero for 2 us after time
+   zero, so the first search latched wrong codes whenever the iref settling time exceeded its
+   start. The model now takes its inputs at time zero as held from before.
+
+Fault patch broken by re-indentation
+   Nesting the search under the standby and iref branch re-indented it, and the bit-order fault
+   patch no longer applied. The hold and restart now follow the case statement and override it.
+
+iref arriving just after pgood
+   If iref_ok rises before the first clock edge after pgood, iref is taken as present at pgood and
+   the normal wait of 8 cycles applies. pgood means that iref has settled, so only an iref_ok
+   still low at that edge starts the long wait.
+
 Half step at the top code
    The testbench first took the step from the currents of the latched code and the next one. At
    code 63 that looks up code 64, which the 6-bit bias model reads as code 0. The half step is now
@@ -1192,13 +1248,16 @@ Hold at the fast corner
 Crossings
 ---------
 
-``make crossings`` runs the comparator, dac, core and top benches once at four corners that the
+``make crossings`` runs the comparator, dac, core and top benches once at six corners that the
 specification's ranges allow but CI does not run, from a copy of the limits in build/crossings
 with those corners added: slow transistors at -10 C with vdd at 1.575 V (cross_slow_cold), fast
-transistors at 85 C with vdd at 1.425 V (cross_fast_hot), both with vdd_logic at 1.08 V, and
+transistors at 85 C with vdd at 1.425 V (cross_fast_hot), both with vdd_logic at 1.08 V,
 typical transistors with slow passives (res and cap wcs, hbt bcs) and with fast ones (the
-reverse). It was run again on the core drawn with the eight-unit replica that is cut after the
-search. Every row was met at every crossing, and no log holds an error.
+reverse), slow transistors and HBTs at 85 C and 1.425 V with fast passives
+(cross_slow_hot_fast_passives, vdd_logic at 1.08 V), and fast transistors and HBTs at -10 C and
+1.575 V with slow passives (cross_fast_cold_slow_passives, vdd_logic at 1.32 V). It was run on
+the circuit with standby, on the capacitance-only extraction of lna_core. Every row was met at
+every crossing, and no log holds an error.
 
 .. list-table::
    :header-rows: 1
@@ -1208,71 +1267,237 @@ search. Every row was met at every crossing, and no log holds an error.
      - cross_fast_hot
      - cross_slow_passives
      - cross_fast_passives
+     - cross_slow_hot_fast_passives
+     - cross_fast_cold_slow_passives
    * - core S21, least from 57 to 64 GHz
-     - 11.64 dB
-     - 12.02 dB
-     - 12.64 dB
-     - 11.02 dB
+     - 11.63 dB
+     - 12.09 dB
+     - 12.71 dB
+     - 10.99 dB
+     - 10.04 dB
+     - 13.07 dB
    * - core S11, greatest from 59 to 63 GHz
-     - -12.16 dB
-     - -11.21 dB
-     - -11.34 dB
-     - -11.47 dB
+     - -12.23 dB
+     - -11.23 dB
+     - -11.36 dB
+     - -11.53 dB
+     - -11.51 dB
+     - -10.89 dB
    * - core noise figure at 60 GHz
-     - 4.45 dB
-     - 4.36 dB
-     - 3.68 dB
-     - 5.01 dB
+     - 4.52 dB
+     - 4.42 dB
+     - 3.73 dB
+     - 5.08 dB
+     - 5.99 dB
+     - 3.28 dB
    * - core mu, least from 1 to 110 GHz
      - 1.040
      - 1.040
      - 1.046
      - 1.033
+     - 1.033
+     - 1.046
    * - Vce of Q2r (core bench, replica fed)
      - 0.423 V
      - 0.316 V
      - 0.368 V
      - 0.393 V
+     - 0.345 V
+     - 0.400 V
    * - top gain at 60 GHz
-     - 11.77 dB
-     - 12.30 dB
-     - 12.97 dB
+     - 11.79 dB
+     - 12.35 dB
+     - 13.03 dB
      - 11.20 dB
+     - 10.37 dB
+     - 13.40 dB
    * - trimmed error, code
-     - 0.05 %, 36
-     - 1.22 %, 35
-     - 0.58 %, 36
-     - 0.57 %, 37
+     - 0.06 %, 39
+     - 1.24 %, 37
+     - 0.61 %, 38
+     - 0.03 %, 39
+     - 1.03 %, 42
+     - 0.86 %, 36
    * - power
-     - 7.72 mW
-     - 6.90 mW
-     - 7.30 mW
-     - 7.41 mW
+     - 7.69 mW
+     - 6.87 mW
+     - 7.26 mW
+     - 7.34 mW
+     - 7.01 mW
+     - 7.66 mW
    * - comparator offset
-     - -1.14 %
-     - -1.25 %
-     - -1.14 %
-     - -1.14 %
+     - -1.22 %
+     - -1.27 %
+     - -1.17 %
+     - -1.17 %
+     - -1.19 %
+     - -1.19 %
    * - comparator inverter input, vdd_logic at 1.08 V
-     - 0.769 V
-     - 0.847 V
-     - 0.840 V
-     - 0.840 V
+     - 0.770 V
+     - 0.852 V
+     - 0.841 V
+     - 0.841 V
+     - 0.855 V
+     - 0.835 V
    * - dac half step, least Vds margin
-     - 0.471, 0.328 V
-     - 0.491, 0.321 V
-     - 0.495, 0.391 V
-     - 0.454, 0.230 V
+     - 0.473, 0.339 V
+     - 0.491, 0.327 V
+     - 0.495, 0.396 V
+     - 0.457, 0.241 V
+     - 0.413, 0.105 V
+     - 0.497, 0.477 V
    * - dac off-switch Vsg, greatest
-     - +0.053 V
-     - -0.123 V
-     - -0.218 V
-     - -0.057 V
+     - +0.042 V
+     - -0.129 V
+     - -0.223 V
+     - -0.068 V
+     - +0.093 V
+     - -0.337 V
+   * - Vce of Qd, greatest
+     - 0.833 V
+     - 0.693 V
+     - 0.726 V
+     - 0.871 V
+     - 0.918 V
+     - 0.747 V
 
-The comparator's offset of about -1.1 % is its trip at 197.8 iref, set below 200 iref for the
-core's step when the replica's feed is cut. The off switch of the DAC sees +0.053 V at
-cross_slow_cold, as it does at the slow corners of CI (Bias DAC, Off switch above zero Vsg), and
-the DAC's steps there stay within 0.03 of an lsb of each other.
+The comparator's offset of about -1.2 % is its trip near 197.8 iref, set below 200 iref for the
+core's step when the replica's feed is cut. The off switch of the DAC sees +0.042 V at
+cross_slow_cold and +0.093 V at cross_slow_hot_fast_passives, as it does at the slow corners of
+CI (Bias DAC, Off switch above zero Vsg), and the DAC's steps stay within 0.06 of an lsb of each
+other. The slow-hot crossing with fast passives is the lowest in S21 (10.04 dB) and the highest
+in noise figure (5.99 dB), close to slow_hot in CI (10.18 and 5.99 dB on the whole circuit's rf
+bench).
+
+Off states and standby
+----------------------
+
+sar_ctrl registers standby into sleep, and the analog takes sleep alone, as it takes code and done.
+In standby bias_dac opens xnr's drain (xns), so pref rises to vdd and every source of the DAC turns
+off, and it opens the cascode divider's foot (xds), so the cascode base rises to vdd. The
+comparator opens xm2, xma and xmb at their drains and holds q low, so cmp reads high. iref's own
+diode stays live, so nref keeps its voltage and the wake need not recharge its 2,600 um2 of gate.
+vbias then rests on the sources' leakage against Qd, 0.48 to 0.63 V, so the core carries under
+1 uA. Each middle node has a clamp, a long diode-connected nmos behind 4 kohm, which holds it near
+0.9 V whenever its stack carries no collector current (in standby, without iref, and in the
+replica once it is cut). Unless they say otherwise, the figures of this section come from
+``signoff run signoff/goolna.toml`` in ``.ci/run`` on the capacitance-only extraction of lna_core,
+with bias_dac and the comparator from their schematics.
+
+Standby power
+   The wake bench's operating point with sleep held high gives 1.24 uW at typ, 0.60 uW at
+   slow_cold, 1.15 uW at slow_hot and 1.93 uW at fast_cold, all but 3 nW from vdd. Of the 0.83 uA
+   at typ the two clamps draw 0.66 uA (schematic operating point), and 0.45 uA flows in Lp, the
+   core's share of the clamps' current with its leakage. The bench also prints the power 9.5 us
+   into standby, 2.8 to 4.2 uW, because vbias drains through Qd on leakage alone and takes far
+   longer than the bench to settle. The aim of 1 uW is missed at three corners.
+
+Wake
+   The gain at 60 GHz is within 0.5 dB of its settled value 41.4 ns (slow_cold) to 47.5 ns
+   (slow_hot) after sleep falls, against 200 ns and the aim of 50 ns (doc/goolna_wake.png). For
+   the first 20 ns no source conducts: xnr's 50 uA must pull pref about 0.4 V down from vdd
+   across the 1,400 um2 of gate of the sources. The gain then rises within 20 ns, as vbias and
+   the unit bases charge through Ru (160 kohm on about 100 fF). It overshoots by 0.2 to 0.3 dB
+   near 75 ns and comes back over microseconds (schematic runs of the wake bench), a tail whose
+   cause was not isolated. Stopping iref in standby was not simulated. It would add the charge
+   of nref, about 1 us from 20 uA.
+
+Off states
+   The states bench takes the searching state, the cut replica, standby and iref at zero from one
+   transient and from each state's operating point, at fast_cold and slow_hot. The greatest Vce of
+   any HBT is 0.944 V (Q1r in standby at slow_hot). The greatest voltage across drain, gate and
+   source, or from gate to bulk, of any sg13_lv device is 1.32 V at fast_cold, the logic rail
+   across an inverter, and 1.19 V at slow_hot (xpk without iref). Before the change the cut
+   replica's Q1r held 1.10 to 1.17 V. The bench prints the source and drain junctions to the bulk
+   apart, because the divider's foot rises to vdd in standby and xdk's drain then sits 1.575 V
+   above the grounded substrate at fast_cold, a reverse-biased junction that no row bounds.
+
+Off states at 85 C and 1.575 V
+   No corner of CI or of ``make crossings`` runs the hot end with the high supply. An operating
+   point there (scratch corners with slow and with fast models, ``ops`` deck) puts the cut
+   replica's Q1r at 1.05 to 1.06 V while the amplifier runs, and the middle nodes at 0.99 to
+   1.09 V in standby. A middle node sits at the cascode base less Q2's Vbe at the clamp's
+   current, and at 85 C Vbe falls to about 0.55 V at a microamp. Clamps 13 times stronger (0.5 by
+   10 um) brought the running Q1r to 0.98 to 0.99 V but left standby at 1.02 V and drew 10.5 uW
+   in standby at typ, over the 10 uW row, so the clamps stay at 0.15 by 40 um. Holding the
+   replica's cascode base apart from the core's, low once it is cut, would remove the running
+   case and was not drawn. The states bench at a constructed worst case for the replica's feed
+   switch (fast MOS, slow passives and HBTs, 85 C, vdd at 1.575 V and vdd_logic at 1.08 V, a
+   scratch corner) read 1.04 V across the cut Q1r, 1.07 V in standby, and 1.39 V across xpk
+   with iref at zero, where x sits on the clamp and gc rises towards the replica
+   node. These are misses of the specification's rules at a point that no corner runs.
+
+iref late, and standby in the search
+   With iref switched on 5 us after pgood the search waits for iref_ok and 40 cycles more, and
+   latches code 38 at typ after 209 cycles, as without the delay, with the same trimmed error
+   (0.41 %). A standby of 2 us raised 1.5 us after pgood restarts the search, which latches code 38
+   after 129 cycles. iref_ok rises where one finger of the iref diode (iref / 8) outweighs a long
+   pmos, at 30 % of iref at typ and 18 to 44 % over the four corners (a dc sweep of iref).
+
+iref detector at the fast corner
+   With the pmos 10 um long, iref_ok rose only at 90 % of iref at fast_cold, too close to the
+   working current to be sure of. At 20 um it rises at 44 % there.
+
+Replica feed switch at slow_hot
+   xrs's gate sits at vdd_logic, 1.08 V, below vbias at slow_hot, so it leaks into the cut
+   replica's feed: 45.7 nA at code 43 in the states bench, 0.008 % of Qd's current, against
+   0.2 pA at fast_cold. At the constructed worst case above it reaches 2.07 uA, about 0.4 % of
+   Qd's current. The pull-down xrp holds the replica's bases at ground, so the current only
+   lowers Qd's share and the core's current with it, by that fraction once the replica is cut,
+   where the trim cannot see it. A second switch in series would cut the leakage by the stack
+   effect at twice the on resistance, and was not drawn.
+
+Clamps first sized for their current
+   The first clamps were 0.5 by 10 um nmos diodes. They drew 3.4 uA each in standby, 11 uW at typ
+   against the 10 uW row. At 0.15 by 40 um they draw 0.32 uA each, and the middle nodes rise from
+   0.84 to 0.89 V at typ.
+
+Clamps on the middle node
+   The clamps' gates on the middle nodes themselves raised the core bench's noise figure from
+   3.84 to 4.72 dB at typ and from 5.39 to 6.52 dB at slow_hot on the schematic, and to 8.02 dB at
+   slow_hot on the first drawing, over the 7.5 dB row. The middle node's capacitance had grown
+   from 12.8 to 30.1 fF. Each clamp now hangs from its node through 4 kohm of rppd (0.5 by 8 um),
+   which costs about 2 mV of clamp voltage, and the drawn node carries 14.0 fF.
+
+nmos generator at 0.15 um
+   At w = 0.15 um the kit's Magic generator drew source and drain pads that fail DRC (metal2 too
+   small, metal1 too close to the gate). layout/lna_core.tcl draws the clamps with ``viasrc 0
+   viadrn 0`` and joins gate and drain with its own metal1.
+
+Qd above 1 V
+   The states bench read 1.07 V (searching) and 1.12 V (cut) across Qd at slow_hot, whose
+   collector sat on vbias, 0.4 V of Ru's drop above its base. xrqdc (about 410 ohm) now takes
+   Qd's collector down by 0.2 V at 0.5 mA, and xrqxc does the same to the dump diode, so the dump
+   node still tracks vbias. The dac bench's greatest Vce of Qd at slow_hot fell from 1.21 to
+   0.94 V.
+
+Comparator in standby
+   With xm2 open, x drifted down on leakage while sp and gc rose towards vdd, and xpk saw 1.42 V
+   from gate to drain in the first microseconds of standby at fast_cold. xxh now holds x at nref
+   in standby, where the clamp xpx stays off.
+
+Trip moved by the standby switch
+   xs2 in series with xm2 lowered xm2's drain voltage at the trip and moved the comparator bench's
+   trip at slow_hot from -1.13 % to -1.86 %. xs1 puts the same drop in series with xm1 (a sixth
+   of xs2's width at the ratio of the two), and the trip is -1.19 %. The bench's spread between its
+   rising and falling trips grew from 0.23 % to 0.58 % with the standby devices and did not
+   change with xs2's width, xbs, xak and xas or xxh taken out one at a time. Its cause was not
+   isolated.
+
+Tail of the trim after the standby change
+   ``make mismatch60`` (60 samples at typ on the capacitance-only extraction) gave a mean of
+   -0.24 %, a sigma of 1.72 % and 5.41 % for mean plus three sigma, against 4.97 % before the
+   change, with the worst sample at -4.68 % and none beyond 5 %. The same command with ``--seed
+   4`` gave -0.38 %, 1.51 % and 4.91 % (4.49 % before), and the 120 samples together -0.31 %,
+   1.62 % and 5.15 %, so the aim of 5 % is missed by 0.15 %. The standby change adds devices to
+   the netlist, which may change the mismatch values drawn for the others under the same seed, and
+   two populations of 60 cannot tell that apart from a change of the sigma itself. The cause was
+   not isolated. The 20
+   samples of CI give 3.93 % at worst against the 5 % row.
+
+Operating point of the wake bench
+   The wake bench's search for the latched code failed at typ in one of its operating points,
+   through gmin and source stepping alike. A nodeset on vbias and pref lets every trial converge.
 
 Measurement
 -----------

@@ -9,9 +9,11 @@ populations and measurement code. The next twelve rows come from a review of the
 core, which read the layout script and its extracted netlist, the same layout extracted with its
 wire resistance, operating points, a wider mismatch population on other seeds, and mutations of
 the measurement, bench, model and logic code to show which checks could not fail. Each finding
-was shown with a failing case. The last row lists the cases that the replica cut after the
-search, the fix of the trim's tail, was run against during the design work. It had no review
-apart from that work.
+was shown with a failing case. The next row lists the cases that the replica cut after the
+search, the fix of the trim's tail, was run against during the design work. The last eight rows
+come from a review of that cut and of the planned modes, which read the netlists of lna_core,
+bias_dac and the comparator, sar_ctrl, the top and rf benches and the kit's npn13G2 model, and ran
+operating points at the latched code.
 
 The table gives each finding's severity, the fix now in the design, and the run that covers it
 with what that run showed. Unless a row says otherwise, the figures come from ``signoff run
@@ -60,8 +62,9 @@ come from ``signoff sim signoff/goolna.toml dac``.
      - k near 0.98 and Vce1 = k vdd - Vbe2 - Ic (Re + R_Le). The PMOS diode is
        sized for a Vsg near 0.49 V at slow_hot.
      - rf bench, vce_max_v with vce1_v and vce_q2r_v at every corner: Vce at most 0.896 V (slow_cold), Vce1 at least 0.452 V (slow_cold), Vce of Q2r in the search at least 0.368 V (slow_hot)
-   * - One unit's thermal time constant (about 4.9 us) is longer than the
-       80-cycle window, and heating moves the core current by 3.4 % a kelvin
+   * - Heating moves the core current by 3.4 % a kelvin at fixed Vbe, and
+       the units warm as the search runs (the kit's model gives one unit
+       11.35 K/mW and 0.43 pJ/K, about 5 ns)
      - minor
      - The bias runs at code 32 from the supply ramp, pgood rises 20 us after
        the rails and iref settle, and the trim error is read at least 10 us
@@ -325,3 +328,83 @@ come from ``signoff sim signoff/goolna.toml dac``.
        bench: the step is 1.05 % with a sigma of 0.03 %. dac bench: the
        half step falls to 0.37 of a step at slow_hot through the switch's
        leakage
+   * - The cut replica's Q1r held 1.10 to 1.17 V of Vce once done cut its
+       feed, because replica_middle floated up below the cascode base, and a
+       standby that opens the cascode divider would do the same to the core.
+       The vce row read one Q1 unit and Q2 only
+     - serious
+     - A long nmos diode behind 4 kohm clamps each middle node near 0.9 V
+       whenever its stack carries no collector current. The rf bench's
+       vce_max_v is the greatest over every HBT of the core, replica
+       included, at the latched code with the replica cut.
+     - rf bench at every corner: vce_max_v at most 0.916 V (slow_hot).
+       states bench at fast_cold and slow_hot: every HBT at most 0.944 V in
+       the search, the cut, standby and without iref. At 85 C with 1.575 V,
+       which no corner runs, operating points put the cut Q1r at 1.05 V and
+       the standby middle nodes at up to 1.09 V (design notes, Off states at
+       85 C and 1.575 V)
+   * - Without iref, xnr held 1.49 V and xma 1.35 V from drain to source at
+       fast_cold, and cmp read high, so a search begun before iref arrived
+       would latch code 0
+     - moderate
+     - pgood means both rails and iref settled (ports table). xnk and xak,
+       with their gates on vdd_logic, keep xnr, xma and their switches
+       within 1.32 V. The comparator's iref_ok holds the search, which waits
+       40 cycles once iref returns.
+     - states bench, iref at zero: every sg13_lv device at most 1.32 V at
+       fast_cold (the logic rail) and 1.19 V at slow_hot. Row trim_late_iref,
+       top at typ with iref on 5 us after pgood: code 38 after 209 cycles,
+       0.41 %. A dc sweep puts iref_ok's rise at 18 to 44 % of iref
+   * - xrs's off gate sits at vdd_logic below vbias at slow_hot, so it leaks
+       into the cut replica's feed
+     - minor
+     - Not changed. xrp holds the replica's bases at ground, and the
+       current only lowers Qd's share.
+     - states bench, cut state: 45.7 nA at slow_hot (code 43), 0.2 pA at
+       fast_cold. No crossing with fast MOS at 85 C was run
+   * - A standby's power was held up by the iref copies (xnr alone 75 uW),
+       and cutting nref instead would make the wake about 1 us
+     - serious
+     - iref's own diode stays live. Standby opens xnr's, xm2's, xma's and
+       xmb's drains and the cascode divider's foot, holds x at nref and q
+       low. iref must keep flowing in standby (datasheet, Standby).
+     - Rows standby_power and wake: 1.24 uW at typ (0.60 to 1.93 uW over
+       the corners), wake 41.4 to 47.5 ns against 200 ns. The wake with iref
+       stopped was not simulated
+   * - Edges of standby against the search: a resumed search could decide a
+       bit on a cmp sampled while the bias wakes, and a pgood drop in
+       standby could leave no measured code
+     - serious
+     - The analog takes sleep only from sar_ctrl's register. A standby in
+       the search restarts it with the full settle wait once standby falls,
+       and a falling pgood resets the search whatever standby is.
+     - logic bench: 0 failures over standbys after the latch, a standby at
+       every cycle of a bit's window, a pgood drop in standby and a late or
+       lost iref, 40 cases. The planted fault standby_clears_code fails 421
+       checks. Row trim_standby_in_search: code 38 after 129 cycles, 0.41 %
+   * - The core's cooling when the replica is cut was a hand estimate
+       (-0.21 % of core current), since the kit couples no heat between
+       units
+     - moderate
+     - The thermal bench couples the thermal nodes of every core and
+       replica unit (npn13G2_5t) through a point source on a silicon
+       half-space at the drawn slot positions. No correction was due.
+     - ``make thermal`` on the schematic: the cut moves the core current by
+       -0.005 % at typ and +0.057 % at slow_hot, against 0.5 % (design notes,
+       Cooling of the core, simulated)
+   * - README and datasheet gave the HBTs' thermal time constant as about
+       5 us
+     - minor
+     - Both give the kit's 11.35 K/mW and 0.43 pJ/K, about 5 ns, say what the
+       20 us before pgood cover, and that no bench shows the slower warming
+       through the substrate and the package.
+     - README, Ports. Datasheet, Start-up and pgood
+   * - CI's corners move resistors, capacitors and HBTs together, so slow
+       HBTs never meet fast passives
+     - minor
+     - ``make crossings`` adds slow HBTs at 85 C and 1.425 V with fast
+       passives, and fast HBTs at -10 C and 1.575 V with slow passives.
+     - ``make crossings``, every row met at all six crossings: at
+       cross_slow_hot_fast_passives S21 10.04 dB, noise figure 5.99 dB, trim
+       1.03 %; at cross_fast_cold_slow_passives S11 -10.89 dB, trim 0.86 %
+       (design notes, Crossings)

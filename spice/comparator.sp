@@ -66,10 +66,10 @@ xn2 cmp q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 xp2 cmp q vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the logic
 
 * iref detector
-* One finger of xm1 against a weak pmos trips near 40 % of iref at typ. The pmos is off in
+* One finger of xm1 against a weak pmos trips at 18 to 44 % of iref over the corners. The pmos is off in
 * standby, where iref must keep flowing, so the output stays high.
 xmo sense nref vss vss sg13_lv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ iref / 8
-xpo sense sleep vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ about 1 uA
+xpo sense sleep vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long, so iref_ok rises below half of iref
 xno iref_ok sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the logic
 xpn iref_ok sense vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the logic
 

@@ -30,7 +30,7 @@ rf_in -+- Lb -|- base -- Cu, Ru (each unit) -- Q1 (8), Q2 (4)  |
                     |       | (cut by done) v
       Qd, bias_dac <-- code, done     comparator <-- iref        vdd_logic (1.2 V)
                     ^                       | cmp
-                    +------- sar_ctrl <-----+ <-- clk, pgood
+                    +------- sar_ctrl <-----+ <-- clk, pgood, standby
 ```
 
 lna_core holds the eight input units and four cascode units, the eight replica units
@@ -48,48 +48,62 @@ signoff/goolna.toml`, as run by `.ci/run` on a clean clone on 2026-12-23, on the
 capacitance-only extraction of lna_core, with bias_dac, the comparator and the coils from their
 schematics, and with the search co-simulated in Icarus through d_cosim. The columns marked RC
 come from `make rc`, a design run outside CI on the same layout extracted with its wire
-resistance. The worst corner is the worst of typ, slow_cold, slow_hot and fast_cold.
+resistance, which runs the core, rf and top benches. The worst corner is the worst of typ,
+slow_cold, slow_hot and fast_cold. The states bench runs at fast_cold and slow_hot only.
 
 | figure | limit | typical | worst corner | RC, typical | RC, worst corner | source |
 |---|---|---|---|---|---|---|
-| S21, least from 57 to 64 GHz | at least 9 dB | 12.01 dB | 10.21 dB (slow_hot) | 12.09 dB | 10.10 dB (slow_hot) | extracted core, rf bench |
-| noise figure at 60 GHz, from .noise | at most 7.5 dB | 4.29 dB | 5.91 dB (slow_hot) | 4.39 dB | 6.04 dB (slow_hot) | extracted core, rf bench |
-| S11, greatest from 59 to 63 GHz | at most -7 dB | -11.67 dB | -10.02 dB (fast_cold) | -11.70 dB | -9.97 dB (fast_cold) | extracted core, rf bench |
-| mu, least from 1 to 110 GHz | above 1 | 1.040 | 1.033 (fast_cold) | 1.041 | 1.034 (fast_cold) | extracted core, rf bench |
-| Vce, greatest of the cascode HBTs | under 1 V | 0.854 V | 0.896 V (slow_cold) | 0.858 V | 0.900 V (slow_cold) | extracted core, rf bench |
-| total power after calibration | at most 13 mW (typ) | 7.35 mW | | 7.33 mW | | extracted core, top bench |
-| trim error, corners | at most 5 % | 0.03 % | 1.79 % (fast_cold) | 0.39 % | 1.63 % (slow_hot) | extracted core, top bench |
-| trim error, 20 mismatch samples | at most 5 % | | 3.80 % (worst sample, typ) | | 3.18 % (worst sample, typ) | extracted core, top bench |
-| untrimmed error at code 32 | printed | -6.2 % | -11.1 % (slow_hot) | -7.6 % | -11.7 % (slow_hot) | extracted core, top bench |
+| S21, least from 57 to 64 GHz | at least 9 dB | 12.06 dB | 10.18 dB (slow_hot) | 12.10 dB | 9.91 dB (slow_hot) | extracted core, rf bench |
+| noise figure at 60 GHz, from .noise | at most 7.5 dB | 4.35 dB | 5.99 dB (slow_hot) | 4.51 dB | 6.19 dB (slow_hot) | extracted core, rf bench |
+| S11, greatest from 59 to 63 GHz | at most -7 dB | -11.72 dB | -10.03 dB (fast_cold) | -11.79 dB | -10.01 dB (fast_cold) | extracted core, rf bench |
+| mu, least from 1 to 110 GHz | above 1 | 1.040 | 1.033 (fast_cold) | 1.040 | 1.034 (fast_cold) | extracted core, rf bench |
+| Vce, greatest of every HBT in lna_core, replica included, code latched | under 1 V | 0.889 V | 0.916 V (slow_hot) | 0.885 V | 0.912 V (slow_hot) | extracted core, rf bench |
+| total power after calibration | at most 13 mW (typ) | 7.30 mW | | 7.27 mW | | extracted core, top bench |
+| trim error, corners | at most 5 % | 0.41 % | 1.53 % (fast_cold) | 0.80 % | 1.81 % (slow_hot) | extracted core, top bench |
+| trim error, 20 mismatch samples | at most 5 % | | 3.93 % (worst sample, typ) | | 3.18 % (worst sample, typ, `make rc-spread` before the standby change) | extracted core, top bench |
+| untrimmed error at code 32 | printed | -8.7 % | -12.7 % (slow_hot) | -10.0 % | -13.3 % (slow_hot) | extracted core, top bench |
 | latch time after pgood | at most 80 cycles | 58.3 cycles | 58.3 cycles | 58.3 cycles | 58.3 cycles | extracted core, top bench |
-| gain at 60 GHz of the whole circuit | at least 9 dB | 12.22 dB | 10.53 dB (slow_hot) | 12.30 dB | 10.47 dB (slow_hot) | extracted core, top bench |
-| stretch: S11 at most -10 dB | | -11.67 dB | -10.02 dB (fast_cold) | -11.70 dB | -9.97 dB (fast_cold) | extracted core, rf bench |
-| stretch: noise figure at most 6 dB at typ | | 4.29 dB | | 4.39 dB | | extracted core, rf bench |
-| core noise figure at 60 GHz, core bench | at most 7.5 dB | 4.29 dB | 5.92 dB (slow_hot) | 4.39 dB | 6.05 dB (slow_hot) | extracted core, `signoff run signoff/lna_core.toml` |
-| model gain at 60 GHz against the whole circuit | at most 0.7 dB (typ) | 0.039 dB | | | | model against the extracted core, model bench |
-| model phase at 60 GHz against the whole circuit's burst | at most 5 degrees (typ) | 2.71 degrees | | | | model against the extracted core, model bench |
-| model noise figure against the circuit's | at most 0.3 dB (typ) | 0.023 dB | | | | model against the extracted core, model bench |
-| model compression near its 1 dB point against the circuit's bursts | at most 0.3 dB (typ) | 0.002 dB | | | | model against the extracted core, model bench |
-| input 1 dB compression point | reported | -10.7 dBm | | | | extracted core, model bench |
+| gain at 60 GHz of the whole circuit | at least 9 dB | 12.25 dB | 10.53 dB (slow_hot) | 12.28 dB | 10.36 dB (slow_hot) | extracted core, top bench |
+| stretch: S11 at most -10 dB | | -11.72 dB | -10.03 dB (fast_cold) | -11.79 dB | -10.01 dB (fast_cold) | extracted core, rf bench |
+| stretch: noise figure at most 6 dB at typ | | 4.35 dB | | 4.51 dB | | extracted core, rf bench |
+| core noise figure at 60 GHz, core bench | at most 7.5 dB | 4.34 dB | 6.00 dB (slow_hot) | 4.50 dB | 6.21 dB (slow_hot) | extracted core, `signoff run signoff/lna_core.toml` |
+| wake, gain within 0.5 dB of its settled value after standby falls (own) | at most 200 ns | 43.7 ns | 47.5 ns (slow_hot) | | | extracted core, wake bench |
+| standby power from vdd and vdd_logic, iref flowing (own) | at most 10 uW (typ) | 1.24 uW | 1.93 uW (fast_cold) | | | extracted core, wake bench |
+| Vce, greatest of every HBT in the search, the cut, standby and without iref (own) | at most 1 V (fast_cold, slow_hot) | | 0.944 V (slow_hot) | | | extracted core, states bench |
+| voltage across any sg13_lv device, greatest in the same states (own) | at most 1.32 V (fast_cold, slow_hot) | | 1.32 V (fast_cold) | | | extracted core, states bench |
+| trim error with iref switched on 5 us after pgood (own) | at most 5 % (typ) | 0.41 % | | | | extracted core, top bench |
+| trim error with standby raised for 2 us during the search (own) | at most 5 % (typ) | 0.41 % | | | | extracted core, top bench |
+| model gain at 60 GHz against the whole circuit | at most 0.7 dB (typ) | 0.042 dB | | | | model against the extracted core, model bench |
+| model phase at 60 GHz against the whole circuit's burst (own) | at most 5 degrees (typ) | 2.76 degrees | | | | model against the extracted core, model bench |
+| model noise figure against the circuit's (own) | at most 0.3 dB (typ) | 0.018 dB | | | | model against the extracted core, model bench |
+| model compression near its 1 dB point against the circuit's bursts (own) | at most 0.3 dB (typ) | 0.002 dB | | | | model against the extracted core, model bench |
+| input 1 dB compression point | reported | -10.8 dBm | | | | extracted core, model bench |
 | failed checks of the search's testbench | 0 | 0 | | | | model of the bias, logic bench |
 | unknown outputs 3 ns after each fall of pgood, before the next clock edge, and after it | 0 | 0 | | | | Icarus, logic bench |
-| setup and hold slack of the routed search, slow and fast, 5 % derate | at least 0 ns | | 39.15 ns, 0.115 ns | | | routed sar_ctrl with OpenRCX wiring, flow bench |
+| setup and hold slack of the routed search, slow and fast, 5 % derate | at least 0 ns | | 39.02 ns, 0.115 ns | | | routed sar_ctrl with OpenRCX wiring, flow bench |
 | violations left by the router | 0 | 0 | | | | routed sar_ctrl, flow bench |
 
-The model rows for phase, noise and compression are the project's own, in signoff/goolna.toml. The
-rf bench also fails when the core current departs from 200 iref by more than 5 %.
+Rows marked (own) are the project's own and are set in signoff/goolna.toml. Every other row is
+the specification's, with its limit locked in signoff/goolna.limits.toml, or in
+signoff/lna_core.limits.toml for the core noise figure. The rf bench also fails when the core
+current departs from 200 iref by more than 5 %. The table of the sign-off run marks every row as
+met on the schematic because bias_dac and the comparator are schematics, although every bench
+runs the extracted lna_core. Of the project's two stretch aims, the wake is within 50 ns at every
+corner, and the standby power is within 1 uW only at slow_cold (0.60 uW).
 
-With the coils of the design, the schematic gives a noise figure of 3.84 dB at typ (`signoff sim
-signoff/goolna.toml core --corner typ --schematic`), so the drawing costs 0.44 dB, and the wire
-resistance 0.10 dB more. Deleting one node's extracted capacitors at a time puts most of that
-cost on the middle node (0.23 dB) and the unit bases (0.19 dB), as the design notes give under
-Drawn core. Every row of the specification is met, and `signoff/pending` holds no row. Both
+With the coils of the design, the schematic gives a noise figure of 3.87 dB at typ (`signoff sim
+signoff/goolna.toml core --corner typ --schematic`), so the drawing costs 0.48 dB, and the wire
+resistance 0.16 dB more. On the drawing before the middle-node clamps, deleting one node's
+extracted capacitors at a time put most of that cost on the middle node (0.23 dB) and the unit
+bases (0.19 dB), as the design notes give under Drawn core. Every row of the specification is met, and `signoff/pending` holds no row. Both
 configurations end in SIGNOFF PASS. The whole `.ci/run` on a clean clone with an empty HOME took
 8.4 minutes of wall time on 8 cores.
 
-The trim's aim of mean plus three sigma within 5 % over 60 samples at typ is met at its edge on
-the capacitance-only extraction: `make mismatch60` gives a mean of -0.25 % and a sigma of 1.57 %,
-so 4.97 %, with the worst sample at -3.80 % (design notes, Mismatch of the core-to-replica ratio).
+The trim's aim of mean plus three sigma within 5 % over 60 samples at typ is missed on the
+capacitance-only extraction since the standby change: `make mismatch60` gives a mean of -0.24 %
+and a sigma of 1.72 %, so 5.41 %, with the worst sample at -4.68 %, and a second population of
+60 (seed 4) gives 4.91 %, 5.15 % over the 120 (design notes, Tail of the trim after the standby
+change). No sample lies beyond 5 %.
 
 ## Ports
 
@@ -127,8 +141,8 @@ pgood exactly 20 us after the rails settle.
 | rtl/sar_ctrl.sv | the successive-approximation search |
 | model/ | the complex-envelope model goolna_model.sv, the behavioural bias current goolna_bias.sv that it shares with the search's testbench, and the tone driver of the model bench |
 | flow/ | the search's stock OpenROAD flow: config.mk, constraint.sdc and run.sh |
-| benches/ | top, rf, model, logic, the block benches core, dac, comparator and unit, and the trim budget's benches |
-| measure/ | noise figure, S-parameters, mu, band picks, and the model's gain, tone and compression fit |
+| benches/ | top, rf, wake, states, model, logic and headline, the block benches core, dac, comparator and unit, the trim budget's benches, and thermal |
+| measure/ | noise figure, S-parameters, mu, band picks, the wake time (wake.py), and the model's gain, tone and compression fit |
 | tests/ | tests of the measurement code and of the search through d_cosim; the search's testbench and reset test in tests/logic; planted faults |
 | doc/ | the datasheet and its plots, design notes, the design review and the picture of the layout |
 | signoff/ | goolna.toml for the whole circuit, lna_core.toml for the drawn core, their locked limits, and the pending list |
@@ -161,6 +175,8 @@ their results.
 | `make sensitivity` | S21 at slow_hot with 5 fF less, none and 5 fF more at the collector |
 | `make mu-wide` | mu from 0.1 to 300 GHz at every corner |
 | `make crossings` | comparator, dac, core and top at the six crossings of the specification's ranges |
+| `make states` | the off states (search, cut replica, standby, iref at zero) at fast_cold and slow_hot, as sign-off runs them |
+| `make wake` | standby power and the wake at the four corners, as sign-off runs them |
 | `make thermal` | the core current's step at the cut with the units' thermal nodes coupled, typ and slow_hot, on the schematic |
 | `make budget` | the trim's error budget over 40 mismatch samples at typ |
 | `make mismatch60` | the signed trimmed error over 60 mismatch samples at typ |
