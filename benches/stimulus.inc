@@ -21,11 +21,11 @@ viref iref_source iref 0
 vclk clk_source 0 pulse(0 {vdd_logic} 12.5n 1n 1n 24n 50n)
 rclk clk_source clk 50
 
-* standby_at above zero raises standby that long after pgood, for 2 us
-.param standby_at=0
+* standby_at above zero raises standby that long after pgood, for standby_length
+.param standby_at=0 standby_length=2u
 .param standby_start={standby_at > 0 ? pgood_time+standby_at : 1}
 vstandby standby_source 0 pwl(0 0 {standby_start} 0 {standby_start+1n} {vdd_logic}
-+ {standby_start+2u} {vdd_logic} {standby_start+2u+1n} 0)
++ {standby_start+standby_length} {vdd_logic} {standby_start+standby_length+1n} 0)
 rstandby standby_source standby 50
 
 vpgood pgood_source 0 pwl(0 0 {pgood_time} 0 {pgood_time+1n} {vdd_logic})

@@ -495,12 +495,13 @@ is not in the figures below.
      - 41.7
      - at most 200
 
-The wake bench runs goolna_analog at the code where the core current first reaches 200 iref with
-done high, found by bisection on operating points (within two codes of the search's latched code
-at every corner), settles it in standby for 10 us, and reads the gain at 60 GHz from 2 ns bursts of -40 dBm after sleep falls, against a burst
-10 us later. The standby power is the bench's operating point with sleep held high, because vbias
-drains through Qd on leakage alone and takes far longer than 10 us to reach it. The figures come
-from ``signoff run signoff/goolna.toml`` in ``.ci/run`` on the capacitance-only extraction of
+The wake bench runs the whole circuit from the supply ramp. The search latches its code, standby
+is raised for 3 us and falls, and sar_ctrl's sleep follows at its third clock edge. The gain at
+60 GHz is read from 2 ns bursts of -40 dBm timed from the fall of sleep, against a burst 10 us
+later. The standby power is the operating point of goolna_analog at the latched code with sleep
+held high, because vbias drains through Qd on leakage alone and takes far longer than the bench
+to reach it. The figures come from ``signoff run signoff/goolna.toml`` in ``.ci/run`` on the
+capacitance-only extraction of
 lna_core. No pin power of the search's logic is included.
 
 .. figure:: goolna_wake.png

@@ -1496,8 +1496,12 @@ Tail of the trim after the standby change
    samples of CI give 3.93 % at worst against the 5 % row.
 
 Operating point of the wake bench
-   The wake bench's search for the latched code failed at typ in one of its operating points,
-   through gmin and source stepping alike. A nodeset on vbias and pref lets every trial converge.
+   The first wake bench found its code by bisection on operating points of goolna_analog. One of
+   them failed at typ through gmin and source stepping alike, and after a nodeset on vbias and pref
+   another failed at slow_hot in the clean-clone CI run. The bench now runs the whole circuit in one
+   transient from the supply ramp, as the top bench does: the search latches its code, and
+   standby reaches the analog through sar_ctrl's sleep. Only the standby power still comes from
+   an operating point, of goolna_analog at the latched code with sleep high.
 
 Measurement
 -----------

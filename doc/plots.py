@@ -30,9 +30,9 @@ LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "goolna.
 _bench = importlib.util.spec_from_file_location("rf_bench", ROOT / "benches" / "rf.py")
 RF_BENCH = importlib.util.module_from_spec(_bench)
 _bench.loader.exec_module(RF_BENCH)
-_wake = importlib.util.spec_from_file_location("wake_figures", ROOT / "benches" / "wake_figures.py")
-WAKE_FIGURES = importlib.util.module_from_spec(_wake)
-_wake.loader.exec_module(WAKE_FIGURES)
+_wake = importlib.util.spec_from_file_location("wake_bench", ROOT / "benches" / "wake.py")
+WAKE_BENCH = importlib.util.module_from_spec(_wake)
+_wake.loader.exec_module(WAKE_BENCH)
 
 
 class PlotError(Exception):
@@ -172,10 +172,10 @@ def plot_wake(run, axes):
     limit = 200.0
     for corner in CORNERS:
         folder = Path(run) / "spec" / "wake" / corner
-        names = ["gain_settled_db", *(f"gain_{offset}ns_db" for offset in WAKE_FIGURES.OFFSETS_NS)]
-        found = figures(folder / "run.log", names)
-        times = [offset + WAKE_FIGURES.READ_END_NS for offset in WAKE_FIGURES.OFFSETS_NS]
-        gains = [found[f"gain_{offset}ns_db"] - found["gain_settled_db"] for offset in WAKE_FIGURES.OFFSETS_NS]
+        names = ["gain_settled_db", "lag_ns", *(f"gain_{offset}ns_db" for offset in WAKE_BENCH.OFFSETS_NS)]
+        found = figures(folder / "command.log", names)
+        times = [offset + WAKE_BENCH.BURST_NS - found["lag_ns"] for offset in WAKE_BENCH.OFFSETS_NS]
+        gains = [found[f"gain_{offset}ns_db"] - found["gain_settled_db"] for offset in WAKE_BENCH.OFFSETS_NS]
         axes.plot(times, gains, color=COLOURS[corner], lw=1, marker=".", ms=3, label=corner)
     axes.axhspan(-0.5, 0.5, color="0.9", label="within 0.5 dB")
     axes.axvline(limit, color="tab:orange", lw=1.5, label="limit")
