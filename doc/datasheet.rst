@@ -297,14 +297,14 @@ burst through the whole circuit between 50 ohm terminations.
    * - model phase at 60 GHz against the burst through the whole circuit, magnitude of the
        difference, typ only (the project's own row)
      - at most 5 degrees
-     - 2.76 degrees
+     - 2.75 degrees
      -
      - model
      - model
    * - model noise figure from its own output noise against the circuit's, magnitude of the
        difference, typ only (the project's own row)
      - at most 0.3 dB
-     - 0.018 dB
+     - 0.017 dB
      -
      - model
      - model
@@ -478,21 +478,21 @@ is not in the figures below.
      - reported
    * - Standby power from vdd_logic (nW)
      - 1.0
-     - 0.09
+     - 0.08
      - 0.9
-     - 2.8
+     - 2.9
      - reported
    * - Total standby power (uW)
      - 1.24
      - 0.60
-     - 1.15
+     - 1.16
      - 1.93
      - at most 10 at typ
    * - Wake, gain within 0.5 dB of its settled value (ns)
-     - 43.7
-     - 41.4
-     - 47.5
-     - 41.7
+     - 38.9
+     - 37.1
+     - 41.1
+     - 38.1
      - at most 200
 
 The wake bench runs the whole circuit from the supply ramp. The search latches its code, standby

@@ -271,6 +271,14 @@ Time-outs on the redrawn core
    8.4 minutes of wall time (exit 0), of which the goolna configuration's rows took 340 s and its
    three faults 137 s.
 
+CI time with the wake bench
+   With the wake bench running the whole circuit and its search from the supply ramp at every
+   corner, the clean-clone ``.ci/run`` took 17.6 minutes of wall time (exit 0), of which the
+   goolna configuration's rows took 811 s, against 11.9 minutes with the first wake bench, which
+   started from operating points. That is over the aim of 15 minutes. A shorter timeline for the
+   wake bench, or the wake read from the states bench's transient, would bring it back, and was
+   not done.
+
 Mismatch of the core-to-replica ratio
 -------------------------------------
 
@@ -1386,14 +1394,14 @@ with bias_dac and the comparator from their schematics.
 
 Standby power
    The wake bench's operating point with sleep held high gives 1.24 uW at typ, 0.60 uW at
-   slow_cold, 1.15 uW at slow_hot and 1.93 uW at fast_cold, all but 3 nW from vdd. Of the 0.83 uA
+   slow_cold, 1.16 uW at slow_hot and 1.93 uW at fast_cold, all but 3 nW from vdd. Of the 0.83 uA
    at typ the two clamps draw 0.66 uA (schematic operating point), and 0.45 uA flows in Lp, the
-   core's share of the clamps' current with its leakage. The bench also prints the power 9.5 us
-   into standby, 2.8 to 4.2 uW, because vbias drains through Qd on leakage alone and takes far
+   core's share of the clamps' current with its leakage. The bench also prints the power 3 us
+   into standby, 8.8 to 12.7 uW, because vbias drains through Qd on leakage alone and takes far
    longer than the bench to settle. The aim of 1 uW is missed at three corners.
 
 Wake
-   The gain at 60 GHz is within 0.5 dB of its settled value 41.4 ns (slow_cold) to 47.5 ns
+   The gain at 60 GHz is within 0.5 dB of its settled value 37.1 ns (slow_cold) to 41.1 ns
    (slow_hot) after sleep falls, against 200 ns and the aim of 50 ns (doc/goolna_wake.png). For
    the first 20 ns no source conducts: xnr's 50 uA must pull pref about 0.4 V down from vdd
    across the 1,400 um2 of gate of the sources. The gain then rises within 20 ns, as vbias and
@@ -1429,7 +1437,7 @@ Off states at 85 C and 1.575 V
 
 iref late, and standby in the search
    With iref switched on 5 us after pgood the search waits for iref_ok and 40 cycles more, and
-   latches code 38 at typ after 209 cycles, as without the delay, with the same trimmed error
+   latches code 38 at typ after 206 cycles, as without the delay, with the same trimmed error
    (0.41 %). A standby of 2 us raised 1.5 us after pgood restarts the search, which latches code 38
    after 129 cycles. iref_ok rises where one finger of the iref diode (iref / 8) outweighs a long
    pmos, at 30 % of iref at typ and 18 to 44 % over the four corners (a dc sweep of iref).

@@ -353,7 +353,7 @@ come from ``signoff sim signoff/goolna.toml dac``.
        40 cycles once iref returns.
      - states bench, iref at zero: every sg13_lv device at most 1.32 V at
        fast_cold (the logic rail) and 1.19 V at slow_hot. Row trim_late_iref,
-       top at typ with iref on 5 us after pgood: code 38 after 209 cycles,
+       top at typ with iref on 5 us after pgood: code 38 after 206 cycles,
        0.41 %. A dc sweep puts iref_ok's rise at 18 to 44 % of iref
    * - xrs's off gate sits at vdd_logic below vbias at slow_hot, so it leaks
        into the cut replica's feed
@@ -369,7 +369,7 @@ come from ``signoff sim signoff/goolna.toml dac``.
        xmb's drains and the cascode divider's foot, holds x at nref and q
        low. iref must keep flowing in standby (datasheet, Standby).
      - Rows standby_power and wake: 1.24 uW at typ (0.60 to 1.93 uW over
-       the corners), wake 41.4 to 47.5 ns against 200 ns. The wake with iref
+       the corners), wake 37.1 to 41.1 ns against 200 ns. The wake with iref
        stopped was not simulated
    * - Edges of standby against the search: a resumed search could decide a
        bit on a cmp sampled while the bias wakes, and a pgood drop in

@@ -67,15 +67,15 @@ slow_cold, slow_hot and fast_cold. The states bench runs at fast_cold and slow_h
 | stretch: S11 at most -10 dB | | -11.72 dB | -10.03 dB (fast_cold) | -11.79 dB | -10.01 dB (fast_cold) | extracted core, rf bench |
 | stretch: noise figure at most 6 dB at typ | | 4.35 dB | | 4.51 dB | | extracted core, rf bench |
 | core noise figure at 60 GHz, core bench | at most 7.5 dB | 4.34 dB | 6.00 dB (slow_hot) | 4.50 dB | 6.21 dB (slow_hot) | extracted core, `signoff run signoff/lna_core.toml` |
-| wake, gain within 0.5 dB of its settled value after standby falls (own) | at most 200 ns | 43.7 ns | 47.5 ns (slow_hot) | | | extracted core, wake bench |
+| wake, gain within 0.5 dB of its settled value after standby falls (own) | at most 200 ns | 38.9 ns | 41.1 ns (slow_hot) | | | extracted core, wake bench |
 | standby power from vdd and vdd_logic, iref flowing (own) | at most 10 uW (typ) | 1.24 uW | 1.93 uW (fast_cold) | | | extracted core, wake bench |
 | Vce, greatest of every HBT in the search, the cut, standby and without iref (own) | at most 1 V (fast_cold, slow_hot) | | 0.944 V (slow_hot) | | | extracted core, states bench |
 | voltage across any sg13_lv device, greatest in the same states (own) | at most 1.32 V (fast_cold, slow_hot) | | 1.32 V (fast_cold) | | | extracted core, states bench |
 | trim error with iref switched on 5 us after pgood (own) | at most 5 % (typ) | 0.41 % | | | | extracted core, top bench |
 | trim error with standby raised for 2 us during the search (own) | at most 5 % (typ) | 0.41 % | | | | extracted core, top bench |
 | model gain at 60 GHz against the whole circuit | at most 0.7 dB (typ) | 0.042 dB | | | | model against the extracted core, model bench |
-| model phase at 60 GHz against the whole circuit's burst (own) | at most 5 degrees (typ) | 2.76 degrees | | | | model against the extracted core, model bench |
-| model noise figure against the circuit's (own) | at most 0.3 dB (typ) | 0.018 dB | | | | model against the extracted core, model bench |
+| model phase at 60 GHz against the whole circuit's burst (own) | at most 5 degrees (typ) | 2.75 degrees | | | | model against the extracted core, model bench |
+| model noise figure against the circuit's (own) | at most 0.3 dB (typ) | 0.017 dB | | | | model against the extracted core, model bench |
 | model compression near its 1 dB point against the circuit's bursts (own) | at most 0.3 dB (typ) | 0.002 dB | | | | model against the extracted core, model bench |
 | input 1 dB compression point | reported | -10.8 dBm | | | | extracted core, model bench |
 | failed checks of the search's testbench | 0 | 0 | | | | model of the bias, logic bench |
@@ -95,9 +95,11 @@ With the coils of the design, the schematic gives a noise figure of 3.87 dB at t
 signoff/goolna.toml core --corner typ --schematic`), so the drawing costs 0.48 dB, and the wire
 resistance 0.16 dB more. On the drawing before the middle-node clamps, deleting one node's
 extracted capacitors at a time put most of that cost on the middle node (0.23 dB) and the unit
-bases (0.19 dB), as the design notes give under Drawn core. Every row of the specification is met, and `signoff/pending` holds no row. Both
-configurations end in SIGNOFF PASS. The whole `.ci/run` on a clean clone with an empty HOME took
-8.4 minutes of wall time on 8 cores.
+bases (0.19 dB), as the design notes give under Drawn core. Every row of the specification is
+met, and `signoff/pending` holds no row. Both configurations end in SIGNOFF PASS. The whole
+`.ci/run` on a clean clone with an empty HOME took 17.6 minutes of wall time on 8 cores, over the
+aim of 15 minutes, because the wake bench runs the whole circuit with its search at every corner
+(design notes, CI time with the wake bench).
 
 The trim's aim of mean plus three sigma within 5 % over 60 samples at typ is missed on the
 capacitance-only extraction since the standby change: `make mismatch60` gives a mean of -0.24 %
