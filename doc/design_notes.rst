@@ -274,11 +274,12 @@ Time-outs on the redrawn core
 CI time with the wake bench
    With the wake bench running the whole circuit and its search from the supply ramp at every
    corner, the clean-clone ``.ci/run`` took 17.6 minutes of wall time (exit 0), of which the
-   goolna configuration's rows took 811 s, and 16.7 minutes (754 s) in a second clean-clone run, against 11.9 minutes with the first wake bench, which
-   started from operating points. That is over the aim of 15 minutes. A timeline 5 us shorter
-   with a 20 ns step took 4.9 minutes at slow_hot (``signoff sim signoff/goolna.toml wake
-   --corner slow_hot``), about a minute less, and was not kept. Sharing one calibration
-   transient among the rf, states and wake benches was not done.
+   goolna configuration's rows took 811 s, and 16.7 minutes (754 s) in a second clean-clone run,
+   against 11.9 minutes with the first wake bench, which started from operating points. That is
+   over the aim of 15 minutes. A timeline 5 us shorter with a 20 ns step took 4.9 minutes at
+   slow_hot (``signoff sim signoff/goolna.toml wake --corner slow_hot``), about a minute less,
+   and was not kept. Sharing one calibration transient among the rf, states and wake benches was
+   not done.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------
