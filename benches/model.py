@@ -40,8 +40,8 @@ BURST_MEASURES = [".save v(rf_source)", *(
     f".meas tran burst_{name}_{part} integ par('v({net})*{part}(2*{np.pi:.15f}*{envelope.CARRIER_HZ:g}*time)') {BURST_WINDOW}"
     for name, net in (("out", "rf_out"), ("source", "rf_source")) for part in ("cos", "sin"))]
 
-# time for the gain to return after sleep falls, the wake bench's wake_ns at typ rounded up
-WAKE_NS = 44.0
+# time for the gain to return after sleep falls, the wake bench's analog_wake_ns at typ rounded up
+WAKE_NS = 53.0
 
 MODEL_SOURCES = [ROOT / "model" / name for name in ("goolna_model_tone.sv", "goolna_model.sv", "goolna_bias.sv")]
 SEARCH_SOURCE = ROOT / "rtl" / "sar_ctrl.sv"

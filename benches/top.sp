@@ -5,7 +5,8 @@ goolna: supply ramp, bias trim by the search, then a 60 GHz burst
 
 * -40 dBm available from the 50 ohm source
 .param rf_amplitude={2*sqrt(2*50*1e-7)}
-.param rf_start=40.5u rf_length=2n
+* The output settles within 0.1 ns of the burst's start, so the burst is read over its second half.
+.param rf_start=40.5u rf_length=0.5n
 .param settled_start={pgood_time+4u+10u}
 
 * The core collector current is read as the current of Lp, which flows from vdd

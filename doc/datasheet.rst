@@ -331,13 +331,13 @@ burst through the whole circuit between 50 ohm terminations.
    * - worst setup slack of the routed sar_ctrl, slow and fast corners, 5 % derate
      - at least 0 ns
      -
-     - 39.02 ns
+     - 38.93 ns
      - routed
      - flow
    * - worst hold slack of the routed sar_ctrl, slow and fast corners, 5 % derate
      - at least 0 ns
      -
-     - 0.115 ns (fast)
+     - 0.117 ns (fast)
      - routed
      - flow
    * - violations left by the router in sar_ctrl
@@ -488,21 +488,36 @@ is not in the figures below.
      - 1.16
      - 1.93
      - at most 10 at typ
-   * - Wake, gain within 0.5 dB of its settled value (ns)
-     - 38.9
-     - 37.1
-     - 41.1
-     - 38.1
+   * - Wake from the fall of standby, gain within 0.5 dB of its settled value (ns)
+     - 153.7
+     - 158.7
+     - 156.7
+     - 148.8
      - at most 200
+   * - of which sar_ctrl's synchroniser, to the fall of sleep (ns)
+     - 101.3
+     - 101.3
+     - 101.3
+     - 101.3
+     - reported
+   * - of which the analog, from the fall of sleep (ns)
+     - 52.4
+     - 57.4
+     - 55.4
+     - 47.5
+     - reported
 
-The wake bench runs the whole circuit from the supply ramp. The search latches its code, standby
-is raised for 3 us and falls, and sar_ctrl's sleep follows at its third clock edge. The gain at
-60 GHz is read from 2 ns bursts of -40 dBm timed from the fall of sleep, against a burst 10 us
-later. The standby power is the operating point of goolna_analog at the latched code with sleep
-held high, because vbias drains through Qd on leakage alone and takes far longer than the bench
-to reach it. The figures come from ``signoff run signoff/goolna.toml`` in ``.ci/run`` on the
-capacitance-only extraction of
-lna_core. No pin power of the search's logic is included.
+sleep rises at the third clock edge after standby rises, a cycle after the search has stopped, and
+falls at the second edge after standby falls. The wake bench first runs the whole circuit from the
+supply ramp: the search latches its code, and standby is raised for 1 us and falls 1 ns after a
+clock edge, the slowest phase, so the synchroniser takes nearly two whole cycles. That run gives
+the code and the time from the fall of standby to the fall of sleep. A second deck holds
+goolna_analog at that code in standby at its operating point, which a standby of any length
+approaches, gives the standby power there, and lets sleep fall as sar_ctrl's output bridge drives
+it. The gain at 60 GHz is read from 0.5 ns bursts of -40 dBm after the fall of sleep, against a
+burst from the operating point with sleep low, the value that any read 10 us or more later
+approaches. The figures come from ``signoff run signoff/goolna.toml`` on the capacitance-only
+extraction of lna_core. No pin power of the search's logic is included.
 
 .. figure:: goolna_wake.png
 
@@ -515,7 +530,10 @@ first decision, so no bit is decided on a cmp sampled within the wake. With stan
 2 us, 1.5 us after pgood, the top bench latches the same code at typ after 129 cycles, and the
 trimmed error is 0.41 %. After done, standby only turns the amplifier off and on, and the code and
 done are kept. The gain at 60 GHz is within 0.5 dB of its settled value from 200 ns after standby
-falls, at every corner (the wake row). Noise figure and match are not measured during the wake.
+falls, at every corner (the wake row). A standby shorter than the bench's takes less: after 1 us of
+standby the analog part took 34.6 ns at typ against 52.4 ns from the operating point
+(``signoff sim signoff/goolna.toml wake --corner typ``, an earlier version of the bench). Noise
+figure and match are not measured during the wake.
 
 The off states are each held in a transient and at their operating point by the states bench,
 at fast_cold and slow_hot: the search, the running amplifier with the replica cut, standby, and
@@ -700,8 +718,9 @@ and done are kept, and the gain then returns at once to its value from before th
      - fitted so that the bias model passes through both currents, so STEP_ERROR also takes
        up the core's step when the replica's feed is cut
    * - WAKE_NS
-     - 44 ns
-     - the wake bench's wake_ns at typ, rounded up
+     - 53 ns
+     - the wake bench's analog_wake_ns at typ, rounded up: the wake from the fall of sleep, which
+       the model's own sar_ctrl drives
    * - STEP_NS, SEED
      - 0.25 ns, 1
      - set by the user

@@ -236,7 +236,12 @@ Burst without a breakpoint
 Burst too short
    With a 1 ns burst and a 0.5 ns window the gain at typ read 0.35 dB high because the output had
    not settled. The burst is now 2 ns long and measured over its last 1 ns, which agreed with a 3 ns
-   run within 0.001 dB.
+   run within 0.001 dB. On the drawn core, a 2 ns burst of the wake bench read over each quarter
+   of a nanosecond agreed within 0.01 dB from 0.2 ns on (a scratch copy of that bench at typ that
+   saved rf_out), so the top and wake benches now read 0.5 ns bursts over their second half. The
+   top bench's gain came out as before, 12.25 dB at typ and 10.53 dB at slow_hot
+   (``signoff run signoff/goolna.toml``), and the model's phase against that burst 2.79 degrees
+   against 2.75.
 
 Two copies sharing one reference
    The first rf bench gave both its S-parameter copy and its noise copy of goolna_analog the same
@@ -280,6 +285,15 @@ CI time with the wake bench
    slow_hot (``signoff sim signoff/goolna.toml wake --corner slow_hot``), about a minute less,
    and was not kept. Sharing one calibration transient among the rf, states and wake benches was
    not done.
+
+   The sign-off run starts the benches of the project's own rows after every run of the locked
+   rows, so the wake bench's four runs ended the stage: they started at 345 to 409 s and took 285
+   to 336 s. A run without bursts took 76 s of the 309 s at typ; each nanosecond of 60 GHz burst
+   cost about 8 s. The wake bench now runs its search deck only until sleep falls (13.3 us,
+   70 s at typ) and reads the wake from the standby operating point over 210 ns with 0.5 ns
+   bursts (56 s); the top bench reads its gain from a 0.5 ns burst instead of 2 ns, and gives
+   12.25 dB at typ as before. ``signoff run signoff/goolna.toml`` then took 693 s against 920 s,
+   with the wake bench's runs 82 to 139 s.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------
@@ -1211,13 +1225,14 @@ failed 228 checks in 114 of the 120 latches. The routed sar_ctrl has 39.15 ns of
 violation left by the router. The flow took 52 s in that run.
 
 Standby and a late iref in the testbench
-   sar_ctrl holds a search while standby or a low iref_ok is synchronised, and restarts it from
-   code 32 with the full settle wait, which is 40 cycles instead of 8 once iref_ok has been low.
+   sar_ctrl holds a search while standby or a low iref_ok is synchronised, and restarts it with
+   the full settle wait, which is 40 cycles instead of 8 once iref_ok has been low, and code 32 at
+   its end (after iref, at once).
    Every case of tests/logic/sar_ctrl_tb.sv adds four standbys after the latch, a standby raised
    in each of the 8 cycles of one bit's window, a pgood drop in standby, iref late by 2 to 150
    cycles and iref lost in the search. The bias model is off in sleep and comes back 150 ns after
-   sleep falls (WAKE_NS, three times the measured wake), and without iref it reads cmp high until
-   2 us after iref returns. No decision used a cmp sampled in those windows, and every disturbed
+   sleep falls (WAKE_NS, about three times the measured wake after sleep falls), and without iref
+   it reads cmp high until 2 us after iref returns. No decision used a cmp sampled in those windows, and every disturbed
    search latched its case's undisturbed code. Copies of sar_ctrl with the search resumed on
    waking, or with no extra wait after iref returns, failed 1313 and 560 checks. The planted fault
    that clears the code in standby failed 421 checks.
@@ -1398,18 +1413,23 @@ Standby power
    The wake bench's operating point with sleep held high gives 1.24 uW at typ, 0.60 uW at
    slow_cold, 1.16 uW at slow_hot and 1.93 uW at fast_cold, all but 3 nW from vdd. Of the 0.83 uA
    at typ the two clamps draw 0.66 uA (schematic operating point), and 0.45 uA flows in Lp, the
-   core's share of the clamps' current with its leakage. The bench also prints the power 3 us
-   into standby, 8.8 to 12.7 uW, because vbias drains through Qd on leakage alone and takes far
-   longer than the bench to settle. The aim of 1 uW is missed at three corners.
+   core's share of the clamps' current with its leakage. vbias drains through Qd on leakage
+   alone: 3 us into standby an earlier wake bench still read 8.8 to 12.7 uW. The aim of 1 uW is
+   missed at three corners.
 
 Wake
-   The gain at 60 GHz is within 0.5 dB of its settled value 37.1 ns (slow_cold) to 41.1 ns
-   (slow_hot) after sleep falls, against 200 ns and the aim of 50 ns (doc/goolna_wake.png). For
-   the first 20 ns no source conducts: xnr's 50 uA must pull pref about 0.4 V down from vdd
-   across the 1,400 um2 of gate of the sources. The gain then rises within 20 ns, as vbias and
-   the unit bases charge through Ru (160 kohm on about 100 fF). It overshoots by 0.2 to 0.3 dB
-   near 75 ns and comes back over microseconds (schematic runs of the wake bench), a tail whose
-   cause was not isolated. Stopping iref in standby was not simulated. It would add the charge
+   The gain at 60 GHz is within 0.5 dB of its settled value 148.8 ns (fast_cold) to 158.7 ns
+   (slow_cold) after standby falls at the slowest clock phase, against 200 ns and the aim of
+   50 ns (doc/goolna_wake.png). Two parts make it. sar_ctrl's synchroniser takes 101.3 ns, two
+   clock cycles less the 1 ns by which standby misses the first edge, plus the logic's and the
+   bridge's delay; sleep cannot fall sooner than the second edge while both stages stand, so the
+   aim of 50 ns is out of reach at this clock. The analog part takes 47.5 to 57.4 ns from a
+   standby at its operating point, where vbias has drained to 0.48 to 0.63 V. For the first
+   30 ns no source conducts: xnr's 50 uA must pull pref about 0.4 V down from vdd across the
+   1,400 um2 of gate of the sources. The gain then rises within 20 ns, as vbias and the unit
+   bases charge through Ru (160 kohm on about 100 fF). It overshoots by about 0.2 dB near
+   100 ns and comes back over microseconds (earlier wake benches, which read it 10 us later), a
+   tail whose cause was not isolated. Stopping iref in standby was not simulated. It would add the charge
    of nref, about 1 us from 20 uA.
 
 Off states
@@ -1508,10 +1528,32 @@ Tail of the trim after the standby change
 Operating point of the wake bench
    The first wake bench found its code by bisection on operating points of goolna_analog. One of
    them failed at typ through gmin and source stepping alike, and after a nodeset on vbias and pref
-   another failed at slow_hot in the clean-clone CI run. The bench now runs the whole circuit in one
-   transient from the supply ramp, as the top bench does: the search latches its code, and
-   standby reaches the analog through sar_ctrl's sleep. Only the standby power still comes from
-   an operating point, of goolna_analog at the latched code with sleep high.
+   another failed at slow_hot in the clean-clone CI run. The search deck of the wake bench now
+   runs the whole circuit from the supply ramp, as the top bench does, and the search latches the
+   code. The operating point of goolna_analog at that code with sleep high has converged at every
+   corner.
+
+The wake read from sleep, after a short standby
+   The wake row counts from the fall of standby, but the wake bench read its bursts from the fall
+   of sleep, two to three clock cycles later, and after 3 us of standby, when vbias had not yet
+   drained (37.1 to 41.1 ns in the clean-clone CI runs). Read from standby, with sleep falling at
+   sar_ctrl's third edge as it then did, the wake would have been up to 150 ns longer. sleep now
+   falls at the second edge after standby falls (it still rises at the third, after the search
+   has stopped), and the logic testbench fails any sleep still high at that edge, which the
+   earlier sar_ctrl did 287 times (Icarus, tests/logic/sar_ctrl_tb.sv against the earlier
+   rtl/sar_ctrl.sv). The bench counts
+   from the fall of standby at the slowest phase, from a standby at its operating point: 148.8 to
+   158.7 ns. The flow on the changed sar_ctrl leaves 38.93 ns of setup and 0.117 ns of hold slack
+   and no violation, and the logic testbench and the reset test find nothing
+   (``signoff run signoff/goolna.toml``).
+
+Bursts from an operating point
+   A burst read straight after an operating point gave 12.08 dB at typ, 0.21 dB below the ac gain
+   at the same point (12.29 dB), while bursts read later in the same transient came out near
+   12.25 dB. The cause is the step that the default trtol of 7 lets Gear's method take on a
+   60 GHz tone from rest. With trtol=1 the first burst reads 12.26 dB, with trtol=3 12.19 dB, and
+   with the step held to 0.5 ps 12.22 dB (scratch decks at typ). The wake deck runs with
+   trtol=1, so its settled burst and the wake's bursts are read alike.
 
 Measurement
 -----------

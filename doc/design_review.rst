@@ -10,10 +10,11 @@ core, which read the layout script and its extracted netlist, the same layout ex
 wire resistance, operating points, a wider mismatch population on other seeds, and mutations of
 the measurement, bench, model and logic code to show which checks could not fail. Each finding
 was shown with a failing case. The next row lists the cases that the replica cut after the
-search, the fix of the trim's tail, was run against during the design work. The last eight rows
+search, the fix of the trim's tail, was run against during the design work. The next eight rows
 come from a review of that cut and of the planned modes, which read the netlists of lna_core,
 bias_dac and the comparator, sar_ctrl, the top and rf benches and the kit's npn13G2 model, and ran
-operating points at the latched code.
+operating points at the latched code. The last row was found while the wake bench was shortened
+for CI's time, by reading the bench against its row.
 
 The table gives each finding's severity, the fix now in the design, and the run that covers it
 with what that run showed. Unless a row says otherwise, the figures come from ``signoff run
@@ -369,8 +370,8 @@ come from ``signoff sim signoff/goolna.toml dac``.
        xmb's drains and the cascode divider's foot, holds x at nref and q
        low. iref must keep flowing in standby (datasheet, Standby).
      - Rows standby_power and wake: 1.24 uW at typ (0.60 to 1.93 uW over
-       the corners), wake 37.1 to 41.1 ns against 200 ns. The wake with iref
-       stopped was not simulated
+       the corners), wake 148.8 to 158.7 ns from the fall of standby against
+       200 ns. The wake with iref stopped was not simulated
    * - Edges of standby against the search: a resumed search could decide a
        bit on a cmp sampled while the bias wakes, and a pgood drop in
        standby could leave no measured code
@@ -408,3 +409,14 @@ come from ``signoff sim signoff/goolna.toml dac``.
        cross_slow_hot_fast_passives S21 10.04 dB, noise figure 5.99 dB, trim
        1.03 %; at cross_fast_cold_slow_passives S11 -10.89 dB, trim 0.86 %
        (design notes, Crossings)
+   * - The wake bench read the wake from the fall of sleep, not of standby,
+       and after 3 us of standby, before vbias had drained
+     - serious
+     - sleep falls at the second clock edge after standby falls, a cycle
+       sooner. The bench counts from the fall of standby at the slowest
+       clock phase, from the standby operating point, and reads its settled
+       gain alike (trtol=1).
+     - Row wake: 153.7 ns at typ, 158.7 ns at slow_cold, of which 101.3 ns
+       is the synchroniser's. The logic testbench fails a sleep still high
+       at the second edge (design notes, The wake read from sleep, after a
+       short standby)

@@ -172,9 +172,9 @@ def plot_wake(run, axes):
     limit = 200.0
     for corner in CORNERS:
         folder = Path(run) / "spec" / "wake" / corner
-        names = ["gain_settled_db", "lag_ns", *(f"gain_{offset}ns_db" for offset in WAKE_BENCH.OFFSETS_NS)]
+        names = ["gain_settled_db", "latency_ns", *(f"gain_{offset}ns_db" for offset in WAKE_BENCH.OFFSETS_NS)]
         found = figures(folder / "command.log", names)
-        times = [offset + WAKE_BENCH.BURST_NS - found["lag_ns"] for offset in WAKE_BENCH.OFFSETS_NS]
+        times = [time + found["latency_ns"] for time in WAKE_BENCH.after_sleep()]
         gains = [found[f"gain_{offset}ns_db"] - found["gain_settled_db"] for offset in WAKE_BENCH.OFFSETS_NS]
         axes.plot(times, gains, color=COLOURS[corner], lw=1, marker=".", ms=3, label=corner)
     axes.axhspan(-0.5, 0.5, color="0.9", label="within 0.5 dB")

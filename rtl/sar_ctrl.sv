@@ -93,7 +93,10 @@ module sar_ctrl (
                 default: ;
             endcase
 
-            sleep <= standby_sync;
+            // Awake, sleep follows the second synchroniser stage, a cycle after the search has
+            // stopped. Asleep, it follows the first, so it is itself the second stage and the
+            // analog wakes at the second edge after standby falls.
+            sleep <= sleep ? standby_meta : standby_sync;
 
             // standby and iref hold the search until done
             if (!done) begin

@@ -14,8 +14,10 @@ module sar_ctrl_tb;
     // 2 cycles of synchroniser, 40 of settling from zero iref, 48 of bits and the latch
     localparam int IREF_LATCH_LIMIT = 100;
 
-    // standby reaches sleep through 2 synchroniser stages and sleep's own register
+    // standby raises sleep through 2 synchroniser stages and sleep's own register, and sleep
+    // falls at the second edge after standby falls
     localparam int SLEEP_CYCLES = 3;
+    localparam int WAKE_CYCLES = 2;
 
     // settle wait and first bit window after pgood
     localparam int SETTLE_EDGES = 10;
@@ -148,12 +150,20 @@ module sar_ctrl_tb;
         previous_done = done;
     end
 
-    // sleep only while standby is high or just after
+    // sleep only while standby is high or just after: a short standby may raise sleep after it
+    // has fallen, but a sleep already high when standby falls is low from its WAKE_CYCLES-th edge
+    int   edges_low = 0;
+    logic asleep_at_fall = 1'b0;
+    always @(negedge standby) asleep_at_fall = sleep;
     always @(posedge clk) begin
+        edges_low = standby === 1'b1 ? 0 : edges_low + 1;
         #1;
         if (pgood === 1'b1 && sleep === 1'b1 && standby !== 1'b1
                 && $realtime - standby_fall > SLEEP_CYCLES * CLOCK_NS + 1.0)
             fail("sleep", "follow", $sformatf("sleep high %.1f ns after standby fell", $realtime - standby_fall));
+        if (pgood === 1'b1 && sleep === 1'b1 && standby !== 1'b1 && asleep_at_fall === 1'b1
+                && edges_low >= WAKE_CYCLES)
+            fail("sleep", "wake", $sformatf("sleep high at the edge %0d after standby fell", edges_low));
     end
 
     // pgood low, the reset values checked, then high again

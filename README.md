@@ -67,20 +67,20 @@ slow_cold, slow_hot and fast_cold. The states bench runs at fast_cold and slow_h
 | stretch: S11 at most -10 dB | | -11.72 dB | -10.03 dB (fast_cold) | -11.79 dB | -10.01 dB (fast_cold) | extracted core, rf bench |
 | stretch: noise figure at most 6 dB at typ | | 4.35 dB | | 4.51 dB | | extracted core, rf bench |
 | core noise figure at 60 GHz, core bench | at most 7.5 dB | 4.34 dB | 6.00 dB (slow_hot) | 4.50 dB | 6.21 dB (slow_hot) | extracted core, `signoff run signoff/lna_core.toml` |
-| wake, gain within 0.5 dB of its settled value after standby falls (own) | at most 200 ns | 38.9 ns | 41.1 ns (slow_hot) | | | extracted core, wake bench |
+| wake, gain within 0.5 dB of its settled value after standby falls, slowest clock phase (own) | at most 200 ns | 153.7 ns | 158.7 ns (slow_cold) | | | extracted core, wake bench |
 | standby power from vdd and vdd_logic, iref flowing (own) | at most 10 uW (typ) | 1.24 uW | 1.93 uW (fast_cold) | | | extracted core, wake bench |
 | Vce, greatest of every HBT in the search, the cut, standby and without iref (own) | at most 1 V (fast_cold, slow_hot) | | 0.944 V (slow_hot) | | | extracted core, states bench |
 | voltage across any sg13_lv device, greatest in the same states (own) | at most 1.32 V (fast_cold, slow_hot) | | 1.32 V (fast_cold) | | | extracted core, states bench |
 | trim error with iref switched on 5 us after pgood (own) | at most 5 % (typ) | 0.41 % | | | | extracted core, top bench |
 | trim error with standby raised for 2 us during the search (own) | at most 5 % (typ) | 0.41 % | | | | extracted core, top bench |
 | model gain at 60 GHz against the whole circuit | at most 0.7 dB (typ) | 0.042 dB | | | | model against the extracted core, model bench |
-| model phase at 60 GHz against the whole circuit's burst (own) | at most 5 degrees (typ) | 2.75 degrees | | | | model against the extracted core, model bench |
-| model noise figure against the circuit's (own) | at most 0.3 dB (typ) | 0.017 dB | | | | model against the extracted core, model bench |
+| model phase at 60 GHz against the whole circuit's burst (own) | at most 5 degrees (typ) | 2.79 degrees | | | | model against the extracted core, model bench |
+| model noise figure against the circuit's (own) | at most 0.3 dB (typ) | 0.016 dB | | | | model against the extracted core, model bench |
 | model compression near its 1 dB point against the circuit's bursts (own) | at most 0.3 dB (typ) | 0.002 dB | | | | model against the extracted core, model bench |
 | input 1 dB compression point | reported | -10.8 dBm | | | | extracted core, model bench |
 | failed checks of the search's testbench | 0 | 0 | | | | model of the bias, logic bench |
 | unknown outputs 3 ns after each fall of pgood, before the next clock edge, and after it | 0 | 0 | | | | Icarus, logic bench |
-| setup and hold slack of the routed search, slow and fast, 5 % derate | at least 0 ns | | 39.02 ns, 0.115 ns | | | routed sar_ctrl with OpenRCX wiring, flow bench |
+| setup and hold slack of the routed search, slow and fast, 5 % derate | at least 0 ns | | 38.93 ns, 0.117 ns | | | routed sar_ctrl with OpenRCX wiring, flow bench |
 | violations left by the router | 0 | 0 | | | | routed sar_ctrl, flow bench |
 
 Rows marked (own) are the project's own and are set in signoff/goolna.toml. Every other row is
@@ -88,8 +88,9 @@ the specification's, with its limit locked in signoff/goolna.limits.toml, or in
 signoff/lna_core.limits.toml for the core noise figure. The rf bench also fails when the core
 current departs from 200 iref by more than 5 %. The table of the sign-off run marks every row as
 met on the schematic because bias_dac and the comparator are schematics, although every bench
-runs the extracted lna_core. Of the project's two stretch aims, the wake is within 50 ns at every
-corner, and the standby power is within 1 uW only at slow_cold (0.60 uW).
+runs the extracted lna_core. Both of the project's stretch aims are missed: the wake's 50 ns at
+every corner, because sar_ctrl's synchroniser alone takes up to two clock cycles (101.3 ns in the
+bench) before sleep falls, and the standby power's 1 uW at every corner but slow_cold (0.60 uW).
 
 With the coils of the design, the schematic gives a noise figure of 3.87 dB at typ (`signoff sim
 signoff/goolna.toml core --corner typ --schematic`), so the drawing costs 0.48 dB, and the wire
