@@ -293,7 +293,9 @@ CI time with the wake bench
    70 s at typ) and reads the wake from the standby operating point over 210 ns with 0.5 ns
    bursts (56 s); the top bench reads its gain from a 0.5 ns burst instead of 2 ns, and gives
    12.25 dB at typ as before. ``signoff run signoff/goolna.toml`` then took 693 s against 920 s,
-   with the wake bench's runs 82 to 139 s.
+   with the wake bench's runs 82 to 139 s, and the whole ``.ci/run`` on a clean clone with an
+   empty HOME took 13.5 minutes (809 s, exit 0), of which the goolna configuration's faults took
+   197 s.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------
