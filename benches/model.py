@@ -85,7 +85,7 @@ def analog_instance(name, nets):
 
 
 def sweep_deck(header, netlist, code, levels_dbm):
-    bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(6))
+    code_lines = rf_bench.code_sources(code)
     runs = []
     for index, level in enumerate(levels_dbm):
         amplitude = 2 * float(envelope.peak_volts(level))
@@ -100,14 +100,14 @@ def sweep_deck(header, netlist, code, levels_dbm):
         f".include {header}",
         f".include {netlist}",
         f".include {rf_bench.GOOLNA}",
-        f".param {bits}",
+        code_lines[0],
         "",
         "* supplies, reference and the latched code",
         "vsupply vdd 0 {vdd}",
         "vlogic vdd_logic 0 {vdd_logic}",
         "ireference 0 iref dc 20u",
         "rreference iref 0 10meg",
-        *[f"vcode{bit} code{bit} 0 {{code{bit}*vdd_logic}}" for bit in range(6)],
+        *code_lines[1:],
         "vdone done 0 {vdd_logic}",
         "",
         "* 50 ohm source and load",
@@ -231,8 +231,8 @@ def sweep_levels():
 
 
 def main():
-    folder = Path(rf_bench.setting("DIR")).resolve()
-    header, netlist = rf_bench.setting("HEADER"), rf_bench.setting("NETLIST")
+    folder, header, netlist = rf_bench.run_folder()
+    folder = folder.resolve()
     temp = float(rf_bench.setting("TEMP"))
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
 

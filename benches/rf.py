@@ -38,6 +38,26 @@ def setting(name):
     return value
 
 
+def run_folder():
+    """The run's folder, header and netlist, as signoff gives them."""
+    return Path(setting("DIR")), setting("HEADER"), setting("NETLIST")
+
+
+def link_logic(folder):
+    """The search's compiled logic in the run folder, under the name that the decks give d_cosim."""
+    link = folder / LOGIC.name
+    if not link.exists():
+        link.symlink_to(LOGIC)
+
+
+def code_sources(code):
+    """The latched code as a .param line and a source on each bit's net at vdd_logic."""
+    if code != int(code) or not 0 <= code <= 63:
+        sys.exit(f"rf: code {code} is not one of 0 to 63")
+    bits = " ".join(f"code{bit}={(int(code) >> bit) & 1}" for bit in range(6))
+    return [f".param {bits}", *(f"vcode{bit} code{bit} 0 {{code{bit}*vdd_logic}}" for bit in range(6))]
+
+
 def flatten(path, seen=()):
     lines = []
     # ngspice lower-cases d_cosim's sim_args, so the search is reached through a link in the
@@ -76,18 +96,22 @@ def printed(log, names):
         sys.exit(f"rf: {error}")
 
 
+def with_lines(path, title, header, netlist, extra):
+    """The deck at path, flattened, under title and the run's header and netlist, with extra
+    lines ahead of its one .end."""
+    body = flatten(path)[1:]
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    if len(ends) != 1:
+        sys.exit(f"rf: {path} holds {len(ends)} .end lines, not one")
+    body[ends[0]:ends[0]] = extra
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, ""])
+
+
 def calibration(folder, header, netlist, names=(), extra=()):
     """The top bench's figures, the latched code among them, from a run in folder, with extra
     lines ahead of its .end."""
-    link = folder / LOGIC.name
-    if not link.exists():
-        link.symlink_to(LOGIC)
-    body = flatten(ROOT / "benches" / "top.sp")[1:]
-    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
-    if len(ends) != 1:
-        sys.exit(f"rf: benches/top.sp holds {len(ends)} .end lines, not one")
-    body[ends[0]:ends[0]] = extra
-    text = "\n".join(["rf calibration, as in top", f".include {header}", f".include {netlist}", *body])
+    link_logic(folder)
+    text = with_lines(ROOT / "benches" / "top.sp", "rf calibration, as in top", header, netlist, extra)
     found = printed(simulate(folder, "calibration", text), ["code", *names])
     if found["code"] != int(found["code"]) or not 0 <= found["code"] <= 63:
         sys.exit(f"rf: the latched code {found['code']} is not one of 0 to 63")
@@ -121,9 +145,7 @@ def every_hbt(text):
 
 
 def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
-    if code != int(code) or not 0 <= code <= 63:
-        sys.exit(f"rf: code {code} is not one of 0 to 63")
-    bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(6))
+    code_lines = code_sources(code)
     probes = []
     for name, (collector, emitter) in CORE_HBTS.items():
         probes.append(f"let {name} = v(xsp.{collector}) - v(xsp.{emitter})")
@@ -136,7 +158,7 @@ def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
         f".include {header}",
         f".include {netlist}",
         f".include {circuit}",
-        f".param {bits}",
+        code_lines[0],
         "",
         "* supplies, reference and the latched code",
         "vsupply vdd 0 {vdd}",
@@ -146,7 +168,7 @@ def small_signal_deck(header, netlist, code, temp, circuit=GOOLNA):
         "rreference_sp iref_sp 0 10meg",
         f"ireference_noise 0 iref_noise dc {REFERENCE_AMPS:g}",
         "rreference_noise iref_noise 0 10meg",
-        *[f"vcode{bit} code{bit} 0 {{code{bit}*vdd_logic}}" for bit in range(6)],
+        *code_lines[1:],
         "vdone done 0 {vdd_logic}",
         "",
         "* two-port for S-parameters",
@@ -200,7 +222,7 @@ def small_signal_figures(folder, log):
 
 
 def main():
-    folder, header, netlist = Path(setting("DIR")), setting("HEADER"), setting("NETLIST")
+    folder, header, netlist = run_folder()
     temp = float(setting("TEMP"))
     code, vce_q2r = calibrate(folder, header, netlist)
     log = simulate(folder, "small_signal", small_signal_deck(header, netlist, code, temp))

@@ -209,8 +209,7 @@ def deck(header, netlist, nets):
 
 
 def main():
-    folder = Path(rf_bench.setting("DIR"))
-    header, netlist = rf_bench.setting("HEADER"), rf_bench.setting("NETLIST")
+    folder, header, netlist = rf_bench.run_folder()
     try:
         mos, hbts = devices(GOOLNA.read_text(), {name: path.read_text() for name, path in BLOCKS.items()})
         nets = {net for _, terminals in mos + hbts for net in terminals}

@@ -53,12 +53,8 @@ def gate():
 
 
 def search_deck(header, netlist):
-    body = rf_bench.flatten(DECK)[1:]
     bits = [f"meas tran code{bit}_level avg v(code{bit}) from={CODE_WINDOW_S[0]:g} to={CODE_WINDOW_S[1]:g}"
             for bit in range(6)]
-    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
-    if len(ends) != 1:
-        sys.exit(f"wake: {DECK} holds {len(ends)} .end lines, not one")
     control = [
         ".control",
         "set num_threads=1",
@@ -76,15 +72,14 @@ def search_deck(header, netlist):
         'echo "code = $&code"',
         ".endc",
     ]
-    body[ends[0]:ends[0]] = control
-    return "\n".join(["goolna wake: the search and a standby through sar_ctrl", f".include {header}",
-                      f".include {netlist}", *body, ""])
+    return rf_bench.with_lines(DECK, "goolna wake: the search and a standby through sar_ctrl", header, netlist,
+                               control)
 
 
 def wake_deck(header, netlist, code):
     """goolna_analog at the latched code with done high: the standby operating point and its
     power, then the wake after sleep falls, then the settled gain with sleep low throughout."""
-    bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(6))
+    code_lines = rf_bench.code_sources(code)
     fall = f"{SLEEP_FALL_NS:g}n {{settled ? 0 : vdd_logic}} {SLEEP_FALL_NS + BRIDGE_FALL_NS:g}n 0"
     stop_ns = burst_start_ns(OFFSETS_NS[-1]) + BURST_NS + 0.1
     measures = []
@@ -99,12 +94,13 @@ def wake_deck(header, netlist, code):
         f".include {header}",
         f".include {netlist}",
         f".include {rf_bench.GOOLNA}",
-        f".param {bits} settled=0",
+        code_lines[0],
+        ".param settled=0",
         "vsupply vdd 0 {vdd}",
         "vlogic vdd_logic 0 {vdd_logic}",
         f"ireference 0 iref dc {REFERENCE_AMPS:g}",
         "rreference iref 0 10meg",
-        *[f"vcode{bit} code{bit} 0 {{code{bit}*vdd_logic}}" for bit in range(6)],
+        *code_lines[1:],
         "vdone done 0 {vdd_logic}",
         f"vsleep sleep 0 pwl(0 {{settled ? 0 : vdd_logic}} {fall})",
         "",
@@ -148,11 +144,8 @@ def wake_deck(header, netlist, code):
 
 
 def main():
-    folder = Path(rf_bench.setting("DIR"))
-    header, netlist = rf_bench.setting("HEADER"), rf_bench.setting("NETLIST")
-    link = folder / rf_bench.LOGIC.name
-    if not link.exists():
-        link.symlink_to(rf_bench.LOGIC)
+    folder, header, netlist = rf_bench.run_folder()
+    rf_bench.link_logic(folder)
 
     found = rf_bench.printed(rf_bench.simulate(folder, "search", search_deck(header, netlist)),
                              ["code", "done_rise_s", "standby_fall_s", "sleep_fall_s"])
