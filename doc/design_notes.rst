@@ -295,7 +295,7 @@ CI time with the wake bench
    12.25 dB at typ as before. ``signoff run signoff/goolna.toml`` then took 693 s against 920 s,
    with the wake bench's runs 82 to 139 s, and the whole ``.ci/run`` on a clean clone with an
    empty HOME took 13.5 minutes (809 s, exit 0), of which the goolna configuration's faults took
-   197 s.
+   197 s, and 13.3 minutes (800 s, exit 0) after the benches' shared code moved into rf.py.
 
 Mismatch of the core-to-replica ratio
 -------------------------------------

@@ -98,7 +98,7 @@ resistance 0.16 dB more. On the drawing before the middle-node clamps, deleting 
 extracted capacitors at a time put most of that cost on the middle node (0.23 dB) and the unit
 bases (0.19 dB), as the design notes give under Drawn core. Every row of the specification is
 met, and `signoff/pending` holds no row. Both configurations end in SIGNOFF PASS. The whole
-`.ci/run` on a clean clone with an empty HOME took 13.5 minutes (809 s) of wall time on 8 cores
+`.ci/run` on a clean clone with an empty HOME took 13.3 minutes (800 s) of wall time on 8 cores
 (exit 0), within the aim of 15 minutes, and gave the same figures as the run in the working tree
 (design notes, CI time with the wake bench).
 
