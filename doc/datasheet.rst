@@ -14,9 +14,10 @@ puts the optimum source resistance near 50 ohm. The cascode device Q2 has four u
 Every Q1 unit has its own coupling capacitor Cu, base resistor Ru and emitter ballast Re, so the
 area mismatch of one unit is degenerated. The emitter coil Le sets the real part of the input
 impedance, the base coil Lb cancels its reactance, and a 40 fF capacitor from rf_in to ground steps
-the 50 ohm source down to the input. The output is matched by a series coil Ls, a shunt coil Lp
-to vdd and a series capacitor Cout. An rppd divider with a damped bypass holds the cascode base, so
-that each HBT stays below 1 V of collector-emitter voltage.
+the 50 ohm source down to the input. A series coil Ls, a shunt coil Lp to vdd and a series
+capacitor Cout set the gain into a 50 ohm load. They do not match the output to 50 ohm. An rppd
+divider with a damped bypass holds the cascode base, so that each HBT stays below 1 V of
+collector-emitter voltage.
 
 The bias loop sets the core collector current to 200 times the outside reference iref, which is
 4 mA at 20 uA. A replica of the cascode with the core's eight units is interleaved with the core
@@ -71,8 +72,9 @@ and raises done, which turns on the half-step cell and cuts the replica's feed. 
 holds until pgood falls. The latch
 takes 58.3 cycles of the 20 MHz clock (2.9 us) at every corner.
 
-Once done is high the amplifier runs at its trimmed bias, and the figures of the electrical
-characteristics apply.
+The cut of the replica's feed at done disturbs the bias. In the first microsecond after done the
+core current dips well below its trimmed value, and gain and noise figure are not guaranteed. The
+figures of the electrical characteristics apply from 10 us after done, where the benches read them.
 
 Ports
 -----
@@ -91,7 +93,7 @@ Ports
    * - rf_out
      - output
      - RF
-     - 50 ohm output, AC-coupled
+     - drives a 50 ohm load, AC-coupled
    * - vdd
      - supply
      - 1.5 V (1.425 to 1.575 V)
@@ -119,8 +121,10 @@ Ports
    * - standby
      - input
      - logic, vdd_logic
-     - high turns every current of the RF stage and the bias from vdd and vdd_logic off and keeps
-       the code and done, low returns the amplifier at the kept code
+     - acts only while pgood is high. High turns every current of the RF stage and the bias from
+       vdd and vdd_logic off and keeps the code and done, and low returns the amplifier at the
+       kept code. While pgood is low, sleep stays low whatever standby is, and the core runs at
+       code 32
    * - code[5:0]
      - output
      - logic
@@ -440,19 +444,22 @@ how far the die warms after the search, nor whether 20 us is enough for that war
 A falling pgood resets the search at once and asynchronously. The code returns to 32, done falls
 the half-step cell turns off and the replica's feed is restored, so the core sits at its
 untrimmed current (-8.7 % at typ and -12.7 % at the worst corner). The search starts again when
-pgood rises and steps the code through its trials for 2.9 us before it latches. Gain, noise figure and match are not guaranteed from the
-fall of pgood until done rises again, so pgood must not toggle while the receiver is receiving.
+pgood rises and steps the code through its trials for 2.9 us before it latches. Gain, noise
+figure and match are not guaranteed from the fall of pgood until 10 us after done rises again, so
+pgood must not toggle while the receiver is receiving.
 After a supply dip, pgood must again stay low until the rails and iref have been settled for
 20 us.
 
 Standby
 -------
 
-While standby is high, sar_ctrl holds its registered output sleep high, which turns off every
-current of the RF stage and the bias from vdd and vdd_logic. The code and done are kept. When
-standby falls, the amplifier returns at the kept code without a new search. A standby that rises
-during a search restarts the search once it falls. A falling pgood resets the search whatever
-standby is.
+standby acts only while pgood is high. While standby is high, sar_ctrl holds its registered
+output sleep high, which turns off every current of the RF stage and the bias from vdd and
+vdd_logic. The code and done are kept. When standby falls, the amplifier returns at the kept code
+without a new search. A standby that rises during a search restarts the search once it falls. A
+falling pgood resets the search, and while pgood is low sar_ctrl holds sleep low whatever standby
+is. The core then runs at code 32 with the replica fed, so a receiver held in standby through
+start-up or a supply dip draws its full current.
 
 In standby bias_dac opens its copy of iref, so every source of the DAC turns off, and opens the
 foot of the cascode divider. The comparator opens its copies of iref. iref must keep flowing in
@@ -460,6 +467,10 @@ standby, into its own diode, which keeps nref at its voltage. The benches hold i
 throughout. Stopping iref in standby is not supported: the wake would then recharge nref and pref
 from iref, about 1 us by estimate, and no bench runs it. The logic keeps its clock, and its power
 is not in the figures below.
+
+The standby powers below are those of the standby operating point. The pins approach them only
+slowly, as vbias drains through Qd on leakage, and draw several times more in the first
+microseconds of a standby.
 
 .. list-table::
    :header-rows: 1
@@ -470,19 +481,19 @@ is not in the figures below.
      - slow_hot
      - fast_cold
      - Limit
-   * - Standby power from vdd (uW)
+   * - Standby power from vdd at the operating point (uW)
      - 1.24
      - 0.60
      - 1.15
      - 1.93
      - reported
-   * - Standby power from vdd_logic (nW)
+   * - Standby power from vdd_logic at the operating point (nW)
      - 1.0
      - 0.08
      - 0.9
      - 2.9
      - reported
-   * - Total standby power (uW)
+   * - Total standby power at the operating point (uW)
      - 1.24
      - 0.60
      - 1.16

@@ -13,8 +13,9 @@ was shown with a failing case. The next row lists the cases that the replica cut
 search, the fix of the trim's tail, was run against during the design work. The next eight rows
 come from a review of that cut and of the planned modes, which read the netlists of lna_core,
 bias_dac and the comparator, sar_ctrl, the top and rf benches and the kit's npn13G2 model, and ran
-operating points at the latched code. The last row was found while the wake bench was shortened
-for CI's time, by reading the bench against its row.
+operating points at the latched code. The next row was found while the wake bench was shortened
+for CI's time, by reading the bench against its row, and the last by reading the documents
+against runs of the whole circuit.
 
 The table gives each finding's severity, the fix now in the design, and the run that covers it
 with what that run showed. Unless a row says otherwise, the figures come from ``signoff run
@@ -420,3 +421,8 @@ come from ``signoff sim signoff/goolna.toml dac``.
        is the synchroniser's. The logic testbench fails a sleep still high
        at the second edge (design notes, The wake read from sleep, after a
        short standby)
+   * - Documents claimed a settled bias at done, standby with pgood low,
+       the standby power at once, a 50 ohm output, every row met
+     - moderate
+     - Reworded to what the circuit does.
+     - No run. Datasheet and README

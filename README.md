@@ -68,7 +68,7 @@ slow_cold, slow_hot and fast_cold. The states bench runs at fast_cold and slow_h
 | stretch: noise figure at most 6 dB at typ | | 4.35 dB | | 4.51 dB | | extracted core, rf bench |
 | core noise figure at 60 GHz, core bench | at most 7.5 dB | 4.34 dB | 6.00 dB (slow_hot) | 4.50 dB | 6.21 dB (slow_hot) | extracted core, `signoff run signoff/lna_core.toml` |
 | wake, gain within 0.5 dB of its settled value after standby falls, slowest clock phase (own) | at most 200 ns | 153.7 ns | 158.7 ns (slow_cold) | | | extracted core, wake bench |
-| standby power from vdd and vdd_logic, iref flowing (own) | at most 10 uW (typ) | 1.24 uW | 1.93 uW (fast_cold) | | | extracted core, wake bench |
+| standby power from vdd and vdd_logic at the standby operating point, iref flowing (own) | at most 10 uW (typ) | 1.24 uW | 1.93 uW (fast_cold) | | | extracted core, wake bench |
 | Vce, greatest of every HBT in the search, the cut, standby and without iref (own) | at most 1 V (fast_cold, slow_hot) | | 0.944 V (slow_hot) | | | extracted core, states bench |
 | voltage across any sg13_lv device, greatest in the same states (own) | at most 1.32 V (fast_cold, slow_hot) | | 1.32 V (fast_cold) | | | extracted core, states bench |
 | trim error with iref switched on 5 us after pgood (own) | at most 5 % (typ) | 0.41 % | | | | extracted core, top bench |
@@ -97,7 +97,9 @@ signoff/goolna.toml core --corner typ --schematic`), so the drawing costs 0.48 d
 resistance 0.16 dB more. On the drawing before the middle-node clamps, deleting one node's
 extracted capacitors at a time put most of that cost on the middle node (0.23 dB) and the unit
 bases (0.19 dB), as the design notes give under Drawn core. Every row of the specification is
-met, and `signoff/pending` holds no row. Both configurations end in SIGNOFF PASS. The whole
+met at the four corners, and `signoff/pending` holds no row. The rule that every HBT's Vce stays
+under 1 V is missed at 85 C with vdd at 1.575 V, which no corner runs (datasheet, Not covered).
+Both configurations end in SIGNOFF PASS. The whole
 `.ci/run` on a clean clone with an empty HOME took 13.3 minutes (800 s) of wall time on 8 cores
 (exit 0), within the aim of 15 minutes, and gave the same figures as the run in the working tree
 (design notes, CI time with the wake bench).
@@ -113,14 +115,14 @@ change). No sample lies beyond 5 %.
 | port | direction | domain | function |
 |---|---|---|---|
 | rf_in | input | RF | 50 ohm input, AC-coupled |
-| rf_out | output | RF | 50 ohm output, AC-coupled |
+| rf_out | output | RF | drives a 50 ohm load, AC-coupled |
 | vdd | supply | 1.5 V (1.425 to 1.575 V) | RF stage and bias |
 | vdd_logic | supply | 1.2 V (1.08 to 1.32 V) | comparator, DAC switch drivers, logic |
 | vss | ground | | one ground for both rails |
 | iref | input | analog | 20 uA reference current, sunk into an NMOS diode |
 | clk | input | logic | 20 MHz |
 | pgood | input | logic | high once both rails and iref have settled, asynchronous, a fall resets the search |
-| standby | input | logic, vdd_logic | high turns every current of the RF stage and the bias from vdd and vdd_logic off and keeps the code and done, low returns the amplifier at the kept code |
+| standby | input | logic, vdd_logic | acts only while pgood is high. High turns every current of the RF stage and the bias from vdd and vdd_logic off and keeps the code and done, and low returns the amplifier at the kept code. While pgood is low, sleep stays low whatever standby is, and the core runs at code 32 |
 | code[5:0] | output | logic | trim code |
 | done | output | logic | high once the code is latched |
 
