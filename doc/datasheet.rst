@@ -481,19 +481,19 @@ microseconds of a standby.
      - slow_hot
      - fast_cold
      - Limit
-   * - Standby power from vdd at the operating point (uW)
+   * - Standby power from vdd (uW)
      - 1.24
      - 0.60
      - 1.15
      - 1.93
      - reported
-   * - Standby power from vdd_logic at the operating point (nW)
+   * - Standby power from vdd_logic (nW)
      - 1.0
      - 0.08
      - 0.9
      - 2.9
      - reported
-   * - Total standby power at the operating point (uW)
+   * - Total standby power (uW)
      - 1.24
      - 0.60
      - 1.16
