@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl unit top comparator check test signoff clean crossings sensitivity mu-wide
+.PHONY: all rtl unit top comparator check test signoff clean crossings sensitivity mu-wide wide-space
 
 CORNERS := typ slow_cold slow_hot fast_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -50,7 +50,12 @@ signoff: rtl
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test comparator signoff
+# space beside wide metal lines on the drawn core, which the kit's deck under signoff's drc does
+# not report (layout/wide_space.py)
+wide-space: layout
+	$(PYTHON) layout/wide_space.py $(LAYOUT)/lna_core.gds lna_core
+
+check: test comparator wide-space signoff
 
 clean:
 	rm -rf $(BUILD)

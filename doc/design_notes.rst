@@ -1102,6 +1102,14 @@ Clamp tap in the RC extraction
    resistor gives 4.45 dB at typ in place of 4.50 dB (``make rc``), and moving the middle label to
    the tap gives 4.47 dB. The label was left where it was.
 
+Bar plate beside the dummy units
+   The metal2 plate from each end of the cascode bar to its damping resistor ended 0.235 um below
+   the metal2 of the dummy unit above it, over a run of 1.85 um. Rule M2.e asks 0.24 um there,
+   because both lines are wider than 0.39 um. signoff's drc passed the core, because the kit's
+   deck takes every pair of lines as shielded in the wide-line space rules. The plate now ends
+   10 nm lower, 0.245 um from the dummy's metal2, and ``make wide-space`` finds no violation of
+   M1.e, M1.f, Mn.e or Mn.f on the drawn core.
+
 Model
 -----
 

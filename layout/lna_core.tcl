@@ -49,7 +49,9 @@ set replica_y 10.2
 set bar_low 2.9
 set bar_high 4.6
 set plate_low 2.3
-set plate_high 5.19
+# metal2 plate from the bar to each damping resistor: its top is 0.245 um below the dummy
+# units' metal2, where rule M2.e asks 0.24 um
+set plate_high 5.18
 set emitter_bus {-12.2 -10.6}
 set replica_bus {-15.8 -13.6}
 set tab_left -2.4

@@ -142,13 +142,13 @@ pgood exactly 20 us after the rails settle.
 | spice/bias_dac.sp | iref copy, 6-bit PMOS current-steering DAC with half-step cell, diode HBT Qd, the replica's feed switch |
 | spice/comparator.sp | replica and iref mirrors, pass device, threshold stage, output inverter |
 | spice/goolna.sp | the input capacitor, the coils and the wiring (goolna_analog), and the search through d_cosim (goolna) |
-| layout/lna_core.tcl | Magic script that draws lna_core; extblock.py adds EXTBlock and empties the dummy units, picture.py makes doc/lna_core.png |
+| layout/lna_core.tcl | Magic script that draws lna_core; extblock.py adds EXTBlock and empties the dummy units, wide_space.py measures the space beside wide metal lines, picture.py makes doc/lna_core.png |
 | rtl/sar_ctrl.sv | the successive-approximation search |
 | model/ | the complex-envelope model goolna_model.sv, the behavioural bias current goolna_bias.sv that it shares with the search's testbench, and the tone driver of the model bench |
 | flow/ | the search's stock OpenROAD flow: config.mk, constraint.sdc and run.sh |
 | benches/ | top, rf, wake, states, model, logic and headline, the block benches core, dac, comparator and unit, the trim budget's benches, and thermal |
 | measure/ | noise figure, S-parameters, mu, band picks, the wake time (wake.py), and the model's gain, tone and compression fit |
-| tests/ | tests of the measurement code and of the search through d_cosim; the search's testbench and reset test in tests/logic; planted faults |
+| tests/ | tests of the measurement code, of the wide-line space check and of the search through d_cosim; the search's testbench and reset test in tests/logic; planted faults |
 | doc/ | the datasheet and its plots, design notes, the design review and the picture of the layout |
 | signoff/ | goolna.toml for the whole circuit, lna_core.toml for the drawn core, their locked limits, and the pending list |
 
@@ -164,12 +164,15 @@ On a fresh machine two commands do all the set-up and runs:
 
 ```
 make          # builds the search, runs top and rf at typical and prints the headline figures against their limits
-make check    # builds, runs the tests, the comparator check and signoff run on every configuration in signoff/
+make check    # builds, runs the tests, the comparator check, the wide-line space check and signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs what the checks use and calls `make check`, which draws the core
-(`make layout`) before sign-off. The design runs below stay outside CI, and the design notes give
-their results.
+(`make layout`) before sign-off. The kit's KLayout deck, which signoff's drc runs, takes every
+pair of lines as shielded in the rules on space beside wide metal lines (M1.e, M1.f, Mn.e and
+Mn.f), so it reports no violation of them. `make wide-space` measures these rules on the drawn
+core without shielding (layout/wide_space.py), and `make check` fails on any violation. The design runs below
+stay outside CI, and the design notes give their results.
 
 | command | run |
 |---|---|
