@@ -297,6 +297,16 @@ CI time with the wake bench
    empty HOME took 13.5 minutes (809 s, exit 0), of which the goolna configuration's faults took
    197 s, and 13.3 minutes (800 s, exit 0) after the benches' shared code moved into rf.py.
 
+Time-outs on a slower host
+   On a 2.0 GHz host, top at slow_cold took 197 s alone and rf at slow_cold 218 s (``signoff sim
+   signoff/goolna.toml top --corner slow_cold --samples 0`` and the same for rf, extracted),
+   against 77 s for top where the benches' minutes were set. In a clean-clone ``.ci/run`` there,
+   fifteen rows had a run that outlasted its 4 or 6 minutes, so those rows gave no value and the
+   faults series_coil_doubled and comparator_sense_reversed could catch nothing. The goolna
+   configuration now sets ``patience = 3``, which triples every time-out. The clean-clone
+   ``.ci/run`` with an empty HOME then took 22.8 minutes (1367 s, exit 0) on 8 cores, of which
+   the goolna configuration's rows took 975 s and its four faults 324 s, with the same figures.
+
 Mismatch of the core-to-replica ratio
 -------------------------------------
 

@@ -100,9 +100,10 @@ bases (0.19 dB), as the design notes give under Drawn core. Every row of the spe
 met at the four corners, and `signoff/pending` holds no row. The rule that every HBT's Vce stays
 under 1 V is missed at 85 C with vdd at 1.575 V, which no corner runs (datasheet, Not covered).
 Both configurations end in SIGNOFF PASS. The whole
-`.ci/run` on a clean clone with an empty HOME took 13.3 minutes (800 s) of wall time on 8 cores
-(exit 0), within the aim of 15 minutes, and gave the same figures as the run in the working tree
-(design notes, CI time with the wake bench).
+`.ci/run` on a clean clone with an empty HOME took 22.8 minutes (1367 s) of wall time on 8 cores
+of a 2.0 GHz host (exit 0), over the aim of 15 minutes, and gave the figures of the table above.
+The same run took 13.3 minutes (800 s) on the host where the benches' time-outs were set
+(design notes, CI time with the wake bench, and Time-outs on a slower host).
 
 The trim's aim of mean plus three sigma within 5 % over 60 samples at typ is missed on the
 capacitance-only extraction since the standby change: `make mismatch60` gives a mean of -0.24 %
