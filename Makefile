@@ -297,7 +297,7 @@ RC_SAMPLES ?= 20
 rc-configs:
 	mkdir -p $(RC)
 	for config in $(CONFIGS); do \
-	  { echo 'patience = 3'; sed '/^layout = /a parasitics = "rc"' $$config; } > $(RC)/$$(basename $$config) || exit 1; \
+	  { grep -q '^patience' $$config || echo 'patience = 3'; sed '/^layout = /a parasitics = "rc"' $$config; } > $(RC)/$$(basename $$config) || exit 1; \
 	  grep -q '^parasitics = "rc"' $(RC)/$$(basename $$config) || { echo "no drawn cell in $$config"; exit 1; }; \
 	done
 

@@ -1118,7 +1118,11 @@ Bar plate beside the dummy units
    because both lines are wider than 0.39 um. signoff's drc passed the core, because the kit's
    deck takes every pair of lines as shielded in the wide-line space rules. The plate now ends
    10 nm lower, 0.245 um from the dummy's metal2, and ``make wide-space`` finds no violation of
-   M1.e, M1.f, Mn.e or Mn.f on the drawn core.
+   M1.e, M1.f, Mn.e or Mn.f on the drawn core. In the capacitance-only extraction (``signoff
+   extract signoff/lna_core.toml lna_core``) the cascode net falls from 43.06 to 43.00 fF in all,
+   and base, emitter, middle, collector, tank, vbias and replica_bias move by less than 0.01 fF.
+   The sign-off figures and those of ``make rc`` on 2026-12-24 are those of the results table
+   before the change, to the digits it gives.
 
 Model
 -----

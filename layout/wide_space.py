@@ -24,18 +24,12 @@ def violations(region, dbu, space, width, run):
     return pairs.polygons().merged()
 
 
-def check(path, cell_name=None):
+def check(path, cell_name):
     layout = db.Layout()
     layout.read(path)
-    if cell_name is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise SystemExit(f"wide_space: {path} has {len(tops)} top cells; name one")
-        top = tops[0]
-    else:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise SystemExit(f"wide_space: no cell {cell_name} in {path}")
+    top = layout.cell(cell_name)
+    if top is None:
+        raise SystemExit(f"wide_space: no cell {cell_name} in {path}")
     misses = 0
     for rule, metal, space, width, run in RULES:
         index = layout.find_layer(*METALS[metal])
@@ -58,6 +52,6 @@ def check(path, cell_name=None):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3):
-        raise SystemExit("usage: wide_space.py GDS [CELL]")
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: wide_space.py GDS CELL")
     sys.exit(1 if check(*sys.argv[1:]) else 0)

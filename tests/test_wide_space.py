@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -35,44 +34,44 @@ def pair(metal, below_width, above_width, gap, run=2.0):
 
 @pytest.mark.parametrize("gap, found", [(0.235, 1), (0.245, 0), (0.12, 1)])
 def test_two_wide_metal2_lines_against_024(tmp_path, gap, found):
-    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(2, 1.85, 1.85, gap))) == found
+    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(2, 1.85, 1.85, gap)), "top") == found
 
 
 @pytest.mark.parametrize("below, above", [(1.0, 0.3), (0.3, 1.0)])
 def test_one_wide_line_is_enough_in_either_order(tmp_path, below, above):
-    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(3, below, above, 0.23))) == 1
+    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(3, below, above, 0.23)), "top") == 1
 
 
 def test_two_narrow_lines_are_not_held_to_024(tmp_path):
-    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(4, 0.3, 0.3, 0.23))) == 0
+    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(4, 0.3, 0.3, 0.23)), "top") == 0
 
 
 @pytest.mark.parametrize("run, found", [(0.9, 0), (1.1, 1)])
 def test_a_run_of_1_um_or_less_is_not_held(tmp_path, run, found):
-    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(5, 1.0, 1.0, 0.23, run))) == found
+    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(5, 1.0, 1.0, 0.23, run)), "top") == found
 
 
 @pytest.mark.parametrize("metal, found", [(1, 0), (2, 1)])
 def test_metal1_asks_022_and_metal2_024(tmp_path, metal, found):
-    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(metal, 1.0, 1.0, 0.23))) == found
+    assert wide_space.check(write_gds(tmp_path / "a.gds", pair(metal, 1.0, 1.0, 0.23)), "top") == found
 
 
 @pytest.mark.parametrize("gap, found", [(0.55, 1), (0.65, 0)])
 def test_lines_wider_than_10_um_ask_06(tmp_path, gap, found):
     boxes = pair(2, 12.0, 12.0, gap, run=12.0)
-    assert wide_space.check(write_gds(tmp_path / "a.gds", boxes)) == found
+    assert wide_space.check(write_gds(tmp_path / "a.gds", boxes), "top") == found
 
 
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(Exception):
-        wide_space.check(str(tmp_path / "none.gds"))
+        wide_space.check(str(tmp_path / "none.gds"), "top")
 
 
 def test_a_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 8)
     with pytest.raises(Exception):
-        wide_space.check(str(path))
+        wide_space.check(str(path), "top")
 
 
 def test_a_missing_metal_fails(tmp_path):
@@ -81,29 +80,17 @@ def test_a_missing_metal_fails(tmp_path):
     top.shapes(layout.layer(*LAYERS[1])).insert(db.DBox(0, 0, 2, 2))
     layout.write(str(tmp_path / "one.gds"))
     with pytest.raises(SystemExit):
-        wide_space.check(str(tmp_path / "one.gds"))
-
-
-def draw(tmp_path, patch=None):
-    if not shutil.which("magic"):
-        pytest.fail("magic is not installed")
-    rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-    shutil.copytree(ROOT / "layout", tmp_path / "layout")
-    if patch is not None:
-        done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=tmp_path,
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "layout/lna_core.tcl"],
-                          cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
-    gds = tmp_path / "build/layout/lna_core.gds"
-    assert gds.stat().st_size > 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return str(gds)
-
-
-def test_the_drawn_core_keeps_every_wide_line_space(tmp_path, capsys):
-    assert wide_space.check(draw(tmp_path), "lna_core") == 0
+        wide_space.check(str(tmp_path / "one.gds"), "top")
 
 
 def test_a_plate_raised_10_nm_under_the_dummy_metal2_is_found(tmp_path, capsys):
-    assert wide_space.check(draw(tmp_path, "plate_near_dummy_metal2.patch"), "lna_core") == 2
+    if not shutil.which("magic"):
+        pytest.fail("magic is not installed")
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    for command in (["patch", "-p1", "-i", str(ROOT / "tests/faults/plate_near_dummy_metal2.patch")],
+                    ["make", "layout"]):
+        done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=300)
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert wide_space.check(str(tmp_path / "build/layout/lna_core.gds"), "lna_core") == 2
     assert "M2.e: 2 below 0.24 um at (-5.800, 5.307), (92.800, 5.307)" in capsys.readouterr().out

@@ -44,11 +44,11 @@ extracted with its wire resistance.
 ## Results
 
 Every figure in the columns "typical" and "worst corner" comes from `signoff run
-signoff/goolna.toml`, as run by `.ci/run` on a clean clone on 2026-12-23, on the
+signoff/goolna.toml`, as run by `.ci/run` on a clean clone on 2026-12-24, on the
 capacitance-only extraction of lna_core, with bias_dac, the comparator and the coils from their
 schematics, and with the search co-simulated in Icarus through d_cosim. The columns marked RC
-come from `make rc`, a design run outside CI on the same layout extracted with its wire
-resistance, which runs the core, rf and top benches. The worst corner is the worst of typ,
+come from `make rc` on 2026-12-24, a design run outside CI on the same layout extracted with
+its wire resistance, which runs the core, rf and top benches. The worst corner is the worst of typ,
 slow_cold, slow_hot and fast_cold. The states bench runs at fast_cold and slow_hot only.
 
 | figure | limit | typical | worst corner | RC, typical | RC, worst corner | source |
